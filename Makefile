@@ -1,0 +1,33 @@
+# Hulmux
+
+CONFIG := signoff/hulmux.toml
+CORNER ?= tt
+BENCH ?= ramp
+RUNS := build/signoff/hulmux.sim
+
+.PHONY: converter test bench signoff check
+
+# whole converter at typical, slow ramp, transfer curve
+converter:
+	signoff sim $(CONFIG) ramp --corner tt
+	python3 -m hulmux.plot $(RUNS).ramp/spec/ramp/tt/ramp_codes.txt doc/transfer_tt.png "Hulmux schematic, ramp bench, tt"
+
+# measurement tests
+test:
+	python3 -m pytest -q tests
+
+# one bench at one corner
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# every configuration, whole
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+# what CI runs
+check: test signoff
+	@echo "Pending (signoff/pending):"
+	@cat signoff/pending

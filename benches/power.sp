@@ -1,0 +1,20 @@
+Hulmux active power, full-scale sine
+
+.include cells/hulmux.sp
+.include benches/converter.sp
+
+ven enable_source 0 {vdd}
+ren enable_source en 100
+
+* 90.625 MHz, 29 cycles in 64 samples
+vinput input_source 0 sin({0.5*(vrefp + vrefn)} {0.5*(vrefp - vrefn)} 90.625meg)
+rinput input_source vin 50
+
+.save v(clk) v(vdd) i(vsupply) v(vrefp) i(vrefp_source) v(vrefn) i(vrefn_source)
+.control
+* default reltol and a 100 ps step cap run the converter 2.7 times faster than 1e-4 and 20 ps
+option reltol=1e-3
+tran 100p 345n
+wrdata power.dat v(clk) v(vdd) i(vsupply) v(vrefp) i(vrefp_source) v(vrefn) i(vrefn_source)
+.endc
+.end

@@ -1,0 +1,67 @@
+* Replica bias for the preamplifier tails
+
+* loop amplifier and vbp driver, the whole loop except the replica
+.subckt bias_core en tap13 sense vbp vdd vss
+
+* reference, about 5 uA
+xmref pref pref vdd vdd sg13_lv_pmos w=1u l=0.5u
+xrref pref refbottom vss rppd w=0.5u l=250u
+
+* loop amplifier, sense on the output side
+* 4 um by 1 um inputs hold the loop's own offset near 1.1 mV sigma, and 1 um loads give the gain.
+* Split tails with a resistor between the sources cut the transconductance and keep the full tail current for slewing.
+xmtail1 source1 pref vdd vdd sg13_lv_pmos w=1u l=0.5u
+xmtail2 source2 pref vdd vdd sg13_lv_pmos w=1u l=0.5u
+xrdegen source1 source2 vss rppd w=0.5u l=120u
+xmin1 mirror tap13 source1 source1 sg13_lv_pmos w=4u l=1u
+xmin2 gate sense source2 source2 sg13_lv_pmos w=4u l=1u
+xmload1 mirror mirror switched vss sg13_lv_nmos w=1u l=1u
+xmload2 gate mirror switched vss sg13_lv_nmos w=1u l=1u
+
+* dominant pole and a zero near the vbp pole
+xrzero gate zero vss rppd w=0.5u l=27u
+xcc zero vss cap_cmim w=12.5u l=12.5u
+
+* start-up kick
+* This capacitor returns to en, so the enable edge lifts the amplifier output from ground to about a third of
+* vdd once it has shared with xcc, near the driver's operating point, and the amplifier slews only the rest.
+xckick gate en cap_cmim w=9.5u l=9.5u
+
+* vbp driver and diode, a third of one preamp tail
+* The driver's size puts the amplifier output between 0.37 and 0.52 V over the corners.
+xmdrive vbp gate switched vss sg13_lv_nmos w=2u l=0.5u
+xmdiode vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.2u ng=2
+
+* power-down: gates up, ground return open
+xmrefoff pref en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmvbpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmsw switched en vss vss sg13_lv_nmos w=4u l=0.13u
+* The reference has its own switch, because the pull-up on pref would otherwise reach the amplifier through the
+* shared return and flow backwards through its pair into the held-low output.
+xmrefsw refbottom en vss vss sg13_lv_nmos w=1u l=0.13u
+
+* power-down: amplifier output held low
+xmenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmgateoff gate enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* wiring
+cwpref pref vss 1f
+cwsource1 source1 vss 1f
+cwsource2 source2 vss 1f
+cwmirror mirror vss 1f
+cwgate gate vss 1f
+cwzero zero vss 1f
+cwswitched switched vss 1f
+cwrefbottom refbottom vss 1f
+cwsense sense vss 1f
+cwtap13 tap13 vss 1f
+cwvbp vbp vss 1f
+cwenb enb vss 1f
+.ends bias_core
+
+.subckt bias en tap8 tap13 vbp vdd vss
+xcore en tap13 sense vbp vdd vss bias_core
+* replica with both inputs on tap8; its outputs are shorted, so they sit at the common mode
+xreplica tap8 tap8 vbp en sense sense vdd vss preamp
+.ends bias

@@ -1,0 +1,85 @@
+Design notes
+============
+
+These notes keep the measurements that sized the design and every design failure met on the way, each with its
+cause and fix.
+
+Off-current of sg13_lv
+----------------------
+
+The ``leakage`` bench biases one device of 1 um width off, with its drain at the supply, and was run with
+``signoff sim`` at tt and ff_hot (1.32 V, 85 C) and, for the length sweep, at ff_hot alone.
+
+.. list-table:: Off-current at ff_hot, nA per um of width
+   :header-rows: 1
+
+   * - Device
+     - L = 0.13 um
+     - L = 0.2 um
+     - L = 0.3 um
+     - L = 0.5 um
+   * - NMOS, gate and source at 0 V
+     - 1.88
+     - 5.41
+     - 9.91
+     - 13.1
+   * - PMOS, gate and source at ``vdd``
+     - 4.26
+     - 1.01
+     - 0.55
+     - 0.33
+   * - NMOS with its source 50 mV above its gate (ladder switch)
+     - 0.20
+     - 0.55
+     - 1.05
+     - 1.48
+
+At tt the same devices leak 0.026 (NMOS) and 0.046 (PMOS) nA per um. NMOS leakage rises with length in this kit (a reverse short-channel effect), so every NMOS switch stays at
+minimum length. PMOS leakage falls fourfold from 0.13 to 0.2 um, so the header is 0.2 um long and twice as wide.
+
+The sizes that follow from these figures:
+
+- The ladder switch is 40 um of NMOS at 0.13 um, 16 to 19 ohm over corners. Its source sits at ``vrefn``, 50 mV
+  above its grounded gate, so it leaks about 8 nA at ff_hot.
+- The header is 96 um of PMOS at 0.2 um. A 48 um device measured 59 to 95 ohm over corners, so the header is
+  about 29 (ff_hot) to 47 ohm (ss_hot), and it leaks about 73 nA at ff_hot with the full supply across it.
+
+Preamplifier and bias loop
+--------------------------
+
+- With the input pair's wells tied to its tail, the tap-1 pair sat in triode at ff_hot (-10 mV of drain margin
+  in ``preamp_ac``). Tying the wells to ``vdd`` raises the tail node through the body effect and gave +93 mV.
+- The first bias loop had 40 to 53 degrees of phase margin, because the ``vbp`` pole sat at 15 to 20 MHz. A
+  0.2 um tail, a 3:1 ratio to the bias diode and a series resistor on the compensation capacitor (a zero near the
+  ``vbp`` pole) give 70 to 79 degrees.
+- The loop amplifier's output floated near ``vdd`` in power-down and then slewed for about 240 ns after enable.
+  The output is now held low in power-down, a small capacitor from ``en`` lifts it near its operating point on
+  the enable edge, and the split-tail amplifier keeps its full tail current for slewing.
+- With that capacitor on the zero node, the loop gain had a flat shelf near 0 dB (about 9 dB of gain margin).
+  Moving it to the amplifier output removed the shelf.
+- The pull-up on the reference gate leaked 8 uA at ff_hot through the shared ground return, backwards through
+  the amplifier pair and into the held-low output. The reference now has its own ground switch.
+- An 8 um load switch in the preamp leaked 17 nA a preamp at ff_hot. At 3 um it leaks 7 nA and costs 1.5 % of
+  gain.
+- The DC operating point with ``clk`` low puts a latch's SR stage at its metastable point (q = qb = 0.65 V,
+  25 uA). ``preamp_ac`` starts its latches in a held state with ``.nodeset``.
+- Gain misses the block target of 6 at every corner (3.6 to 5.1). With the load voltage held at 0.294 V, gain
+  is gm/Id times that voltage, so 6 needs gm/Id of 20.4 or more. The pair reaches 14 to 17 at 25 to 30 uA a side
+  and 85 C, and lowering the current for more gm/Id costs bandwidth one for one. The offset row, which the gain
+  serves, is met (2.09 mV at tt, 1.08 V, 50 samples, ``offset`` bench).
+
+Latch, clock gate and register
+------------------------------
+
+- The first latch, with weaker cross pairs and the NOR stage driven straight from the StrongARM outputs, took
+  1.7 ns at ss_cold to decide on 1 mV. Inverters between the StrongARM and the NOR stage unload the regenerating
+  nodes, and the resized cross pairs decide in 1.42 ns. Wider cross pairs on both sides were slower.
+- The first sized latch had 6.4 mV of offset sigma at its input, most of it from the cross-coupled PMOS. A
+  larger input pair and longer cross channels give 5.0 mV (threshold sensitivities at tt).
+- Both StrongARM outputs rise together to about 0.5 V before they part, which could trip the NOR stage on both
+  sides. The first inverter after each output is ratioed for a high trip point, and ``latch_hold`` counts no
+  change while ``clk`` is low at any corner.
+- An operating point could leave the SR stage unsettled and count a change in the first low phase of
+  ``latch_hold``. The bench starts with ``.ic v(q)=0``.
+- The latch draws 101 to 140 fJ a decision at tt, 0.30 to 0.42 mW for 15 latches against a 0.2 mW budget. Most
+  of it is the StrongARM core (about 70 fJ).

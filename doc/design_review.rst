@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked
+concrete cases by hand, and nothing was simulated in the review. A second reading of the plan added two more
+cases (the last two rows). Each row gives the failing case, its severity, the fix taken into the design, and the
+bench or test that covers it. A row whose cover is not built yet is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A NAND SR stage after a PMOS StrongARM reads 1 on both outputs during every reset, so the encoder sees 1111
+       for half of each period and the register samples on the edge that starts the collapse.
+     - Codes, monotonic and DNL rows
+     - Cross-coupled NOR SR stage, which holds on two low inputs.
+     - Row ``latch_hold`` (no change of ``q`` or ``qb`` while ``clk`` is low) at every corner, and ``ramp`` at every
+       corner.
+   * - The sequencer clock stops with ``en``, so ``valid`` is still high at the next enable while the taps recover.
+     - Blocks ``valid_after_code``
+     - ``en`` low clears every sequencer flop at once, a synchroniser with its first input tied high releases the
+       counter, and isolation gates hold ``valid`` low while ``en`` is low.
+     - Not built yet: the sequencer bench with the gated clock over three frames, and the two-wake ``wakeup``
+       bench (the wakes are built, ``valid`` is not).
+   * - The planted narrow-input-pair fault cannot move the model yield below 99 %.
+     - Every sign-off run would fail
+     - The planted slip is one ladder segment drawn twice as long.
+     - Not built yet: the fault entry on ``model_yield`` and a model test at 3.5 mV of offset sigma.
+   * - Power-down leakage at ff_hot adds up to 1.5 to 8 uA against 2 uA.
+     - Blocks ``powerdown_current``
+     - The off-current was measured first (``leakage`` bench), the ladder switch is 20 ohm, the latches, encoder
+       and register sit on a switched rail behind a header, every analog path has two devices off in series, and
+       the outputs pass isolation gates on ``vdd``.
+     - ``powerdown`` at every corner. The sequencer is not built yet, so its leakage is not in the figure.
+   * - The preamp load voltage followed ``vdd`` and the thresholds, leaving the tap-1 input pair with under
+       30 mV of drain voltage at ff_hot.
+     - Rows at ff_hot, preamp gain
+     - A replica-bias loop holds the load voltage at ``tap13`` at every corner.
+     - ``bias_loop`` (row ``bias_stability``), rows ``preamp_gain``, ``preamp_bandwidth`` and
+       ``preamp_drain_margin`` at taps 1 and 15, and ``ramp`` at ff_hot.
+   * - The CI run does not fit its time with slow ramps for the offset.
+     - 30-minute aim
+     - The offset is found by bisection in one run, benches save only the nodes they measure, and every bench
+       has a measured time.
+     - The CI log and the CPU-time table in the README.
+   * - The offset budget left out kit mismatch terms (current factor, length, width, loads).
+     - ``offset_sigma``
+     - Every kit term is budgeted, 2.1 mV at the worst 1.08 V point, with an input pair of 6 to 8 um2.
+     - ``offset`` at tt, ss_cold and ss_hot with the kit's mismatch models. The 300-sample run is not done yet.
+   * - A netted power-down current hides the ladder: 183 uA out of ``vrefp`` comes back into ``vrefn``.
+     - Minor
+     - ``current_ua`` adds the supply current, the current out of ``vrefp`` and any current out of ``vrefn``.
+     - ``test_reference_current_is_never_netted``. The ladder-switch fault is not built yet.
+   * - Paths through a control inverter have five stages, so the control steps are the slowest and a trim on
+       0000 to 1111 alone misses them.
+     - Minor
+     - ``encoder_delay`` also runs the four control steps, and the delay inverters are trimmed on the worst.
+     - ``encoder_delay`` at ss_cold and ss_hot, ``skew_ps`` over every step.
+   * - The offset bisection could test a different mismatch sample at every step if each step reloaded the
+       netlist, which makes the sigma read low.
+     - ``offset_sigma`` could pass wrongly
+     - The search steps the input source with ``alter`` and never reloads, so every decision is taken on one
+       sample.
+     - Row ``offset_repeatable``: the bench searches twice in one run and prints the difference.
+   * - The encoder delay measured on a bench without the switched rail misses the rail droop of 15 latch
+       decisions, about 10 % of delay at the slow corner.
+     - ``encoder_delay``
+     - ``encoder_delay`` feeds the 15 latches, the encoder and the register from the switched rail through the
+       real header and its decoupling.
+     - ``encoder_delay`` at ss_cold and ss_hot, which also prints the rail droop.

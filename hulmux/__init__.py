@@ -1,0 +1,1 @@
+"""Hulmux measurements, plots and model"""

@@ -1,0 +1,189 @@
+"""Hulmux waveform measurements"""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or table that cannot give the figure asked for."""
+
+
+CODES = 16
+
+
+# waveform files
+def read_table(path, columns):
+    """Read a wrdata file into named columns.
+
+    wrdata writes a time column before every vector, so a file of n vectors has 2n columns.
+    Only the first time column is kept, and every other one must agree with it.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if data.shape[1] != 2 * len(columns):
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {2 * len(columns)} for {', '.join(columns)}")
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: too few rows or a value that is not a number")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0) or not np.allclose(data[:, 0::2], time[:, None], rtol=0, atol=1e-15):
+        raise MeasureError(f"{path}: time columns disagree or run backwards")
+    table = {"time": time}
+    table.update({name: data[:, 2 * index + 1] for index, name in enumerate(columns)})
+    return table
+
+
+# edges
+def crossings(time, value, level, direction=0):
+    """Times at which value crosses level, linearly interpolated.
+
+    direction is +1 for rising, -1 for falling and 0 for both.
+    """
+    time = np.asarray(time, float)
+    above = np.asarray(value, float) > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
+    value = np.asarray(value, float)
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def value_at(time, value, when):
+    """Waveform value at the given times, linearly interpolated."""
+    when = np.asarray(when, float)
+    if np.any(when < time[0]) or np.any(when > time[-1]):
+        raise MeasureError("a time outside the waveform was asked for")
+    return np.interp(when, time, value)
+
+
+# conversion
+def codes_at(time, bits, when, vdd):
+    """Output codes read from the bit waveforms (MSB first) at the given times."""
+    code = np.zeros(len(when), int)
+    for bit in bits:
+        code = 2 * code + (value_at(time, bit, when) > vdd / 2)
+    return code
+
+
+def missing_codes(codes):
+    """Number of the 16 codes that never appear."""
+    return CODES - len(set(int(code) for code in codes) & set(range(CODES)))
+
+
+def nonmonotonic_steps(codes):
+    """Number of samples whose code falls below the one before, on a rising input."""
+    return int(np.sum(np.diff(np.asarray(codes)) < 0))
+
+
+def transition_levels(levels, codes):
+    """Transition levels T(1) to T(15) of a slow rising ramp, by code density.
+
+    T(k) lies between the last sample below the count of codes under k and the first above it,
+    which is the transition itself for a monotonic converter.
+    """
+    levels = np.asarray(levels, float)
+    codes = np.asarray(codes)
+    if len(levels) != len(codes) or len(levels) < 2 * CODES:
+        raise MeasureError("too few samples for transition levels")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("the input does not rise from sample to sample")
+    result = []
+    for code in range(1, CODES):
+        below = int(np.sum(codes < code))
+        if below == 0 or below == len(codes):
+            raise MeasureError(f"transition {code} lies outside the ramp")
+        result.append(0.5 * (levels[below - 1] + levels[below]))
+    return np.array(result)
+
+
+def dnl(levels):
+    """DNL of codes 1 to 14 in LSB, from T(1) to T(15), with the endpoint LSB."""
+    levels = np.asarray(levels, float)
+    if len(levels) != CODES - 1:
+        raise MeasureError("DNL needs the 15 transition levels")
+    lsb = (levels[-1] - levels[0]) / (CODES - 2)
+    if lsb <= 0:
+        raise MeasureError("the transition levels do not rise")
+    return np.diff(levels) / lsb - 1
+
+
+# encoder
+def step_timing(time, thermometer, bits, start, stop, vdd):
+    """Delay and skew of one encoder step inside the window start to stop.
+
+    Delay runs from the last thermometer edge to the last bit edge, glitches included.
+    Skew is the spread of the last edges of the bits that end at a new value.
+    """
+    inside = (time >= start) & (time <= stop)
+    window = time[inside]
+    last_input = [edge for line in thermometer for edge in crossings(window, line[inside], vdd / 2)[-1:]]
+    if not last_input:
+        raise MeasureError(f"no thermometer edge between {start:g} and {stop:g} s")
+    bit_edges, changed = [], []
+    for bit in bits:
+        edges = crossings(window, bit[inside], vdd / 2)
+        if len(edges):
+            bit_edges.append(edges[-1])
+            if len(edges) % 2:
+                changed.append(edges[-1])
+    if not changed:
+        raise MeasureError(f"no output bit changes between {start:g} and {stop:g} s")
+    delay = max(bit_edges) - max(last_input)
+    skew = max(changed) - min(changed)
+    return delay, skew
+
+
+# latch
+def changes_while_low(time, clock, outputs, vdd):
+    """Number of output edges at mid-supply while the clock is below mid-supply."""
+    count = 0
+    for output in outputs:
+        for edge in crossings(time, output, vdd / 2):
+            if value_at(time, clock, edge) < vdd / 2:
+                count += 1
+    return count
+
+
+# supply
+def mean_over(time, value, start, stop):
+    """Time average of a waveform between start and stop (trapezoidal)."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the averaging window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, value)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def delivered_current(supply, references):
+    """Current drawn from the supply and the references, never netted.
+
+    Each argument is the mean current that a source delivers into the macro. A source that
+    takes current in (vrefn carries the ladder current back) adds nothing.
+    """
+    return max(supply, 0.0) + sum(max(current, 0.0) for current in references)
+
+
+# wake-up
+def first_correct_time(enable_edge, sample_edges, codes, output_edges, expected, disable_edge):
+    """Time from enable to the output edge of the first sample after which every code is correct.
+
+    sample_edges and codes list every sample of one wake, and output_edges the time at which
+    each sample's code is at the outputs. A sample whose code would reach the outputs only after
+    disable_edge never shows there, so it does not count.
+    """
+    sample_edges = np.asarray(sample_edges, float)
+    output_edges = np.asarray(output_edges, float)
+    codes = np.asarray(codes)
+    awake = (sample_edges > enable_edge) & (output_edges < disable_edge)
+    if not np.any(awake):
+        raise MeasureError("no sample between enable and power-down")
+    index = np.nonzero(awake)[0]
+    wrong = index[codes[index] != expected]
+    if len(wrong) and wrong[-1] == index[-1]:
+        raise MeasureError("the code is still wrong at the last sample before power-down")
+    first = index[0] if not len(wrong) else wrong[-1] + 1
+    return output_edges[first] - enable_edge
