@@ -11,11 +11,11 @@ ren enable_source en 100
 vinput input_source 0 pwl(0 0.04 20n 0.04 1420n 0.36 1460n 0.36)
 rinput input_source vin 50
 
-.save v(clk) v(vin) v(d3) v(d2) v(d1) v(d0)
+.save v(clk) v(input_source) v(d3) v(d2) v(d1) v(d0)
 .control
 * default reltol and a 100 ps step cap run the converter 2.7 times faster than 1e-4 and 20 ps
 option reltol=1e-3
 tran 100p 1440n
-wrdata ramp.dat v(clk) v(vin) v(d3) v(d2) v(d1) v(d0)
+wrdata ramp.dat v(clk) v(input_source) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

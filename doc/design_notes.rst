@@ -83,3 +83,40 @@ Latch, clock gate and register
   ``latch_hold``. The bench starts with ``.ic v(q)=0``.
 - The latch draws 101 to 140 fJ a decision at tt, 0.30 to 0.42 mW for 15 latches against a 0.2 mW budget. Most
   of it is the StrongARM core (about 70 fJ).
+
+Encoder
+-------
+
+- The encoder was first trimmed for skew against fast, unstaggered drivers in a scratch deck (94 ps of skew,
+  385 ps of delay at ss_cold). On the real latches it gave 240 ps of skew, because a NOR SR stage switches ``qb``
+  about 240 ps before a rising ``t`` and as much after a falling one, and the three level-2 gates take their
+  control from ``tb``. The control inverters fed from ``tb`` now have a wide NMOS and a weak PMOS, which absorbs
+  part of it. The rest needs a latch whose outputs switch together, so ``encoder_skew`` stays open.
+- The first such inverter, with a 0.3/0.5 um PMOS, overshot and made the early cases 718 ps late. A 0.3/0.2 um
+  PMOS replaced it.
+- The ``t`` lines rise slowly (280 to 450 ps, 10 to 90 %, at ss_cold) through the NOR stage's series PMOS, and the
+  first cut took 510 ps on 0000 to 1111 at ss_cold. Smaller control inverters on the ``t`` lines (6x and 5x down
+  to 3x) and faster ``b2`` and ``b3`` delay chains give 441 ps.
+- With the single-input PMOS of each TCMUX at the supply end, the data paths were 150 ps slower than with it at
+  the output, where it now sits.
+
+Converter benches
+-----------------
+
+- A whole-converter ramp of 1.44 us at ``reltol=1e-4`` with a 20 ps step cap would have taken about 50 CPU
+  minutes a corner (218 s for the first 100 ns). ngspice's default ``reltol=1e-3`` with a 100 ps cap took 80 s
+  for the same 100 ns. KLU instead of Sparse made no difference, because the time goes into the PSP devices. The
+  converter benches set ``reltol=1e-3`` for themselves, and the block benches keep ``1e-4``. The whole ramp at tt
+  was run both ways (``1e-4`` with a 100 ps cap took more than 37 CPU minutes, ``1e-3`` about 20): 13 of the 15 transition levels agree
+  exactly, and two differ by one ramp sample (1.14 mV, 0.06 LSB).
+- The first ``wakeup`` post-processing counted the sample taken 60 ps before ``en`` fell, whose code the
+  isolation gates never let out, and so refused the run. A sample now counts only when its code would reach the
+  outputs before power-down.
+- The first ``ramp`` post-processing read the input at the ``vin`` pin, where kickback spikes between samples
+  moved the window that drops the held ends of the ramp. The input level is now taken at the source ahead of its
+  50 ohm, which carries no kickback and equals the settled pin voltage.
+- At ss_cold (-40 C) the operating point with ``en`` low finds no solution by gmin or source stepping, because
+  the switched rail and everything on it are held only by femtoamp leakage, and ngspice falls back to its
+  transient operating point. That state puts ``vddsw`` at 0.099 V, close to the DC solutions at tt (0.061 V) and
+  ff_hot (0.055 V), and the ``powerdown`` and first ``wakeup`` runs at ss_cold start from it. The other three
+  corners converge by gmin stepping.

@@ -54,7 +54,8 @@ bench or test that covers it. A row whose cover is not built yet is listed in ``
    * - A netted power-down current hides the ladder: 183 uA out of ``vrefp`` comes back into ``vrefn``.
      - Minor
      - ``current_ua`` adds the supply current, the current out of ``vrefp`` and any current out of ``vrefn``.
-     - ``test_reference_current_is_never_netted``. The ladder-switch fault is not built yet.
+     - ``test_reference_current_is_never_netted``, and the planted ladder-switch fault, which reads 194 uA at
+       ff_hot and fails ``powerdown_current``.
    * - Paths through a control inverter have five stages, so the control steps are the slowest and a trim on
        0000 to 1111 alone misses them.
      - Minor

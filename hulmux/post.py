@@ -31,24 +31,25 @@ def samples(table, vdd):
     """Sample instants, input at each, and the code that each sample puts out.
 
     A sample is taken on the rising clk edge, appears at the outputs after the falling edge,
-    and is read on the next rising edge.
+    and is read on the next rising edge. The input is the source ahead of its 50 ohm, which
+    carries no kickback.
     """
     rising = measure.crossings(table["time"], table["clk"], vdd / 2, +1)
     if len(rising) < 3:
         raise measure.MeasureError("fewer than three clock edges")
     taken = rising[:-1]
-    levels = measure.value_at(table["time"], table["vin"], taken)
+    levels = measure.value_at(table["time"], table["input"], taken)
     bits = [table[name] for name in BITS]
     codes = measure.codes_at(table["time"], bits, rising[1:], vdd)
     return taken, levels, codes
 
 
 def ramp(folder, vdd):
-    table = measure.read_table(folder / "ramp.dat", ["clk", "vin"] + BITS)
+    table = measure.read_table(folder / "ramp.dat", ["clk", "input"] + BITS)
     taken, levels, codes = samples(table, vdd)
 
     # keep the rising part, away from the held ends
-    low, high = table["vin"].min(), table["vin"].max()
+    low, high = table["input"].min(), table["input"].max()
     rising = (levels > low + 1e-3) & (levels < high - 1e-3)
     levels, codes = levels[rising], codes[rising]
     np.savetxt(folder / "ramp_codes.txt", np.column_stack((levels, codes)), fmt="%.6e %d", header="vin_v code")
@@ -82,7 +83,7 @@ def output_edges(table, taken, vdd):
 
 
 def wakeup(folder, vdd):
-    table = measure.read_table(folder / "wakeup.dat", ["clk", "en", "vin"] + BITS)
+    table = measure.read_table(folder / "wakeup.dat", ["clk", "en", "input"] + BITS)
     taken, levels, codes = samples(table, vdd)
     edges = output_edges(table, taken, vdd)
     rises = measure.crossings(table["time"], table["en"], vdd / 2, +1)
