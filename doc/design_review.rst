@@ -71,5 +71,6 @@ bench or test that covers it. A row whose cover is not built yet is listed in ``
        decisions, about 10 % of delay at the slow corner.
      - ``encoder_delay``
      - ``encoder_delay`` feeds the 15 latches, the encoder and the register from the switched rail through the
-       real header and its decoupling.
-     - ``encoder_delay`` at ss_cold and ss_hot, which also prints the rail droop.
+       real header and its decoupling. The header and its 9.6 pF are held to a droop budget of 5 % of the
+       supply at the slow corners.
+     - ``encoder_delay`` at ss_cold and ss_hot, and row ``rail_droop`` on the droop it prints.

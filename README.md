@@ -66,6 +66,7 @@ fast passives). The offset rows are taken at 1.08 V at each of their corners.
 | Largest \|DNL\| (LSB) | 0.5 | 0.054 | 0.050 | 0.050 | 0.045 |
 | Encoder delay, 0000 to 1111 and back (ps) | 600 | | 441 | 428 | |
 | Encoder skew, every step (ps), stretch | 100 | | 240 | 219 | |
+| Switched-rail droop in the encoder bench (mV), block target | 54 | | 30.7 | 35.8 | |
 | Offset sigma, preamp plus latch, 50 samples at 1.08 V (mV) | 2.5 | 2.09 | 1.63 | 2.13 | |
 | Power-down current (uA), sequencer not included | 2 | 0.0074 | 0.0004 | 0.0066 | 0.37 |
 | Enable to first correct code, worse of two wakes (ns) | 200 | 13.1 | 28.5 | 13.5 | 12.9 |
