@@ -68,6 +68,9 @@ Preamplifier and bias loop
   and 85 C, and lowering the current for more gm/Id costs bandwidth one for one. The offset row, which the gain
   serves, is met (2.09 mV at tt, 1.08 V, 50 samples, ``offset`` bench).
 
+- ``vbp`` sits at 0.94 V at ff_hot, just above the 0.45 to 0.9 V that the plan gave the loop, while the loop
+  amplifier's output stays within 0.37 to 0.52 V at every corner (``preamp_ac`` operating points).
+
 Latch, clock gate and register
 ------------------------------
 
