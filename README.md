@@ -39,19 +39,6 @@ and clock gate stay on `vdd`. A conversion starts on the rising edge of `clk`, w
 encoder settles in the first half period, the register takes the code on the falling edge, and your receiver
 takes `d3 ... d0` on the next rising edge.
 
-## Ports
-
-| Port | Direction | Description |
-| --- | --- | --- |
-| `vin` | input | Analog input, 0.05 to 0.35 V |
-| `vrefp`, `vrefn` | input | References, 0.35 V and 0.05 V |
-| `clk` | input | Conversion clock, 200 MHz |
-| `en` | input | Enable, high to convert; low powers the macro down |
-| `d3 ... d0` | output | Output code, `d3` the MSB, held low while `en` is low |
-| `vdd`, `vss` | supply | 1.08 to 1.32 V |
-
-The wake-up sequencer and its `valid` output are not built yet.
-
 ## Results
 
 Every figure below comes from the whole sign-off run, `signoff run signoff/hulmux.toml` (`make signoff`), on
@@ -87,6 +74,19 @@ yet, so their rows are not measured. The power-down figure leaves out the sequen
 The transfer curve is the ramp bench of the same run at tt. Its first transition sits at 73.7 mV rather than
 68.75 mV, because the bench's 20 ohm reference sources and the ladder switch drop about 6 mV at the bottom of the
 ladder. This moves every tap alike and gives no DNL.
+
+## Ports
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| `vin` | input | Analog input, 0.05 to 0.35 V |
+| `vrefp`, `vrefn` | input | References, 0.35 V and 0.05 V |
+| `clk` | input | Conversion clock, 200 MHz |
+| `en` | input | Enable, high to convert and low to power down |
+| `d3 ... d0` | output | Output code, `d3` the MSB, held low while `en` is low |
+| `vdd`, `vss` | supply | 1.08 to 1.32 V |
+
+The wake-up sequencer and its `valid` output are not built yet.
 
 ## Running it
 
