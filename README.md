@@ -71,7 +71,8 @@ yet, so their rows are not measured. The power-down figure leaves out the sequen
 
 ![Transfer curve](doc/transfer_tt.png)
 
-The transfer curve is the ramp bench of the same run at tt. Its first transition sits at 73.7 mV rather than
+The transfer curve is written by `make converter`, which runs the ramp bench at tt and gave the same 15
+transition levels as the sign-off run. Its first transition sits at 73.7 mV rather than
 68.75 mV, because the bench's 20 ohm reference sources and the ladder switch drop about 6 mV at the bottom of the
 ladder. This moves every tap alike and gives no DNL.
 
