@@ -69,7 +69,8 @@ Preamplifier and bias loop
   serves, is met (2.09 mV at tt, 1.08 V, 50 samples, ``offset`` bench).
 
 - ``vbp`` sits at 0.94 V at ff_hot, just above the 0.45 to 0.9 V that the plan gave the loop, while the loop
-  amplifier's output stays within 0.37 to 0.52 V at every corner (``preamp_ac`` operating points).
+  amplifier's output stays within 0.37 to 0.52 V at every corner (schematic operating points of the
+  ``preamp_ac`` deck at the four corners).
 
 Latch, clock gate and register
 ------------------------------
@@ -90,6 +91,9 @@ Latch, clock gate and register
 Encoder
 -------
 
+The figures in this section are from the ``encoder_delay`` deck and scratch copies of it, on the schematic, at
+ss_cold unless another corner is named.
+
 - The encoder was first trimmed for skew against fast, unstaggered drivers in a scratch deck (94 ps of skew,
   385 ps of delay at ss_cold). On the real latches it gave 240 ps of skew, because a NOR SR stage switches ``qb``
   about 240 ps before a rising ``t`` and as much after a falling one, and the three level-2 gates take their
@@ -109,9 +113,11 @@ Converter benches
 - A whole-converter ramp of 1.44 us at ``reltol=1e-4`` with a 20 ps step cap would have taken about 50 CPU
   minutes a corner (218 s for the first 100 ns). ngspice's default ``reltol=1e-3`` with a 100 ps cap took 80 s
   for the same 100 ns. KLU instead of Sparse made no difference, because the time goes into the PSP devices. The
-  converter benches set ``reltol=1e-3`` for themselves, and the block benches keep ``1e-4``. The whole ramp at tt
-  was run both ways (``1e-4`` with a 100 ps cap took more than 37 CPU minutes, ``1e-3`` about 20): 13 of the 15 transition levels agree
-  exactly, and two differ by one ramp sample (1.14 mV, 0.06 LSB).
+  converter benches set ``reltol=1e-3`` for themselves, and the block benches keep ``1e-4``. These times are
+  from the ``ramp`` deck at tt on the schematic, cut to 100 ns and run by hand. The whole ramp at tt was also run
+  both ways, the ``1e-4`` case by hand with a 100 ps cap (more than 37 CPU minutes, against about 20 for
+  ``1e-3`` through ``signoff sim``): 13 of the 15 transition levels agree exactly, and two differ by one ramp
+  sample (1.14 mV, 0.06 LSB).
 - The first ``wakeup`` post-processing counted the sample taken 60 ps before ``en`` fell, whose code the
   isolation gates never let out, and so refused the run. A sample now counts only when its code would reach the
   outputs before power-down.
