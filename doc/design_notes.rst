@@ -66,7 +66,14 @@ Preamplifier and bias loop
 - Gain misses the block target of 6 at every corner (3.6 to 5.1). With the load voltage held at 0.294 V, gain
   is gm/Id times that voltage, so 6 needs gm/Id of 20.4 or more. The pair reaches 14 to 17 at 25 to 30 uA a side
   and 85 C, and lowering the current for more gm/Id costs bandwidth one for one. The offset row, which the gain
-  serves, is met (2.09 mV at tt, 1.08 V, 50 samples, ``offset`` bench).
+  serves, is met (2.09 mV at tt, 1.08 V, 50 samples, ``offset`` bench). This was attempt 1 of 3 on the row.
+- Attempt 2 on ``preamp_gain`` asked whether current buys the gain-bandwidth that gain 6 at 600 MHz needs
+  (3.6 GHz, against 2.5 GHz at ss_hot and 2.9 GHz at ff_hot). Scratch copies of the preamp were run through
+  ``preamp_ac`` with ``signoff sim`` at ss_hot and ff_hot. A 1.37 times larger tail (42 um) with a 36 um pair and
+  29.3 um loads gave 3.84 and 3.57 at 770 and 970 MHz, so 17 % more gain-bandwidth. The same current with a 52 um
+  pair of ten fingers for more gm/Id gave 4.26 and 3.96, but 583 MHz at ss_hot. Gain 6 at 600 MHz would take
+  about 2.5 to 3 times today's preamp current, 1.6 to 2.1 mW more, which breaks the 2.6 mW active power row.
+  Neither copy was kept, and the row stays open with its best figure.
 
 - ``vbp`` sits at 0.94 V at ff_hot, just above the 0.45 to 0.9 V that the plan gave the loop, while the loop
   amplifier's output stays within 0.37 to 0.52 V at every corner (schematic operating points of the
