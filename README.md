@@ -93,7 +93,7 @@ The wake-up sequencer and its `valid` output are not built yet.
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy, pytest and matplotlib, and the
 `signoff` command. Run the whole converter at typical with a slow ramp, which prints the codes and DNL and writes
-the transfer curve to `doc/transfer_tt.png`:
+the transfer curve to `doc/transfer_tt.png`. It takes about 20 minutes of one core:
 
     make converter
 
