@@ -5,12 +5,21 @@ CORNER ?= tt
 BENCH ?= ramp
 RUNS := build/signoff/hulmux.sim
 
-.PHONY: converter test bench signoff check
+.PHONY: converter test bench signoff check layout
 
 # whole converter at typical, slow ramp, transfer curve
 converter:
 	signoff sim $(CONFIG) ramp --corner tt
 	python3 -m hulmux.plot $(RUNS).ramp/spec/ramp/tt/ramp_codes.txt doc/transfer_tt.png "Hulmux schematic, ramp bench, tt"
+
+# encoder layout and its picture
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	$(KLAYOUT) -r layout/encoder.py
+
+doc/encoder_layout.png: layout/picture.py
+	$(MAKE) layout
+	$(KLAYOUT) -r layout/picture.py
 
 # measurement tests
 test:

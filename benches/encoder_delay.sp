@@ -96,6 +96,12 @@ xlatch15 inp15 inn15 clkl t15 tb15 vddsw 0 latch
 * encoder, register and isolation gates
 xenc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tb4 tb8 tb12 b3 b2 b1 b0 vddsw 0 encoder
 xreg b3 b2 b1 b0 clkr q3 q2 q1 q0 vddsw 0 outreg
+* routes from the encoder to the register, which sits beside the encoder's output row: about 15 um
+* of 0.2 um Metal2 each, at 80 aF/um (kit extraction rules, worst-case area plus fringe)
+cwb3 b3 0 1.2f
+cwb2 b2 0 1.2f
+cwb1 b1 0 1.2f
+cwb0 b0 0 1.2f
 xiso0 q0 en d0 vdd 0 hulmux_isolation
 cpin0 d0 0 20f
 xiso1 q1 en d1 vdd 0 hulmux_isolation

@@ -148,80 +148,4 @@ xmb3d3p b3d3 b3d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmb3d3n b3d3 b3d2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmb3p b3 b3d3 vdd vdd sg13_lv_pmos w=1.62u l=0.13u
 xmb3n b3 b3d3 vss vss sg13_lv_nmos w=0.81u l=0.13u
-
-* wiring: thermometer lines and output bits
-cwt1 t1 vss 5f
-cwt2 t2 vss 5f
-cwt3 t3 vss 5f
-cwt4 t4 vss 5f
-cwt5 t5 vss 5f
-cwt6 t6 vss 5f
-cwt7 t7 vss 5f
-cwt8 t8 vss 5f
-cwt9 t9 vss 5f
-cwt10 t10 vss 5f
-cwt11 t11 vss 5f
-cwt12 t12 vss 5f
-cwt13 t13 vss 5f
-cwt14 t14 vss 5f
-cwt15 t15 vss 5f
-cwtb4 tb4 vss 5f
-cwtb8 tb8 vss 5f
-cwtb12 tb12 vss 5f
-cwb3 b3 vss 5f
-cwb2 b2 vss 5f
-cwb1 b1 vss 5f
-cwb0 b0 vss 5f
-
-* wiring: inner nets
-cwx1_2 x1_2 vss 1f
-cwx1_6 x1_6 vss 1f
-cwx1_10 x1_10 vss 1f
-cwx1_14 x1_14 vss 1f
-cwy1_4 y1_4 vss 1f
-cwy1_12 y1_12 vss 1f
-cwz1_8 z1_8 vss 1f
-cwx2_4 x2_4 vss 1f
-cwx2_12 x2_12 vss 1f
-cwy2_8 y2_8 vss 1f
-cwx3_8 x3_8 vss 1f
-cwdx1_2 dx1_2 vss 1f
-cwdx1_6 dx1_6 vss 1f
-cwdx1_10 dx1_10 vss 1f
-cwdx1_14 dx1_14 vss 1f
-cwdy1_4 dy1_4 vss 1f
-cwdy1_12 dy1_12 vss 1f
-cwdz1_8 dz1_8 vss 1f
-cwcx2_4 cx2_4 vss 1f
-cwcx2_12 cx2_12 vss 1f
-cwcy2_8 cy2_8 vss 1f
-cwdx3_8 dx3_8 vss 1f
-cwx1_2n x1_2n vss 1f
-cwx1_2p x1_2p vss 1f
-cwx1_6n x1_6n vss 1f
-cwx1_6p x1_6p vss 1f
-cwx1_10n x1_10n vss 1f
-cwx1_10p x1_10p vss 1f
-cwx1_14n x1_14n vss 1f
-cwx1_14p x1_14p vss 1f
-cwy1_4n y1_4n vss 1f
-cwy1_4p y1_4p vss 1f
-cwy1_12n y1_12n vss 1f
-cwy1_12p y1_12p vss 1f
-cwz1_8n z1_8n vss 1f
-cwz1_8p z1_8p vss 1f
-cwx2_4n x2_4n vss 1f
-cwx2_4p x2_4p vss 1f
-cwx2_12n x2_12n vss 1f
-cwx2_12p x2_12p vss 1f
-cwy2_8n y2_8n vss 1f
-cwy2_8p y2_8p vss 1f
-cwx3_8n x3_8n vss 1f
-cwx3_8p x3_8p vss 1f
-cwb1d1 b1d1 vss 1f
-cwb2d1 b2d1 vss 1f
-cwb2d2 b2d2 vss 1f
-cwb3d1 b3d1 vss 1f
-cwb3d2 b3d2 vss 1f
-cwb3d3 b3d3 vss 1f
 .ends encoder

@@ -74,6 +74,12 @@ xlat15 outp15 outn15 clkl t15 tb15 vddsw vss latch
 * encoder and register
 xenc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tb4 tb8 tb12 b3 b2 b1 b0 vddsw vss encoder
 xreg b3 b2 b1 b0 clkr q3 q2 q1 q0 vddsw vss outreg
+* routes from the encoder to the register, which sits beside the encoder's output row: about 15 um
+* of 0.2 um Metal2 each, at 80 aF/um (kit extraction rules, worst-case area plus fringe)
+cwb3 b3 vss 1.2f
+cwb2 b2 vss 1.2f
+cwb1 b1 vss 1.2f
+cwb0 b0 vss 1.2f
 
 * isolated outputs
 xiso3 q3 en d3 vdd vss hulmux_isolation

@@ -139,10 +139,10 @@ def latch_hold(folder, vdd):
     show("hold_changes", measure.changes_while_low(table["time"], table["clk"], [table["q"], table["qb"]], vdd))
 
 
-def encoder_delay(folder, vdd):
+def encoder_delay(folder, vdd, bench="encoder_delay"):
     thermometer = [f"t{k}" for k in range(1, 16)]
     bits = ["b3", "b2", "b1", "b0"]
-    table = measure.read_table(folder / "encoder_delay.dat", thermometer + bits + ["clk"])
+    table = measure.read_table(folder / f"{bench}.dat", thermometer + bits + ["clk"])
     rising = measure.crossings(table["time"], table["clk"], vdd / 2, +1)
     falling = measure.crossings(table["time"], table["clk"], vdd / 2, -1)
     lines = [table[name] for name in thermometer]
@@ -170,8 +170,13 @@ def encoder_delay(folder, vdd):
     show("skew_ps", 1e12 * worst_skew)
 
 
+def encoder_alone(folder, vdd):
+    encoder_delay(folder, vdd, "encoder_alone")
+
+
 BENCHES = {"ramp": ramp, "wakeup": wakeup, "powerdown": powerdown, "power": power,
-           "latch_hold": latch_hold, "encoder_delay": encoder_delay}
+           "latch_hold": latch_hold, "encoder_delay": encoder_delay,
+           "encoder_alone": encoder_alone}
 
 
 def main(argv):
