@@ -4,7 +4,7 @@ Encoder alone testbench
 
 * one latch's NOR SR output stage with its set and clear buffers
 * The devices and wiring copy the latch cell and must follow it. setb and clearb stand for the
-* StrongARM's buffered outputs, which pulse low while a decision is held.
+* latch's posb and negb, which pulse low while a decision is held.
 .subckt latch_output setb clearb q qb vdd vss
 rsetb setb setb_in 100
 rclearb clearb clearb_in 100

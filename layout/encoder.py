@@ -201,14 +201,14 @@ def segments(row):
     return result + [(strip, gates)]
 
 
-# check the bus against the wire table
+# check that every net that changes rows has a bus column
 row_of = {item.lstrip("~"): index for index, row in enumerate(ROWS) for item in row}
 bus_of = {net: strip for strip, nets in BUS_NETS.items() for net in nets}
 for net, refs in WIRES.items():
     if len({row_of[ref.split(".")[0]] for ref in refs}) > 1 and net not in bus_of:
         raise SystemExit(f"net {net} changes rows but has no bus column")
 
-# bus strips: gates left of the first strip end at it, the others start after their strip
+# place the bus strips: gates left of the first strip end at it, the others start after their strip
 strip_x, bus_x, x = {}, {}, 0.0
 for strip in [None] + list(BUS_NETS):
     if strip:
@@ -235,7 +235,7 @@ for row in ROWS:
             placed.append((device, terminals(device, pins), x + GATE_COLUMN + 0.15))
             x += width(device)
 
-    # pins: (net, x, device, strip of the PCell or None for the gate)
+    # collect pins: (net, x, device, PCell strip or None for the gate)
     pins = []
     for device, nets, x in placed:
         cell, strips, fingers, active = pcell(device)
@@ -249,7 +249,7 @@ for row in ROWS:
     signal = [(net, x) for net, x, _, _ in pins if net not in ("vdd", "vss")]
     signal += [(net, bus_x[net]) for net in {net for net, _ in signal} & set(bus_x)]
 
-    # tracks by left edge, each net one Metal2 track
+    # assign one Metal2 track to each net, left edge first
     spans = {}
     for net, x in signal:
         low, high = spans.get(net, (x, x))
@@ -264,7 +264,7 @@ for row in ROWS:
         else:
             ends.append(high)
 
-    # vertical plan of the row
+    # stack the row: ties, NMOS, gate bars, tracks, gate bars, PMOS, ties
     n_height = max(pcell(d)[3].height() for d, _, _ in placed if d["kind"] == "nmos")
     p_height = max(pcell(d)[3].height() for d, _, _ in placed if d["kind"] == "pmos")
     y_nmos = y0 + 1.2
@@ -274,7 +274,7 @@ for row in ROWS:
     y_pmos = bar_p + 0.6
     y_vdd = y_pmos + p_height + 0.4
 
-    # devices, gate poly and contacts
+    # draw the devices, gate poly and gate contacts
     for device, nets, x in placed:
         cell, strips, fingers, active = pcell(device)
         nmos = device["kind"] == "nmos"
@@ -290,7 +290,7 @@ for row in ROWS:
         contact(x - GATE_COLUMN, bar + 0.15)
         box("m1", x - GATE_COLUMN - STUB / 2, bar + 0.02, x - GATE_COLUMN + STUB / 2, bar + 0.28)
 
-    # stubs to the rails and tracks, vias on the tracks
+    # draw stubs to the rails and tracks, with vias on the tracks
     for net, x, device, strip in pins:
         nmos = device["kind"] == "nmos"
         y = y_nmos if nmos else y_pmos
@@ -315,7 +315,7 @@ for row in ROWS:
         if net in PORTS_LEFT + PORTS_RIGHT and net not in ports:
             ports[net] = (low - 0.15 if net in PORTS_LEFT else high + 0.15, track)
 
-    # ties under the rails between the bus strips, and the well
+    # tie the substrate and well under the rails, between the bus strips
     first = min(x for _, _, x in placed) - GATE_COLUMN - 0.5
     last = max(x + pcell(d)[3].right for d, _, x in placed) + 0.5
     cuts = [first] + [edge for strip in BUS_NETS for edge in (strip_x[strip] + 0.2,
@@ -333,15 +333,16 @@ for row in ROWS:
             via(spine + offset, rail + 0.3)
     ports.setdefault("vss", (right_edge + 3.5, y0 + 0.3))
     ports.setdefault("vdd", (right_edge + 1.5, y_vdd + 0.3))
+    print(f"row {ROWS.index(row) + 1}: {len(placed)} devices, {len(ends)} tracks")
     y0 = y_vdd + RAIL + ROW_GAP
 
-# bus columns and power spines in Metal1
+# draw the bus columns and power spines in Metal1
 for net, tracks in bus_tracks.items():
     strap(bus_x[net], min(tracks) - 0.15, max(tracks) + 0.15)
 box("m1", right_edge + 1.0, 0, right_edge + 2.0, y0 - ROW_GAP)
 box("m1", right_edge + 3.0, 0, right_edge + 4.0, y0 - ROW_GAP)
 
-# port labels on Metal2
+# label the ports on Metal2
 for net, (x, y) in ports.items():
     top.shapes(layer_index["m2text"]).insert(pya.DText(net, x, y))
     top.shapes(layer_index["m2pin"]).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))

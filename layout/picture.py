@@ -1,5 +1,7 @@
 # Encoder layout picture
 
+import os
+
 import pya
 
 GDS = "build/gds/encoder.gds"
@@ -8,7 +10,7 @@ PNG = "doc/encoder_layout.png"
 # load the layout with the kit's layer colours
 view = pya.LayoutView()
 view.load_layout(GDS, True)
-view.load_layer_props("/".join([__import__("os").environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"]))
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
 
