@@ -10,6 +10,11 @@ xmgpe gate en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmgne gate en stack vss sg13_lv_nmos w=1u l=0.13u
 xmgnc stack clk vss vss sg13_lv_nmos w=1u l=0.13u
 
+* power-down: stack node held at vss, so a stopped clock leaves no node to leakage
+xmenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmenn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmstackoff stack enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+
 * drive the latch clock, three stages at a fan-out near four into the 15 latch clk pins (about 80 fF)
 xml1p clkl1 gate vdd vdd sg13_lv_pmos w=1u l=0.13u
 xml1n clkl1 gate vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -29,6 +34,7 @@ xmr3n clkr clkr2 vss vss sg13_lv_nmos w=1.5u l=0.13u
 * add estimated wiring
 cwgate gate vss 1f
 cwstack stack vss 1f
+cwenb enb vss 1f
 cwclkl1 clkl1 vss 1f
 cwclkl2 clkl2 vss 1f
 cwclkr1 clkr1 vss 1f

@@ -7,6 +7,9 @@ xmpi enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmni enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 * header: L = 0.2 um leaks a quarter of a minimum-length device, about 29 to 47 ohm over corners
 xmhead vddsw enb vdd vdd sg13_lv_pmos w=96u l=0.2u ng=16
+* discharge in power-down, so the rail and everything on it rest at vss
+* Minimum length leaks least while enabled; 2 um empties the 10 pF in about 20 ns and sinks the header leakage.
+xmdischarge vddsw enb vss vss sg13_lv_nmos w=2u l=0.13u
 * rail decoupling, four 2.4 pF plates
 xcdec1 vddsw vss cap_cmim w=40u l=40u
 xcdec2 vddsw vss cap_cmim w=40u l=40u
@@ -22,6 +25,8 @@ xmpa nq a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xmpe nq en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xmna nq a mid vss sg13_lv_nmos w=0.5u l=0.13u
 xmne mid en vss vss sg13_lv_nmos w=0.5u l=0.13u
+* hold the stack node at vdd in power-down, where a on the discharged rail turns both NMOS off
+xmmid mid en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 * output inverter sized for the 20 fF pin load
 xmpo y nq vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmno y nq vss vss sg13_lv_nmos w=1u l=0.13u

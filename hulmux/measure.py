@@ -68,6 +68,56 @@ def codes_at(time, bits, when, vdd):
     return code
 
 
+def read_edges(rising, latency):
+    """Sampling edges and the edges at which their codes are read, latency rising edges later."""
+    rising = np.asarray(rising, float)
+    if latency < 1:
+        raise MeasureError(f"a latency of {latency} periods reads a code before it is taken")
+    if len(rising) < latency + 2:
+        raise MeasureError(f"fewer than {latency + 2} clock edges")
+    return rising[:-latency], rising[latency:]
+
+
+def last_edges(time, waves, starts, stops, vdd):
+    """Last mid-supply crossing of any wave inside each window, or the window's start if none moves."""
+    result = []
+    for start, stop in zip(starts, stops):
+        inside = (time >= start) & (time <= stop)
+        settle = start
+        for wave in waves:
+            found = crossings(time[inside], wave[inside], vdd / 2)
+            if len(found):
+                settle = max(settle, found[-1])
+        result.append(settle)
+    return np.array(result)
+
+
+def first_edges(time, waves, starts, stops, vdd):
+    """First mid-supply crossing of any wave inside each window, or nan where none moves."""
+    result = []
+    for start, stop in zip(starts, stops):
+        inside = (time >= start) & (time <= stop)
+        found = [edge for wave in waves for edge in crossings(time[inside], wave[inside], vdd / 2)[:1]]
+        result.append(min(found) if found else np.nan)
+    return np.array(result)
+
+
+def thermometer_count(levels, vdd):
+    """Number of ones in a thermometer code read as levels (t1 first); a bubble fails."""
+    ones = [bool(level > vdd / 2) for level in levels]
+    count = sum(ones)
+    if ones != [True] * count + [False] * (len(ones) - count):
+        raise MeasureError(f"thermometer code with a bubble: {''.join(str(int(one)) for one in ones)}")
+    return count
+
+
+def outside_allowed(codes, allowed):
+    """Indices of the codes that are not among the codes allowed at their place."""
+    if len(codes) != len(allowed):
+        raise MeasureError(f"{len(codes)} codes for {len(allowed)} allowed sets")
+    return [index for index, (code, choices) in enumerate(zip(codes, allowed)) if int(code) not in choices]
+
+
 def missing_codes(codes):
     """Number of the 16 codes that never appear."""
     return CODES - len(set(int(code) for code in codes) & set(range(CODES)))

@@ -27,20 +27,22 @@ def show(name, value):
 
 
 # converter samples
+# The register takes the code on the rising clock edge after its decision, so the receiver reads it one edge later.
+LATENCY = 2
+
+
 def samples(table, vdd):
     """Sample instants, input at each, and the code that each sample puts out.
 
-    A sample is taken on the rising clk edge, appears at the outputs after the falling edge,
-    and is read on the next rising edge. The input is the source ahead of its 50 ohm, which
-    carries no kickback.
+    A sample is taken on a rising clk edge, appears at the outputs just after the next rising edge,
+    and is read LATENCY rising edges after it was taken. The input is the source ahead of its 50 ohm,
+    which carries no kickback.
     """
     rising = measure.crossings(table["time"], table["clk"], vdd / 2, +1)
-    if len(rising) < 3:
-        raise measure.MeasureError("fewer than three clock edges")
-    taken = rising[:-1]
+    taken, read = measure.read_edges(rising, LATENCY)
     levels = measure.value_at(table["time"], table["input"], taken)
     bits = [table[name] for name in BITS]
-    codes = measure.codes_at(table["time"], bits, rising[1:], vdd)
+    codes = measure.codes_at(table["time"], bits, read, vdd)
     return taken, levels, codes
 
 
@@ -64,22 +66,20 @@ def ramp(folder, vdd):
 
 
 def output_edges(table, taken, vdd):
-    """Time at which each sample's code stands at the outputs."""
-    falling = measure.crossings(table["time"], table["clk"], vdd / 2, -1)
+    """Time at which each sample's code stands at the outputs.
+
+    A code is launched on the rising edge LATENCY - 1 periods after its sample and stands by the
+    edge that reads it; the last bit edge between the two is taken.
+    """
     rising = measure.crossings(table["time"], table["clk"], vdd / 2, +1)
-    edges = []
-    for when in taken:
-        launch = falling[falling > when][0]
-        following = rising[rising > launch]
-        until = following[0] if len(following) else table["time"][-1]
-        settle = launch
-        for name in BITS:
-            inside = (table["time"] >= launch) & (table["time"] <= until)
-            found = measure.crossings(table["time"][inside], table[name][inside], vdd / 2)
-            if len(found):
-                settle = max(settle, found[-1])
-        edges.append(settle)
-    return np.array(edges)
+    index = np.searchsorted(rising, np.asarray(taken, float) + 1e-13)
+    launch = index + LATENCY - 2
+    if np.any(launch < 0) or np.any(launch >= len(rising)):
+        raise measure.MeasureError("a sample has no launching clock edge")
+    following = launch + 1
+    until = np.array([rising[k] if k < len(rising) else table["time"][-1] for k in following])
+    bits = [table[name] for name in BITS]
+    return measure.last_edges(table["time"], bits, rising[launch], until, vdd)
 
 
 def wakeup(folder, vdd):
@@ -170,8 +170,90 @@ def encoder_delay(folder, vdd):
     show("skew_ps", 1e12 * worst_skew)
 
 
+# register timing
+CONTROL_TAPS = (2, 4, 8, 12)
+SLOW_LEVELS = 2
+
+
+def register_schedule():
+    """Codes allowed at each decision of the register timing bench.
+
+    Each control tap c gets, at each of the slow input levels, code 0, a slow rising decision that
+    may end at c - 1 or c, code 15 and a slow falling decision. Decision 0 also settles the bench.
+    """
+    allowed = []
+    for tap in CONTROL_TAPS:
+        allowed += [{0}, {tap - 1, tap}, {15}, {tap - 1, tap}] * SLOW_LEVELS
+    return allowed
+
+
+def register_timing(folder, vdd):
+    thermometer = [f"t{k}" for k in range(1, 16)]
+    names = ["clk", "clkl", "clkr", "cp", "cn", "b3", "b2", "b1", "b0"] + BITS + thermometer
+    table = measure.read_table(folder / "register_timing.dat", names)
+    time = table["time"]
+    allowed = register_schedule()
+    rising = measure.crossings(time, table["clk"], vdd / 2, +1)
+    if len(rising) < len(allowed) + LATENCY:
+        raise measure.MeasureError(f"{len(rising)} clock edges, the schedule needs {len(allowed) + LATENCY}")
+    taken, read = measure.read_edges(rising[:len(allowed) + LATENCY], LATENCY)
+    codes = measure.codes_at(time, [table[name] for name in BITS], read, vdd)
+
+    # the latches must have decided as scheduled, read just before the next decision
+    for decision in range(1, len(allowed)):
+        levels = [measure.value_at(time, table[name], [rising[decision + 1]])[0] for name in thermometer]
+        settled = measure.thermometer_count(levels, vdd)
+        if settled not in allowed[decision]:
+            raise measure.MeasureError(f"decision {decision}: the latches settled at code {settled}, not {sorted(allowed[decision])}")
+
+    # registered codes outside the allowed pair or far code
+    far = measure.outside_allowed(codes[1:], allowed[1:])
+    for index in far:
+        print(f"decision {index + 1}: registered code {codes[index + 1]}, allowed {sorted(allowed[index + 1])}")
+    show("far_codes", len(far))
+
+    # slow decisions of the control taps, clkl to t at mid-supply
+    period = float(np.median(np.diff(rising)))
+    clkl = measure.crossings(time, table["clkl"], vdd / 2, +1)
+    clkl = np.array([clkl[clkl > edge][0] for edge in taken])
+    slowest = 0.0
+    for decision in range(1, len(allowed)):
+        if len(allowed[decision]) == 2:
+            tap = min(allowed[decision]) + 1
+            found = measure.first_edges(time, [table[f"t{tap}"]], [clkl[decision]], [clkl[decision] + period], vdd)[0]
+            if np.isfinite(found):
+                slowest = max(slowest, found - clkl[decision])
+    show("slowest_decision_ps", 1e12 * slowest)
+
+    # clkr against clkl at each decision, positive when clkr leads
+    clkr = measure.crossings(time, table["clkr"], vdd / 2, +1)
+    clkr = np.array([clkr[np.argmin(np.abs(clkr - edge))] for edge in clkl])
+    show("clkr_lead_ps", 1e12 * float(np.min(clkl - clkr)))
+
+    # hold: first encoder bit edge after a decision against the master closing on that edge
+    # The master closes when the later of cn falling and cp rising has passed mid-supply.
+    falling_cn = measure.crossings(time, table["cn"], vdd / 2, -1)
+    rising_cp = measure.crossings(time, table["cp"], vdd / 2, +1)
+    bits = [table[name] for name in ("b3", "b2", "b1", "b0")]
+    first = measure.first_edges(time, bits, clkl[1:], clkl[1:] + period / 2, vdd)
+    margins = []
+    for edge, change in zip(clkr[1:], first):
+        if not np.isfinite(change):
+            continue
+        close = max(falling_cn[falling_cn > edge - period / 4][0], rising_cp[rising_cp > edge - period / 4][0])
+        margins.append(change - close)
+    if not margins:
+        raise measure.MeasureError("no encoder bit moved after any decision")
+    show("hold_margin_ps", 1e12 * min(margins))
+
+    # sampling clk edge to the last output edge of its code
+    settle = output_edges(table, taken, vdd)
+    show("output_latency_ns", 1e9 * float(np.max(settle - taken)))
+
+
 BENCHES = {"ramp": ramp, "wakeup": wakeup, "powerdown": powerdown, "power": power,
-           "latch_hold": latch_hold, "encoder_delay": encoder_delay}
+           "latch_hold": latch_hold, "encoder_delay": encoder_delay,
+           "register_timing": register_timing}
 
 
 def main(argv):

@@ -183,3 +183,88 @@ def test_sample_cut_off_by_power_down_does_not_count():
     outputs = edges + 3e-9
     time = measure.first_correct_time(1e-9, edges, codes, outputs, 8, 36e-9)
     assert time == pytest.approx(outputs[1] - 1e-9)
+
+
+# register latency
+PERIOD = 5e-9
+
+
+def converter_outputs(codes, delay, vdd=VDD):
+    """Clock and output bits of a converter whose sample k stands at the outputs from delay after edge k."""
+    time = np.arange(0, (len(codes) + 3) * PERIOD, 5e-12)
+    clock = np.where((time - 1e-9) % PERIOD < PERIOD / 2, vdd, 0.0) * (time >= 1e-9)
+    table = {"time": time, "clk": clock, "input": np.interp(time, [0, time[-1]], [0.0, 1.0])}
+    for position, name in enumerate(["d3", "d2", "d1", "d0"]):
+        wave = np.zeros_like(time)
+        for index, code in enumerate(codes):
+            bit = (code >> (3 - position)) & 1
+            wave[time >= 1e-9 + index * PERIOD + delay] = vdd * bit
+        table[name] = wave
+    return table
+
+
+def test_read_edges_pair_each_sample_with_a_later_edge():
+    taken, read = measure.read_edges([0.0, 5.0, 10.0, 15.0, 20.0], 2)
+    assert list(taken) == [0.0, 5.0, 10.0]
+    assert list(read) == [10.0, 15.0, 20.0]
+
+
+@pytest.mark.parametrize("edges, latency", [([0.0, 5.0, 10.0], 2), ([0.0, 5.0, 10.0, 15.0], 0)])
+def test_read_edges_refuse_too_few_edges_or_no_latency(edges, latency):
+    with pytest.raises(measure.MeasureError):
+        measure.read_edges(edges, latency)
+
+
+def test_first_and_last_edges_in_windows():
+    time = np.linspace(0, 10e-9, 10001)
+    waves = [edge(time, 2e-9) - edge(time, 3e-9), edge(time, 2.5e-9)]
+    assert measure.first_edges(time, waves, [1e-9, 6e-9], [5e-9, 9e-9], VDD)[0] == pytest.approx(2e-9, abs=2e-12)
+    assert np.isnan(measure.first_edges(time, waves, [1e-9, 6e-9], [5e-9, 9e-9], VDD)[1])
+    last = measure.last_edges(time, waves[::-1], [1e-9, 6e-9], [5e-9, 9e-9], VDD)
+    assert last == pytest.approx([3e-9, 6e-9], abs=2e-12)
+
+
+def test_thermometer_count_and_bubble():
+    assert measure.thermometer_count([VDD] * 7 + [0.0] * 8, VDD) == 7
+    assert measure.thermometer_count([0.0] * 15, VDD) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.thermometer_count([VDD] * 3 + [0.0] + [VDD] + [0.0] * 10, VDD)
+
+
+def test_codes_outside_the_allowed_sets():
+    allowed = [{0}, {7, 8}, {15}, {7, 8}]
+    assert measure.outside_allowed([0, 8, 15, 7], allowed) == []
+    assert measure.outside_allowed([0, 5, 15, 11], allowed) == [1, 3]
+    assert measure.outside_allowed([15, 8, 0, 7], allowed) == [0, 2]
+    with pytest.raises(measure.MeasureError):
+        measure.outside_allowed([0, 8], allowed)
+
+
+def test_samples_read_two_edges_after_the_sample():
+    from hulmux import post
+    codes = [3, 9, 1, 14, 6, 11, 0, 15]
+    # the code of sample k stands from 0.4 ns after edge k + 1
+    table = converter_outputs(codes, PERIOD + 0.4e-9)
+    _, _, found = post.samples(table, VDD)
+    assert list(found[:len(codes)]) == codes
+
+
+def test_samples_of_a_falling_edge_register_come_one_early():
+    from hulmux import post
+    codes = [3, 9, 1, 14, 6, 11, 0, 15]
+    # a register that launches on the falling edge, half a period after the sample
+    table = converter_outputs(codes, PERIOD / 2 + 0.4e-9)
+    _, _, found = post.samples(table, VDD)
+    assert list(found[:len(codes) - 1]) == codes[1:]
+
+
+def test_output_edges_follow_the_launching_edge():
+    from hulmux import post
+    codes = [3, 3, 12, 5]
+    table = converter_outputs(codes, PERIOD + 0.4e-9)
+    taken, _, _ = post.samples(table, VDD)
+    edges = post.output_edges(table, taken[:4], VDD)
+    # a changed code stands 0.4 ns after the next edge; a repeated one at that edge
+    assert edges[0] - taken[0] == pytest.approx(PERIOD + 0.4e-9, abs=1e-11)
+    assert edges[1] - taken[1] == pytest.approx(PERIOD, abs=1e-11)
+    assert edges[2] - taken[2] == pytest.approx(PERIOD + 0.4e-9, abs=1e-11)
