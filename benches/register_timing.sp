@@ -17,7 +17,8 @@ xclkgen clk en clkl clkr vdd 0 clkgen
 * latch inputs from 0.29 V through 10 kohm of rppd, as the preamp drives them
 * Each input moves 2 ns before its decision. For each control tap c of t2, t4, t8 and t12, and for 1 uV and
 * then 20 uV, four decisions: code 0, tap c at +level with the taps below it at +20 mV, code 15, tap c at -level.
-* 1 uV resolves after the old falling sampling edge at ss_cold and 20 uV just before it, with the encoder mid-step.
+* At ss_cold 1 uV resolves about 2.4 ns after clkl and 20 uV about 2 ns after, so a register that sampled half a
+* period after the decision would catch the encoder mid-step.
 * The far codes on either side of each slow decision make a hold race show as a wrong code too.
 .param cm=0.29
 .param t0=0.8n
