@@ -8,7 +8,8 @@ xmni enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 * header: L = 0.2 um leaks a quarter of a minimum-length device, about 29 to 47 ohm over corners
 xmhead vddsw enb vdd vdd sg13_lv_pmos w=96u l=0.2u ng=16
 * discharge in power-down, so the rail and everything on it rest at vss
-* Minimum length leaks least while enabled; 2 um empties the 10 pF in about 20 ns and sinks the header leakage.
+* Minimum length leaks least while enabled. 2 um takes the 10 pF below a tenth of vdd 27 ns after en falls at
+* ss_cold (13 ns at ff_hot) and holds it against the header leakage.
 xmdischarge vddsw enb vss vss sg13_lv_nmos w=2u l=0.13u
 * rail decoupling, four 2.4 pF plates
 xcdec1 vddsw vss cap_cmim w=40u l=40u

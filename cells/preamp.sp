@@ -23,7 +23,7 @@ xmsw bottom en vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * power-down: outputs, loads and tail held at vdd
 * The input pair is on with its gates near ground, so it ties the tail to the outputs, and the load switch is
-* the one device off. 0.15 um by 0.2 um adds about 0.2 fF to each output and leaks 0.15 nA while enabled.
+* the one device off. 0.15 um by 0.2 um costs 0.6 % of bandwidth and leaks about 0.15 nA at ff_hot while enabled.
 xmoffp outp en vdd vdd sg13_lv_pmos w=0.15u l=0.2u
 xmoffn outn en vdd vdd sg13_lv_pmos w=0.15u l=0.2u
 
