@@ -17,9 +17,9 @@ rinput input_source vin 50
 .save v(xdut.xclkgen.stack) v(xdut.xlat8.tail) v(xdut.t8) v(xdut.q0) v(xdut.xiso0.mid)
 .control
 option reltol=1e-3
-tran 100p 30n
+tran 100p 28n
 
-* levels at the end, after five clock periods in power-down
+* levels at the end, in the low phase of the fifth clock period in power-down
 let last = length(time) - 1
 let vddsw_mv = 1e3 * v(xdut.vddsw)[last]
 let outp1_mv = 1e3 * v(xdut.outp1)[last]
