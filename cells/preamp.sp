@@ -21,11 +21,15 @@ xrl2 outp bottom vss rppd w=1u l=41u
 * 3 um keeps the power-down leakage of the stack near 7 nA at ff_hot, for about 10 mV of drop.
 xmsw bottom en vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
-* power-down: outputs, loads and tail held at vdd
-* The input pair is on with its gates near ground, so it ties the tail to the outputs, and the load switch is
-* the one device off. 0.15 um by 0.2 um costs 0.6 % of bandwidth and leaks about 0.15 nA at ff_hot while enabled.
-xmoffp outp en vdd vdd sg13_lv_pmos w=0.15u l=0.2u
-xmoffn outn en vdd vdd sg13_lv_pmos w=0.15u l=0.2u
+* power-down: outputs, loads and tail held at vss
+* The latch inputs then rest at the level of their discharged rail, so no gate current lifts the latch nodes.
+* The tail pull-down takes the tail PMOS off-current, about 30 nA at ff_hot, the one path with one device off.
+* 0.15 um devices leave the outputs and tail within 1 % of their enabled capacitance.
+xmenp enb en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xmenn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmoffp outp enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmoffn outn enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmofftail tail enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * wiring
 cwinp inp vss 3f
@@ -34,4 +38,5 @@ cwtail tail vss 1f
 cwoutp outp vss 1f
 cwoutn outn vss 1f
 cwbottom bottom vss 1f
+cwenb enb vss 1f
 .ends preamp
