@@ -79,6 +79,62 @@ Preamplifier and bias loop
   amplifier's output stays within 0.37 to 0.52 V at every corner (schematic operating points of the
   ``preamp_ac`` deck at the four corners).
 
+Power-down state
+----------------
+
+In the first cut ``vddsw``, the preamp tails and outputs and every node behind the header were held only by
+leakage in power-down. ``powerdown_start`` (the whole converter started with ``en`` low) failed at ss_cold with
+the input at 0 V, with no operating point and every node NaN. That run was made on a scratch copy of the first
+cut with the new bench. The fixes put each node at a rail through a device that is on:
+
+- ``vddsw`` is discharged by a 2 um NMOS on the inverted enable, the one device on the rail that is on in
+  power-down. The 10 pF falls below a tenth of ``vdd`` 27 ns after ``en`` falls at ss_cold and 13 ns at ff_hot
+  (scratch run of the rail alone), so the second wake of ``wakeup`` starts from a partly discharged rail. Both
+  wakes gave the same time.
+- The first fix held the preamp outputs at ``vdd`` with small PMOS devices, so that the input pair tied the tail
+  high and the load switch was the one device off (0.39 uA at ff_hot). The latch input gates then sat at ``vdd``
+  while their rail was at 0 V, and gate current lifted the latch and register nodes to 5 to 135 mV at ss_cold
+  (118 mV on the latch-8 tail). Those nodes were held by leakage, and an operating point at ``reltol=1e-4`` at
+  ss_cold still needed the transient fallback. The outputs and the tail are now pulled to ``vss`` by 0.15 um
+  NMOS devices on a local inverted enable, so the switched domain sees 0 V at every input. Every node behind the
+  header then rests within microvolts of ``vss`` (5 uV on the latch-8 tail at ss_cold), and a scratch copy of
+  ``powerdown_start`` at ``reltol=1e-4`` converges at ss_cold and ff_hot with no note. The tail pull-down carries
+  the tail PMOS off-current, about 30 nA a preamp at ff_hot, so the power-down current at ff_hot rose from
+  0.37 uA to 0.62 uA (``powerdown``, ``signoff sim`` at ff_hot). Bandwidth fell by 0.8 % at tt and ff_hot
+  (``preamp_ac``), and the gain did not move.
+- The bias loop amplifier's sources and its ground return are pulled to ``vss``, so its input pair is off and
+  the old path from its tail through the pair into the held-low output is gone. The return pull-down leaves
+  the 2 um driver as the one device off, about 26 nA at ff_hot by the leakage table. A scratch operating point
+  of the bias cell alone at ff_hot gave 23.1 nA before and 41.2 nA after.
+- The clock gate's NMOS stack node is pulled to ``vss`` and the isolation gates' stack node is held at ``vdd``.
+
+``powerdown_start`` now holds ``vddsw`` at 0.0004 mV (tt), 0.000007 mV (ss_cold), 0.0017 mV (ss_hot) and
+0.024 mV (ff_hot), with the same levels for inputs of 0, 0.05 and 0.35 V, and no run of it shows a
+transient-fallback note (``signoff sim`` at every corner and input). The paths that now have one device off
+instead of two (the preamp tails and the bias driver) were sized from the
+leakage table, and the power-down row keeps more than three times its margin.
+
+Register timing
+---------------
+
+The first cut's register took the code on the falling edge of ``clkr``, 2.5 ns after the latches decide. A
+latch whose input is a few microvolts decides late, and on a control tap (``t2``, ``t4``, ``t8``, ``t12``) the
+register then caught the encoder mid-step and mixed two selections. ``register_timing`` on a scratch copy of the
+first cut gave 5 far-wrong codes at ss_cold (code 2 read for 3 or 4, 5 for 7 or 8, 10 for 11 or 12). They came
+from 20 uV inputs, which decide 1.89 to 2.14 ns after ``clkl`` and land the encoder mid-step at the sampling
+edge. At 1 uV the latches decided 2.38 to 2.46 ns after ``clkl``, after the edge, so the old register took the
+previous code cleanly, and the bench runs each control tap at both levels.
+
+The register now takes the code on the rising edge of ``clkr``, a full period after the decision, because the
+NOR SR stage holds ``t`` and ``tb`` until the next decision. ``register_timing`` gives no far-wrong code at
+any corner. The next decision must not reach the master before it closes. The hold margin on that bench is
+587 ps at ff_hot, 822 ps at tt, 1313 ps at ss_hot and 1342 ps at ss_cold, with ``clkr`` 22 to 35 ps ahead of
+``clkl``, so the clock path needed no change. These margins are from +-20 mV latch inputs, and a full-scale
+input would shorten the latch decision. A sample taken on rising edge k now stands at ``d3 ... d0`` one period
+plus 0.45 ns (ff_hot) to 1.03 ns (ss_cold) after that edge, and the receiver reads it on edge k+2. The ramp at
+tt with the new latency gave all 16 codes, no falling step and 0.054 LSB of DNL, with its first transition at
+73.7 mV as before.
+
 Latch, clock gate and register
 ------------------------------
 
@@ -131,8 +187,7 @@ Converter benches
 - The first ``ramp`` post-processing read the input at the ``vin`` pin, where kickback spikes between samples
   moved the window that drops the held ends of the ramp. The input level is now taken at the source ahead of its
   50 ohm, which carries no kickback and equals the settled pin voltage.
-- At ss_cold (-40 C) the operating point with ``en`` low finds no solution by gmin or source stepping, because
-  the switched rail and everything on it are held only by femtoamp leakage, and ngspice falls back to its
-  transient operating point. That state puts ``vddsw`` at 0.099 V, close to the DC solutions at tt (0.061 V) and
-  ff_hot (0.055 V), and the ``powerdown`` and first ``wakeup`` runs at ss_cold start from it. The other three
-  corners converge by gmin stepping.
+- At ss_cold (-40 C) the first cut's operating point with ``en`` low found no solution by gmin or source
+  stepping, because the switched rail and everything on it were held only by femtoamp leakage, and ngspice fell
+  back to its transient operating point (0.099 V on ``vddsw``). This was a floating-node defect, and the section
+  on the power-down state gives its fix.
