@@ -35,6 +35,7 @@ let bias_mirror_mv = 1e3 * v(xdut.xbias.xcore.mirror)[last]
 let clock_stack_mv = 1e3 * v(xdut.xclkgen.stack)[last]
 let latch8_tail_mv = 1e3 * v(xdut.xlat8.tail)[last]
 let t8_mv = 1e3 * v(xdut.t8)[last]
+let q0_mv = 1e3 * v(xdut.q0)[last]
 let isolation_stack_mv = 1e3 * v(xdut.xiso0.mid)[last]
 echo "vddsw_mv = $&vddsw_mv"
 echo "outp1_mv = $&outp1_mv"
@@ -50,6 +51,7 @@ echo "bias_mirror_mv = $&bias_mirror_mv"
 echo "clock_stack_mv = $&clock_stack_mv"
 echo "latch8_tail_mv = $&latch8_tail_mv"
 echo "t8_mv = $&t8_mv"
+echo "q0_mv = $&q0_mv"
 echo "isolation_stack_mv = $&isolation_stack_mv"
 .endc
 .end

@@ -28,11 +28,17 @@ xmna nq a mid vss sg13_lv_nmos w=0.5u l=0.13u
 xmne mid en vss vss sg13_lv_nmos w=0.5u l=0.13u
 * hold the stack node at vdd in power-down, where a on the discharged rail turns both NMOS off
 xmmid mid en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+* hold the input at vss in power-down
+* Nothing on the dead rail drives a, and the gate current of xmpa, whose channel sits at vdd, lifted it to 135 mV.
+xmenp enb en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xmenn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmhold a enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 * output inverter sized for the 20 fF pin load
 xmpo y nq vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmno y nq vss vss sg13_lv_nmos w=1u l=0.13u
 cw1 nq vss 1f
 cw2 mid vss 1f
+cw3 enb vss 1f
 .ends hulmux_isolation
 
 .subckt hulmux vin vrefp vrefn clk en d3 d2 d1 d0 vdd vss

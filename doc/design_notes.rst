@@ -107,6 +107,15 @@ cut with the new bench. The fixes put each node at a rail through a device that 
   the 2 um driver as the one device off, about 26 nA at ff_hot by the leakage table. A scratch operating point
   of the bias cell alone at ff_hot gave 23.1 nA before and 41.2 nA after.
 - The clock gate's NMOS stack node is pulled to ``vss`` and the isolation gates' stack node is held at ``vdd``.
+- With the preamp outputs low, the register outputs (the isolation gates' inputs) still rested at 135 mV at
+  ss_cold, lifted by the gate current of each isolation gate's input PMOS, whose channel sits at ``vdd``. With
+  the extracted encoder in place, ``wakeup`` at ss_cold then stopped 3.5 ns after the first enable with
+  "timestep too small" on ``vdd``, while the schematic encoder, or the outputs held high, each ran. Each
+  isolation gate now holds its input at ``vss`` with a 0.15 um NMOS on its own inverted enable. The register
+  outputs rest at -0.006 uV at ss_cold, and ``wakeup`` runs through both wakes.
+- ``wakeup`` at ss_cold gives 36.0 ns on both wakes, against 26.0 ns with the outputs held at ``vdd`` and the same
+  register. The preamps give code 0 until the sample at 30 ns, because the bias loop now starts with its replica
+  output at 0 V. This is within the 100 ns wake-up budget.
 
 ``powerdown_start`` now holds ``vddsw`` at 0.0004 mV (tt), 0.000007 mV (ss_cold), 0.0017 mV (ss_hot) and
 0.024 mV (ff_hot), with the same levels for inputs of 0, 0.05 and 0.35 V, and no run of it shows a
