@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked
 concrete cases by hand, and nothing was simulated in the review. A second reading of the plan added two more
-cases (the last two rows). Each row gives the failing case, its severity, the fix taken into the design, and the
-bench or test that covers it. A row whose cover is not built yet is listed in ``signoff/pending``.
+cases. The first cut of the whole converter was then read as a design review reads it, with short simulations of
+its netlists at single corners, and its findings form the second table. Each row gives the failing case, its
+severity, the fix taken into the design, and the bench or test that covers it. A row whose cover is not built yet
+is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -74,3 +76,54 @@ bench or test that covers it. A row whose cover is not built yet is listed in ``
        real header and its decoupling. The header and its 9.6 pF are held to a droop budget of 5 % of the
        supply at the slow corners.
      - ``encoder_delay`` at ss_cold and ss_hot, and row ``rail_droop`` on the droop it prints.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Power-down leaves nodes to leakage. At ss_cold with ``en`` low and the input at 0 or 0.05 V no operating
+       point exists, and ``vddsw`` rests anywhere from 0.06 to 0.37 V, so every wake starts from an accident of
+       leakage.
+     - Serious
+     - ``vddsw`` is discharged by an NMOS on the inverted enable, the preamp outputs and tails, the bias
+       amplifier's sources and return, the clock gate's stack node and the isolation gates' inputs are pulled to
+       ``vss``, and the isolation stack node to ``vdd``, each sized from the leakage table.
+     - ``powerdown_start`` at every corner with the input at 0, 0.05 and 0.35 V, row ``powerdown_rail``, and no
+       transient-fallback note in the sign-off run. ``powerdown`` still holds ``powerdown_current``.
+   * - A latch decision of a few microvolts reaches the register after it samples on the falling edge, and on a
+       control tap the register mixes two selections (code 2 read for 3 or 4).
+     - Serious
+     - The register takes the code on the rising edge, a full period after the decision, while the NOR SR stage
+       holds it. The latency grows to one period plus the register delay, read on the second edge.
+     - ``register_timing`` at every corner, with each control tap's latch at 1 and 20 uV, and row
+       ``register_sparkle``. It also prints the hold margin of the next decision.
+   * - Offset is measured on tap 1 alone, while tap 15 gives more (2.17 against 2.13 mV at ss_hot).
+     - Moderate
+     - ``offset`` searches a tap-1 and a tap-15 comparator together in each run, on the real ladder and bias.
+     - ``offset`` at tt, ss_cold and ss_hot, rows ``offset_sigma`` and ``offset_sigma_tap15``, and the
+       300-sample run (``make offset300``).
+   * - The sign-off run is CPU-bound and will pass its 30 minutes with the coming work.
+     - Moderate
+     - Cheaper offset searches and step caps where nothing switches, an encoder-alone bench for the drawn
+       encoder, and the configurations run side by side.
+     - The CPU table that CI prints and the README keeps.
+   * - A layout fault tested on a GDS built from the clean script would not fail LVS.
+     - Serious for the fault
+     - The fault entry rebuilds the layout from the patched script, which still writes a GDS.
+     - Fault ``encoder_wiring`` in ``signoff/encoder.toml``, caught by ``lvs``.
+   * - Doubling an end segment of the ladder widens only code 0 or 15 and escapes the yield row.
+     - Serious for the fault
+     - The planted slip doubles an inner segment.
+     - Not built yet: the fault entry on ``model_yield``.
+   * - The drawn encoder's extraction drops the routes to and from it, while each ``t`` line counted 5 fF twice.
+     - Moderate
+     - The latch keeps its 5 fF on ``t`` and ``tb`` as the route, and the routes from the encoder to the register
+       are capacitors at the level above, sized from the floorplan.
+     - ``encoder_delay`` on the extracted encoder at ss_cold and ss_hot.
