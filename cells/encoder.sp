@@ -10,7 +10,8 @@
 
 * level 1, TCMUX1 with own control inverters
 * near-minimum bodies (0.3 um single NMOS); control devices are doubled and their inverters are 2.5x,
-* because a control path has one stage more than a data path
+* because a control path has one stage more than a data path. z1_8 has a 0.6 um single NMOS to pull
+* down its 7 fF bus to the b2 row on 0000 to 1111.
 xmdx1_6p dx1_6 t6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xmdx1_6n dx1_6 t6 vss vss sg13_lv_nmos w=0.75u l=0.13u
 xmx1_6ns x1_6 t7 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -40,7 +41,7 @@ xmx1_14ps x1_14 t15 x1_14p vdd sg13_lv_pmos w=1.2u l=0.13u
 
 xmdz1_8p dz1_8 t8 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xmdz1_8n dz1_8 t8 vss vss sg13_lv_nmos w=0.75u l=0.13u
-xmz1_8ns z1_8 t12 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmz1_8ns z1_8 t12 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmz1_8nc z1_8 dz1_8 z1_8n vss sg13_lv_nmos w=1.2u l=0.13u
 xmz1_8nd z1_8n t4 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmz1_8pd z1_8p t4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
@@ -49,7 +50,9 @@ xmz1_8ps z1_8 t12 z1_8p vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * level 1 on the slow control steps, upsized
 * x1_2 starts the b0 path of 0001 to 0010 and y1_12 the b1 path of 1100 to 1011, the two slowest
-* control paths, so these bodies are 2.5x with 3x control inverters; y1_4 is 1.5x for 0011 to 0100
+* control paths, so these bodies are 2.5x with 3x control inverters; y1_4 is 1.5x for 0011 to 0100.
+* The single NMOS of y1_12 (1.5 um) and y1_4 (0.9 um) pulls down the 8 fF y bus on 0000 to 1111,
+* where b1 is the last bit. Only the NMOS is widened, so t14 and t6 gain 0.6 fF each.
 xmdx1_2p dx1_2 t2 vdd vdd sg13_lv_pmos w=1.8u l=0.13u
 xmdx1_2n dx1_2 t2 vss vss sg13_lv_nmos w=0.9u l=0.13u
 xmx1_2ns x1_2 t3 vss vss sg13_lv_nmos w=0.75u l=0.13u
@@ -61,7 +64,7 @@ xmx1_2ps x1_2 t3 x1_2p vdd sg13_lv_pmos w=3u l=0.13u ng=2
 
 xmdy1_12p dy1_12 t12 vdd vdd sg13_lv_pmos w=1.8u l=0.13u
 xmdy1_12n dy1_12 t12 vss vss sg13_lv_nmos w=0.9u l=0.13u
-xmy1_12ns y1_12 t14 vss vss sg13_lv_nmos w=0.75u l=0.13u
+xmy1_12ns y1_12 t14 vss vss sg13_lv_nmos w=1.5u l=0.13u
 xmy1_12nc y1_12 dy1_12 y1_12n vss sg13_lv_nmos w=3u l=0.13u ng=2
 xmy1_12nd y1_12n t10 vss vss sg13_lv_nmos w=1.5u l=0.13u
 xmy1_12pd y1_12p t10 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
@@ -70,7 +73,7 @@ xmy1_12ps y1_12 t14 y1_12p vdd sg13_lv_pmos w=3u l=0.13u ng=2
 
 xmdy1_4p dy1_4 t4 vdd vdd sg13_lv_pmos w=1.8u l=0.13u
 xmdy1_4n dy1_4 t4 vss vss sg13_lv_nmos w=0.9u l=0.13u
-xmy1_4ns y1_4 t6 vss vss sg13_lv_nmos w=0.45u l=0.13u
+xmy1_4ns y1_4 t6 vss vss sg13_lv_nmos w=0.9u l=0.13u
 xmy1_4nc y1_4 dy1_4 y1_4n vss sg13_lv_nmos w=1.8u l=0.13u
 xmy1_4nd y1_4n t2 vss vss sg13_lv_nmos w=0.9u l=0.13u
 xmy1_4pd y1_4p t2 vdd vdd sg13_lv_pmos w=1.8u l=0.13u
@@ -82,6 +85,7 @@ xmy1_4ps y1_4 t6 y1_4p vdd sg13_lv_pmos w=1.8u l=0.13u
 * The latch's qb moves a NOR delay after a falling t and before a rising one. Each control inverter
 * from qb therefore has a 1 um NMOS and a weak 0.3/0.2 um PMOS, so it sees a rising qb early and a
 * falling qb late, which pulls both cases toward the data paths.
+* The data PMOS pair of y2_8 is 3.6 um to raise y2_8 and its bus quickly on 0000 to 1111.
 xmcx2_12p cx2_12 tb12 vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 xmcx2_12n cx2_12 tb12 vss vss sg13_lv_nmos w=1u l=0.13u
 xmx2_12ns x2_12 x1_10 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -105,15 +109,16 @@ xmcy2_8n cy2_8 tb8 vss vss sg13_lv_nmos w=1u l=0.13u
 xmy2_8ns y2_8 y1_4 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmy2_8nc y2_8 cy2_8 y2_8n vss sg13_lv_nmos w=1.2u l=0.13u
 xmy2_8nd y2_8n y1_12 vss vss sg13_lv_nmos w=1.2u l=0.13u
-xmy2_8pd y2_8p y1_12 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xmy2_8pd y2_8p y1_12 vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2
 xmy2_8pc y2_8p cy2_8 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xmy2_8ps y2_8 y1_4 y2_8p vdd sg13_lv_pmos w=2.4u l=0.13u
+xmy2_8ps y2_8 y1_4 y2_8p vdd sg13_lv_pmos w=3.6u l=0.13u ng=2
 
 * level 3, TCMUX1, 2.5x for the b0 output inverter
-* t8 reaches b0 through only three stages, so the control inverter is kept under minimum drive
+* t8 reaches b0 through only three stages, so the control inverter is kept under minimum drive.
+* The single NMOS is 1.5 um to pull x3_8 down through its 8 fF of wire on 0000 to 1111.
 xmdx3_8p dx3_8 t8 vdd vdd sg13_lv_pmos w=0.36u l=0.13u
 xmdx3_8n dx3_8 t8 vss vss sg13_lv_nmos w=0.18u l=0.13u
-xmx3_8ns x3_8 x2_12 vss vss sg13_lv_nmos w=0.75u l=0.13u
+xmx3_8ns x3_8 x2_12 vss vss sg13_lv_nmos w=1.5u l=0.13u
 xmx3_8nc x3_8 dx3_8 x3_8n vss sg13_lv_nmos w=1.5u l=0.13u
 xmx3_8nd x3_8n x2_4 vss vss sg13_lv_nmos w=1.5u l=0.13u
 xmx3_8pd x3_8p x2_4 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
@@ -124,28 +129,27 @@ xmx3_8ps x3_8 x2_12 x3_8p vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xmb0p b0 x3_8 vdd vdd sg13_lv_pmos w=2.1u l=0.13u
 xmb0n b0 x3_8 vss vss sg13_lv_nmos w=1.05u l=0.13u
 
-* b1 delay inverters, 1.24x and 2.25x, near the equal-effort sizes
-xmb1d1p b1d1 y2_8 vdd vdd sg13_lv_pmos w=0.74u l=0.13u
-xmb1d1n b1d1 y2_8 vss vss sg13_lv_nmos w=0.37u l=0.13u
+* b1 delay inverters, 2x and 2.25x, near the equal-effort sizes on the extracted y2_8 wire
+xmb1d1p b1d1 y2_8 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmb1d1n b1d1 y2_8 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmb1p b1 b1d1 vdd vdd sg13_lv_pmos w=1.35u l=0.13u
 xmb1n b1 b1d1 vss vss sg13_lv_nmos w=0.67u l=0.13u
 
-* b2 delay inverters, trimmed down from 1.3x and 1.8x to 1x and 1x to match b0
-* the long NMOS delays the falling b2, which is otherwise early on 1100 to 1011
+* b2 delay inverters, 1x and 1.5x, trimmed to bring the falling b2 of 1111 to 0000 in line with b3
 xmb2d1p b2d1 z1_8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmb2d1n b2d1 z1_8 vss vss sg13_lv_nmos w=0.15u l=0.3u
-xmb2d2p b2d2 b2d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmb2d2n b2d2 b2d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmb2d1n b2d1 z1_8 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmb2d2p b2d2 b2d1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u
+xmb2d2n b2d2 b2d1 vss vss sg13_lv_nmos w=0.45u l=0.13u
 xmb2p b2 b2d2 vdd vdd sg13_lv_pmos w=1.62u l=0.13u
 xmb2n b2 b2d2 vss vss sg13_lv_nmos w=0.81u l=0.13u
 
-* b3 delay inverters, trimmed down from 1x, 1.3x and 1.8x to 0.5x, 0.5x and 1x to match b0
-xmb3d1p b3d1 t8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmb3d1n b3d1 t8 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmb3d2p b3d2 b3d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmb3d2n b3d2 b3d1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* b3 delay inverters, 1x with the NMOS of the first and third at 1.5x, trimmed to match b1 on 0000 to 1111
+xmb3d1p b3d1 t8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmb3d1n b3d1 t8 vss vss sg13_lv_nmos w=0.45u l=0.13u
+xmb3d2p b3d2 b3d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmb3d2n b3d2 b3d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmb3d3p b3d3 b3d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmb3d3n b3d3 b3d2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmb3d3n b3d3 b3d2 vss vss sg13_lv_nmos w=0.45u l=0.13u
 xmb3p b3 b3d3 vdd vdd sg13_lv_pmos w=1.62u l=0.13u
 xmb3n b3 b3d3 vss vss sg13_lv_nmos w=0.81u l=0.13u
 .ends encoder

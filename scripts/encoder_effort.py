@@ -19,12 +19,18 @@ PN_RATIO = 2.0
 # Time constant at ss_cold, 1.08 V: a fan-out-of-4 inverter chain gave 118 ps, which is 5 tau
 TAU_PS = 118.0 / 5
 
-# Wire estimates (fF)
-WIRE_INNER = 1.0
-WIRE_BIT = 5.0
+# Extracted wiring of each net (fF), and of a bit with its route to the register
+WIRE = {
+    "x1_14": 6.8, "x2_12": 6.8, "x3_8": 8.5, "y1_12": 8.3, "y2_8": 7.3, "b1d1": 2.7, "z1_8": 6.8,
+    "b2d1": 2.3, "b2d2": 2.4, "b3d1": 2.3, "b3d2": 2.3, "b3d3": 2.3,
+    "dx1_14": 3.9, "dx1_10": 4.7, "dx1_6": 4.4, "dx1_2": 5.6, "cx2_12": 3.3, "cx2_4": 3.7, "dx3_8": 3.6,
+    "dy1_12": 5.0, "dy1_4": 5.3, "cy2_8": 3.6, "dz1_8": 3.8,
+}
+WIRE_BIT = 1.5 + 1.2
 
-# First-level gates stay near minimum to keep the latch loads small
-FIRST_DRIVE = 1.0
+# First-level drive of each path, kept small because the latches drive the thermometer lines.
+# y1_12 is 2.5x because it also starts the slow b1 control step.
+FIRST_DRIVE = {"b0": 1.0, "b1": 2.5, "b2": 1.0, "b3": 1.0}
 
 UNIT_CAP = UNIT_NMOS * CAP_NMOS + PN_RATIO * UNIT_NMOS * CAP_PMOS
 
@@ -95,25 +101,27 @@ def flop_input_cap():
     return gate_cap + wire + junction
 
 
-def size_path(stages, load):
-    """Equal stage effort with the first stage fixed: bisect on the stage effort f."""
-    def backward(f):
-        drives = []
-        c_out = load
-        for kind, _ in reversed(stages):
-            drive = c_out / (f * UNIT_CAP)
-            drives.insert(0, drive)
-            c_out = pin_effort(kind) * drive * UNIT_CAP + WIRE_INNER
-        return drives
+def stage_load(stages, drives, index, load):
+    if index == len(stages) - 1:
+        return load
+    return WIRE[stages[index][1]] + pin_effort(stages[index + 1][0]) * drives[index + 1] * UNIT_CAP
 
-    low, high = 0.5, 50.0
-    for _ in range(80):
-        f = math.sqrt(low * high)
-        if backward(f)[0] > FIRST_DRIVE:
-            low = f
-        else:
-            high = f
-    return f, backward(f)
+
+def size_path(stages, load, first):
+    """Least path delay with the first drive fixed and the extracted wire on every inner net.
+
+    The delay is stationary where each drive is the geometric mean of its driver's drive and its
+    own load over its logical effort. Without wire this is equal stage effort, but a wire-loaded
+    net takes a larger stage effort on its driver.
+    """
+    drives = [first] * len(stages)
+    for _ in range(200):
+        for index in range(1, len(stages)):
+            out = stage_load(stages, drives, index, load)
+            drives[index] = math.sqrt(drives[index - 1] * out / (pin_effort(stages[index][0]) * UNIT_CAP))
+    efforts = [pin_effort(kind) * stage_load(stages, drives, index, load) / (drive * UNIT_CAP)
+               for index, ((kind, _), drive) in enumerate(zip(stages, drives))]
+    return efforts, drives
 
 
 def main():
@@ -122,22 +130,19 @@ def main():
     print(f"  TCMUX logical effort: single pin {EFFORT['tcmux_single']:.2f}, data and control pins "
           f"{EFFORT['tcmux_series']:.2f}, parasitic {PARASITIC['tcmux']:.2f}")
     load = WIRE_BIT + flop_input_cap()
-    print(f"  bit load: {WIRE_BIT:.0f} fF wire and flip-flop, {load:.2f} fF")
+    print(f"  bit load: {WIRE_BIT:.1f} fF wire and the flip-flop, {load:.2f} fF")
     print()
 
-    print(f"{'path':5} {'G':>5} {'H':>5} {'F':>6} {'f':>5} {'drives (x unit)':>28} {'tau':>6} {'ps':>5}")
+    print(f"{'path':5} {'first':>5} {'stage efforts':>24} {'drives (x unit)':>24} {'tau':>6} {'ps':>5}")
     results = {}
     for name, stages in PATHS.items():
-        f, drives = size_path(stages, load)
-        logical = math.prod(pin_effort(kind) for kind, _ in stages)
-        electrical = load / (pin_effort(stages[0][0]) * FIRST_DRIVE * UNIT_CAP)
-        path_effort = f ** len(stages)
-        delay = sum(f + PARASITIC[kind] for kind, _ in stages)
-        results[name] = (f, drives)
+        efforts, drives = size_path(stages, load, FIRST_DRIVE[name])
+        delay = sum(f + PARASITIC[kind] for f, (kind, _) in zip(efforts, stages))
+        results[name] = (efforts, drives)
+        effort_text = " ".join(f"{f:5.2f}" for f in efforts)
         drive_text = " ".join(f"{d:5.2f}" for d in drives)
-        print(f"{name:5} {logical:5.2f} {electrical:5.2f} {path_effort:6.1f} {f:5.2f} {drive_text:>28} "
-              f"{delay:6.1f} {delay * TAU_PS:5.0f}")
-    print("  F includes the inner wires: it is f to the number of stages, not G*H")
+        print(f"{name:5} {FIRST_DRIVE[name]:5.2f} {effort_text:>24} {drive_text:>24} {delay:6.1f} {delay * TAU_PS:5.0f}")
+    print("  the stage driving a long wire takes the larger effort, so the stage efforts are unequal")
     print()
 
     print(f"{'gate':8} {'drive':>6} {'NMOS single/series um':>22} {'PMOS um':>8}")
@@ -152,9 +157,9 @@ def main():
 
     print(f"{'control':8} {'drive':>6} {'NMOS um':>8} {'PMOS um':>8}")
     for name, (path, stage) in CONTROLS.items():
-        f, drives = results[path]
-        pin = EFFORT["tcmux_series"] * drives[stage] * UNIT_CAP + WIRE_INNER
-        drive = max(pin / (f * UNIT_CAP), 0.5)
+        efforts, drives = results[path]
+        pin = EFFORT["tcmux_series"] * drives[stage] * UNIT_CAP + WIRE[name]
+        drive = max(pin / (efforts[stage] * UNIT_CAP), 0.5)
         print(f"{name:8} {drive:6.2f} {UNIT_NMOS * drive:8.2f} {PN_RATIO * UNIT_NMOS * drive:8.2f}")
     print()
     print("These are the starting sizes. The delay inverters and the control devices are then trimmed "
