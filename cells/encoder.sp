@@ -52,7 +52,7 @@ xmz1_8ps z1_8 t12 z1_8p vdd sg13_lv_pmos w=1.2u l=0.13u
 * x1_2 starts the b0 path of 0001 to 0010 and y1_12 the b1 path of 1100 to 1011, the two slowest
 * control paths, so these bodies are 2.5x with 3x control inverters; y1_4 is 1.5x for 0011 to 0100.
 * The single NMOS of y1_12 (1.5 um) and y1_4 (0.9 um) pulls down the 8 fF y bus on 0000 to 1111,
-* where b1 is the last bit. Only the NMOS is widened, so t14 and t6 gain 0.6 fF each.
+* where b1 is the last bit. Only the NMOS is widened, so t14 gains 1 fF and t6 0.6 fF.
 xmdx1_2p dx1_2 t2 vdd vdd sg13_lv_pmos w=1.8u l=0.13u
 xmdx1_2n dx1_2 t2 vss vss sg13_lv_nmos w=0.9u l=0.13u
 xmx1_2ns x1_2 t3 vss vss sg13_lv_nmos w=0.75u l=0.13u
