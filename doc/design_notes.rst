@@ -179,6 +179,47 @@ ss_cold unless another corner is named.
 - With the single-input PMOS of each TCMUX at the supply end, the data paths were 150 ps slower than with it at
   the output, where it now sits.
 
+Encoder layout
+--------------
+
+``layout/encoder.py`` places the kit's PCells a row per selection level with bus strips between the gate groups,
+and wires them in Metal1 and Metal2. The figures below are from ``signoff run signoff/encoder.toml`` and
+``signoff sim signoff/hulmux.toml encoder_delay`` on the extracted netlist, at ss_cold unless ss_hot is named.
+
+- The first placement ran every net that changes rows to one strip beside the rows, with 0.8 um after each
+  device and a 0.5 um track pitch. ``encoder_alone`` gave 1122 ps, with 17 to 39 fF on the level-1 outputs.
+  Four bus strips between the gate groups, with each gate facing the strip that it feeds and 0.25 um after each
+  device, gave 637 ps.
+- At a 0.5 um track pitch the coupling between lines that switch the opposite way was up to 13 fF (``t8``
+  against ``z1_8``). A 0.8 um pitch gave 543 ps, and 1.0 um gave no more.
+- With the ``b3`` chain first after its strip, ``y2_8`` grew longer (583 ps). The output row is now ordered
+  ``b1d1``, ``b1``, ``b0``, then the ``b3`` chain.
+- Tap contacts at the ends of the tap strips broke Cnt.c and Cnt.g2 because of a wrong contact count.
+- The first drawn encoder took 545 and 513 ps alone (ss_cold, ss_hot) and 581 and 547 ps in ``encoder_delay``,
+  so the margin to 600 ps was 19 ps. The extraction put 8 to 15 fF on each ``t`` line and level-1 output,
+  against the 5 and 1 fF estimated, and the near-minimum gates sized for the estimates were too weak. The gates
+  that pull the long buses were widened on the NMOS side only (``y1_12``, ``y1_4``, ``z1_8``, ``x3_8``),
+  ``y2_8``'s data PMOS pair and the ``b1``, ``b2`` and ``b3`` delay chains were resized, and ``x3_8`` moved
+  into the output row beside ``b0``, which removed a row. The delay is now 415 and 405 ps alone and 455 and
+  443 ps in ``encoder_delay``, with 247 fF of wiring on 4749 um2.
+- A first resize widened ``b3d1`` and did not speed the rising ``b3`` (517 to 514 ps), because ``b3d2``'s 0.3 um
+  PMOS held it back. That PMOS is now 0.6 um.
+- ``scripts/encoder_effort.py`` at equal stage effort from a fixed first drive shrank every later stage below
+  the first once the inner nets carried 7 to 9 fF, and predicted 883 ps. It now sizes each stage for least
+  delay with its net's extracted wire, which is equal stage effort when there is no wire. Its delay column
+  still reads high (1081 ps for ``b0`` against about 400 ps simulated), because the time constant taken from a
+  fan-out-of-4 chain overstates these stages.
+- The ``t`` lines still carry the most wire (13.9 fF on ``t8``, 11.9 on ``t14``), mostly row-1 tracks and
+  coupling to the stubs they cross. The control steps are slower than the steps that the row covers: 1100 to
+  1011 takes 665 ps in ``encoder_delay``, well within the 5 ns that the rising-edge register allows.
+- The skew stays above its 100 ps stretch target (216 and 193 ps alone, 223 and 200 ps in ``encoder_delay``).
+  0111 to 1000 brings ``b2`` through the ``dz1_8`` chain at 588 ps while ``b1`` is early at 372 ps, and 1100 to
+  1011 brings ``b0`` through the ``cx2_12`` path at 640 ps. The rest comes from the NOR SR stage, whose ``qb``
+  leads a rising ``t`` by about 256 ps.
+- The routes from the encoder to the register are 1.2 fF each at the level above. The register sits above the
+  encoder's output edge, about 15 um of 0.2 um Metal2 from the bits, at 80 aF/um from the kit's Magic
+  extraction rules (worst case: 19.56 aF/um2 of area and 38.04 aF/um of fringe on each side).
+
 Converter benches
 -----------------
 
