@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= ramp
 RUNS := build/signoff/hulmux.sim
 
-.PHONY: converter test bench signoff check layout
+.PHONY: converter test bench signoff check layout crossings
 
 # whole converter at typical, slow ramp, transfer curve
 converter:
@@ -20,6 +20,12 @@ layout:
 doc/encoder_layout.png: layout/picture.py
 	$(MAKE) layout
 	$(KLAYOUT) -r layout/picture.py
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS := ff_cold_1v32,ff_hot_1v08,ss_cold_1v32,ss_hot_1v32,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
+crossings: layout
+	signoff sim scripts/crossings.toml preamp_ac bias_loop latch_hold powerdown_start encoder_delay \
+	  --corner $(CROSSINGS) -j 3 --out build/crossings
 
 # measurement tests
 test:
