@@ -20,11 +20,21 @@ test:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# every configuration, whole
+# every configuration, whole, side by side
+# Each run's lines carry its configuration's name, and its exit code goes to a file because a pipe would hide it.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	@test -n "$(CONFIGS)" || { echo "no configuration under signoff/"; exit 1; }
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/signoff-$$name.status; \
+	  echo "signoff run $$config"; \
+	  { signoff run $$config 2>&1; echo $$? > build/signoff-$$name.status; } | sed -u "s/^/$$name: /" & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); code=$$(cat build/signoff-$$name.status 2>/dev/null || echo none); \
+	  echo "signoff run $$config: exit $$code"; [ "$$code" = 0 ] || status=1; \
 	done; exit $$status
 
 # what CI runs

@@ -108,7 +108,7 @@ cpin3 d3 0 20f
 .save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(b3) v(b2) v(b1) v(b0) v(clkl) v(vddsw)
 
 .control
-tran 5p 83n
+tran 20p 83n
 
 * write the waveforms for hulmux.post, and the rail apart from them
 wrdata encoder_delay.dat v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(b3) v(b2) v(b1) v(b0) v(clkl)

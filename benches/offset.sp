@@ -1,4 +1,4 @@
-Hulmux comparator offset at the tap-1 common mode
+Hulmux comparator offset at taps 1 and 15
 
 * supply, references and enable
 vsupply supply 0 {vdd}
@@ -10,8 +10,10 @@ rrefn refn_source vrefn 20
 ven enable_source 0 {vdd}
 ren enable_source en 100
 
-* clock: one decision at 2.5 ns, read before the clock falls
-vclock clock_source 0 pulse(0 {vdd} 2.4375n 125p 125p {0.5/fclk-125p} {1/fclk})
+* clock: one decision at 0.3 ns, read 2.3 ns later
+* Each transient starts from its own operating point with the new inputs, so nothing needs time to settle
+* before the edge. The read waits 2.3 ns because a latch with 1 uV at its input takes 2.26 ns at ss_cold.
+vclock clock_source 0 pulse(0 {vdd} 0.2375n 125p 125p {0.5/fclk-125p} {1/fclk})
 rclock clock_source clk 50
 
 * reference and bias as in the converter
@@ -19,57 +21,93 @@ xladder vrefp vrefn en tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 
 xbias en tap8 tap13 vbp vdd 0 bias
 xclkgen clk en clkl clkr vdd 0 clkgen
 
-* comparator under test
-vinput input_source 0 {vrefn + (vrefp - vrefn)/16}
-rinput input_source vin 50
-xpre vin tap1 vbp en outp outn vdd 0 preamp
-xlatch outp outn clkl q qb vdd 0 latch
-
-* three encoder gate inputs on each latch output
+* three encoder gate inputs on q, one on qb
+.subckt gate_loads q qb vdd vss
 xmpq1 nq1 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmnq1 nq1 q 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xmnq1 nq1 q vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmpq2 nq2 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmnq2 nq2 q 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xmnq2 nq2 q vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmpq3 nq3 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmnq3 nq3 q 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xmnq3 nq3 q vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmpb1 nb1 qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmnb1 nb1 qb 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xmnb1 nb1 qb vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends gate_loads
 
-.save v(q) v(tap1) v(vdd)
+* comparator on tap 1
+vinput1 input1_source 0 {vrefn + (vrefp - vrefn)/16}
+rinput1 input1_source vin1 50
+xpre1 vin1 tap1 vbp en outp1 outn1 vdd 0 preamp
+xlatch1 outp1 outn1 clkl q1 qb1 vdd 0 latch
+xload1 q1 qb1 vdd 0 gate_loads
+
+* comparator on tap 15
+vinput15 input15_source 0 {vrefn + 15*(vrefp - vrefn)/16}
+rinput15 input15_source vin15 50
+xpre15 vin15 tap15 vbp en outp15 outn15 vdd 0 preamp
+xlatch15 outp15 outn15 clkl q15 qb15 vdd 0 latch
+xload15 q15 qb15 vdd 0 gate_loads
+
+.save v(q1) v(q15) v(tap1) v(tap15) v(vdd)
+
+* Newton from the zero start never converges on this deck (its nodes go to NaN), so every operating point
+* goes straight to gmin stepping instead of first spending 100 iterations on it.
+.option noopiter
+
 .control
 op
 let tap = v(tap1)
+set tap1 = "$&tap"
+let tap = v(tap15)
+set tap15 = "$&tap"
 let half = 0.5 * v(vdd)
-set tap = "$&tap"
 set half = "$&half"
 
-* bisect the input twice over +-20 mV, stepping the source without a reload, so both searches see one sample
+* bisect both inputs together over +-16 mV in 10 steps, 31 uV at the end
+* The search runs twice without a reload, so both searches see one mismatch sample.
 set searches = ( first second )
 foreach search $searches
-  let bound = $tap - 0.02
-  set low = "$&bound"
-  let bound = $tap + 0.02
-  set high = "$&bound"
-  repeat 11
-    let middle = ($low + $high) / 2
-    set middle = "$&middle"
-    alter vinput dc = $middle
-    tran 20p 4.8n
-    let decision = v(q)[length(v(q)) - 1]
+  let bound = $tap1 - 0.016
+  set low1 = "$&bound"
+  let bound = $tap1 + 0.016
+  set high1 = "$&bound"
+  let bound = $tap15 - 0.016
+  set low15 = "$&bound"
+  let bound = $tap15 + 0.016
+  set high15 = "$&bound"
+  repeat 10
+    let middle = ($low1 + $high1) / 2
+    set middle1 = "$&middle"
+    let middle = ($low15 + $high15) / 2
+    set middle15 = "$&middle"
+    alter vinput1 dc = $middle1
+    alter vinput15 dc = $middle15
+    tran 20p 2.6n 0 100p
+    let decision = v(q1)[length(v(q1)) - 1]
     if decision > $half
-      set high = "$middle"
+      set high1 = "$middle1"
     else
-      set low = "$middle"
+      set low1 = "$middle1"
+    end
+    let decision = v(q15)[length(v(q15)) - 1]
+    if decision > $half
+      set high15 = "$middle15"
+    else
+      set low15 = "$middle15"
     end
     destroy all
   end
-  let threshold = ($low + $high) / 2
-  set threshold_$search = "$&threshold"
+  let threshold = ($low1 + $high1) / 2
+  set threshold1_$search = "$&threshold"
+  let threshold = ($low15 + $high15) / 2
+  set threshold15_$search = "$&threshold"
 end
 
-let offset = 1e3 * ($threshold_first - $tap)
-let repeat = 1e6 * abs($threshold_second - $threshold_first)
+* offsets from the first search, repeat difference the worse of the two comparators
+let offset = 1e3 * ($threshold1_first - $tap1)
+let offset15 = 1e3 * ($threshold15_first - $tap15)
+let repeat = 1e6 * max(abs($threshold1_second - $threshold1_first), abs($threshold15_second - $threshold15_first))
 echo "offset_mv = $&offset"
+echo "offset_tap15_mv = $&offset15"
 echo "offset_repeat_uv = $&repeat"
 .endc
 .end

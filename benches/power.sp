@@ -12,8 +12,9 @@ rinput input_source vin 50
 
 .save v(clk) v(vdd) i(vsupply) v(vrefp) i(vrefp_source) v(vrefn) i(vrefn_source)
 .control
-* default reltol and a 100 ps step cap run the converter 2.7 times faster than 1e-4 and 20 ps
-option reltol=1e-3
+* default reltol and a 100 ps step cap, with KLU
+* A 1 ns cap between clock edges moves the power by 0.5 %, so the cap stays.
+option reltol=1e-3 klu
 tran 100p 345n
 wrdata power.dat v(clk) v(vdd) i(vsupply) v(vrefp) i(vrefp_source) v(vrefn) i(vrefn_source)
 .endc

@@ -7,15 +7,19 @@ Hulmux slow ramp through all codes
 ven enable_source 0 {vdd}
 ren enable_source en 100
 
-* 40 to 360 mV in 1.4 us, 16.4 samples per code, after 20 ns of settling
-vinput input_source 0 pwl(0 0.04 20n 0.04 1420n 0.36 1460n 0.36)
+* vrefn to vrefp in 1312.5 ns, 16.4 samples per code
+* The operating point is solved with the converter enabled, so the ramp starts at once, and codes 0 and 15
+* each get their full LSB of samples.
+vinput input_source 0 pwl(0 {vrefn} 1312.5n {vrefp})
 rinput input_source vin 50
 
 .save v(clk) v(input_source) v(d3) v(d2) v(d1) v(d0)
 .control
-* default reltol and a 100 ps step cap run the converter 2.7 times faster than 1e-4 and 20 ps
-option reltol=1e-3
-tran 100p 1440n
+* default reltol, KLU, and a 1 ns step cap between clock edges
+* The clock's corners are breakpoints, so every edge still starts with a short step. This runs 1.1 to 1.3 times
+* faster than Sparse and a 100 ps cap, with the same codes.
+option reltol=1e-3 klu
+tran 100p 1316n 0 1n
 wrdata ramp.dat v(clk) v(input_source) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end
