@@ -63,7 +63,8 @@ let half = 0.5 * v(vdd)
 set half = "$&half"
 
 * bisect both inputs together over +-16 mV in 10 steps, 31 uV at the end
-* The search runs twice without a reload, so both searches see one mismatch sample.
+* The search runs twice without a reload, so both searches see one mismatch sample. The step stays at 20 ps
+* through the latch's slow start, because a 100 ps cap moved a threshold by 30 uV.
 set searches = ( first second )
 foreach search $searches
   let bound = $tap1 - 0.016
@@ -81,7 +82,7 @@ foreach search $searches
     set middle15 = "$&middle"
     alter vinput1 dc = $middle1
     alter vinput15 dc = $middle15
-    tran 20p 2.6n 0 100p
+    tran 20p 2.6n
     let decision = v(q1)[length(v(q1)) - 1]
     if decision > $half
       set high1 = "$middle1"
