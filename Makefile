@@ -39,7 +39,7 @@ bench:
 # Each run's lines carry its configuration's name, and its exit code goes to a file because a pipe would hide it.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration under signoff/"; exit 1; }
 	@mkdir -p build
 	@for config in $(CONFIGS); do \

@@ -113,7 +113,7 @@ cwb0 b0 0 1.2f
 .save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(b3) v(b2) v(b1) v(b0) v(clk)
 
 .control
-tran 5p 78n
+tran 20p 78n
 wrdata encoder_alone.dat v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(b3) v(b2) v(b1) v(b0) v(clk)
 .endc
 .end

@@ -63,19 +63,26 @@ let half = 0.5 * v(vdd)
 set half = "$&half"
 
 * bisect both inputs together over +-16 mV in 10 steps, 31 uV at the end
-* The search runs twice without a reload, so both searches see one mismatch sample. The step stays at 20 ps
-* through the latch's slow start, because a 100 ps cap moved a threshold by 30 uV.
+* The step stays at 20 ps through the latch's slow start, because a 100 ps cap moved a threshold by 30 uV.
+* search the same sample again over +-0.25 mV about the first result in 4 steps, 31 uV at the end
+* No reload happens between the searches, so they must agree within their resolution. A decision taken on
+* another sample would move the second result by up to 234 uV, far past the 50 uV that the row allows.
+set centre1 = "$tap1"
+set centre15 = "$tap15"
+set span = 0.016
+set steps = 10
 set searches = ( first second )
 foreach search $searches
-  let bound = $tap1 - 0.016
+  let bound = $centre1 - $span
   set low1 = "$&bound"
-  let bound = $tap1 + 0.016
+  let bound = $centre1 + $span
   set high1 = "$&bound"
-  let bound = $tap15 - 0.016
+  let bound = $centre15 - $span
   set low15 = "$&bound"
-  let bound = $tap15 + 0.016
+  let bound = $centre15 + $span
   set high15 = "$&bound"
-  repeat 10
+  set step = 0
+  while $step < $steps
     let middle = ($low1 + $high1) / 2
     set middle1 = "$&middle"
     let middle = ($low15 + $high15) / 2
@@ -96,11 +103,17 @@ foreach search $searches
       set low15 = "$middle15"
     end
     destroy all
+    let next = $step + 1
+    set step = "$&next"
   end
   let threshold = ($low1 + $high1) / 2
   set threshold1_$search = "$&threshold"
+  set centre1 = "$&threshold"
   let threshold = ($low15 + $high15) / 2
   set threshold15_$search = "$&threshold"
+  set centre15 = "$&threshold"
+  set span = 0.00025
+  set steps = 4
 end
 
 * offsets from the first search, repeat difference the worse of the two comparators

@@ -221,7 +221,7 @@ cpin3 d3 0 20f
 .tran 10p {2.8n + 33.2/fclk} 0 50p
 .control
 * default reltol runs about twice as fast and still resolves 1 uV at the latch inputs
-option reltol=1e-3
+option reltol=1e-3 klu
 run
 wrdata register_timing.dat v(clk) v(clkl) v(clkr) v(xreg.cp) v(xreg.cn) v(b3) v(b2) v(b1) v(b0) v(d3) v(d2) v(d1) v(d0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 .endc
