@@ -220,6 +220,111 @@ and wires them in Metal1 and Metal2. The figures below are from ``signoff run si
   encoder's output edge, about 15 um of 0.2 um Metal2 from the bits, at 80 aF/um from the kit's Magic
   extraction rules (worst case: 19.56 aF/um2 of area and 38.04 aF/um of fringe on each side).
 
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs the shortest bench of each block at the corners of the specification's ranges that the
+sign-off set does not hold, with every row of ``signoff/hulmux.toml`` judged there (``signoff sim
+scripts/crossings.toml``, on the extracted encoder). The table is from that run, made before the offset and
+step-size changes of the CPU work, which touch none of these benches' circuits. Passives are ``bcs`` on the fast
+corners and ``wcs`` on the slow ones, except in the last three rows.
+
+.. list-table:: Crossings, ``make crossings``
+   :header-rows: 1
+
+   * - Crossing
+     - Encoder delay (ps)
+     - Skew (ps)
+     - Rail droop (mV)
+     - Phase margin (deg)
+     - Preamp gain
+     - Bandwidth (MHz)
+     - Drain margin (mV)
+     - Latch changes
+     - ``vddsw`` asleep (mV)
+   * - ff, 1.32 V, -40 C
+     - 163
+     - 82
+     - 63.6
+     - 67.0
+     - 4.63
+     - 809
+     - 188
+     - 0
+     - 0.0001
+   * - ff, 1.08 V, 85 C
+     - 253
+     - 125
+     - 50.3
+     - 71.4
+     - 3.51
+     - 792
+     - 67
+     - 0
+     - 0.028
+   * - ss, 1.32 V, -40 C
+     - 257
+     - 128
+     - 48.7
+     - 75.9
+     - 5.18
+     - 662
+     - 268
+     - 0
+     - 0.00001
+   * - ss, 1.32 V, 85 C
+     - 275
+     - 134
+     - 54.4
+     - 77.7
+     - 4.00
+     - 652
+     - 176
+     - 0
+     - 0.0014
+   * - ss, 1.08 V, -40 C, ``bcs`` passives
+     - 453
+     - 223
+     - 33.9
+     - 72.7
+     - 4.67
+     - 802
+     - 244
+     - 0
+     - 0.000006
+   * - ss, 1.08 V, 85 C, ``bcs`` passives
+     - 441
+     - 199
+     - 39.8
+     - 74.5
+     - 3.65
+     - 792
+     - 155
+     - 0
+     - 0.0017
+   * - ff, 1.32 V, 85 C, ``wcs`` passives
+     - 171
+     - 87
+     - 66.3
+     - 75.2
+     - 3.86
+     - 650
+     - 85
+     - 0
+     - 0.024
+
+Every block works at every crossing, and every row that is met at the sign-off corners is met here, with two
+exceptions:
+
+- The rail droop row, a fixed 54 mV that is 5 % of 1.08 V, is missed at 1.32 V (63.6 mV at ff and -40 C,
+  54.4 mV at ss and 85 C, 66.3 mV at ff with ``wcs`` passives). At 1.32 V the same droop is 4.1 to 5.0 % of
+  the supply, and the encoder it slows is at 171 to 275 ps there, against 600 ps. It binds nowhere in use, so
+  the header and decoupling are not changed, and the case is listed in ``signoff/pending``.
+- The preamp gain misses its block target of 6 here as at every corner.
+
+The thinnest margins are the input-pair drain margin of tap 1 at ff, 1.08 V, 85 C (67 mV against 50) and the
+preamp bandwidth at ff with ``wcs`` passives (650 MHz against 600).
+
 Converter benches
 -----------------
 
