@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= ramp
 RUNS := build/signoff/hulmux.sim
 
-.PHONY: converter test bench signoff check layout crossings
+.PHONY: converter test bench signoff check layout crossings offset300
 
 # whole converter at typical, slow ramp, transfer curve
 converter:
@@ -26,6 +26,10 @@ CROSSINGS := ff_cold_1v32,ff_hot_1v08,ss_cold_1v32,ss_hot_1v32,ss_cold_bcs,ss_ho
 crossings: layout
 	signoff sim scripts/crossings.toml preamp_ac bias_loop latch_hold powerdown_start encoder_delay \
 	  --corner $(CROSSINGS) -j 3 --out build/crossings
+
+# offset of taps 1 and 15 over 300 mismatch samples at ss_hot, the worst offset corner, outside CI
+offset300:
+	signoff sim $(CONFIG) offset --corner ss_hot --samples 300 -j 4 --out build/offset300
 
 # measurement tests
 test:
