@@ -346,3 +346,37 @@ Converter benches
   stepping, because the switched rail and everything on it were held only by femtoamp leakage, and ngspice fell
   back to its transient operating point (0.099 V on ``vddsw``). This was a floating-node defect, and the section
   on the power-down state gives its fix.
+
+Sign-off cost
+-------------
+
+The first cut's sign-off run took 165 to 185 CPU-minutes, and the work since would have brought it near 250. The
+figures below are from single runs with ``signoff sim`` at the corner named, one core each, compared with the
+same bench before the change.
+
+- ``offset`` searches a tap-1 and a tap-15 comparator together, each with its own instances and mismatch draws,
+  so both cost what one did. The first search spans +-16 mV (6.4 sigma of the 2.5 mV limit) in 10 steps, and
+  the clock's first edge moved from 2.5 ns to 0.3 ns, because each transient starts from its own operating
+  point. At tt over seeds 1 to 8 the new search gave the old offsets within 25 uV, the two searches' half
+  brackets added. The repeat search now spans +-0.25 mV about the first result in 4 steps, to the same 31 uV.
+  It still exposes a second sample, which would move its result by up to 234 uV against the 50 uV row, and a
+  run takes 14 transients instead of 20 (about 13 s at tt).
+- A 100 ps step cap in the offset search moved a tap-15 threshold by 30 uV, because the latch's slow start was
+  taken in long steps, so the search keeps 20 ps. The offset deck's first direct Newton step gave NaN from the
+  zero start at every operating point, at tt and ss_cold, and the cause was not found. The deck sets
+  ``noopiter`` and goes straight to gmin stepping.
+- The ramp runs from ``vrefn`` to ``vrefp`` (50 to 350 mV) in 1.3125 us with no hold at either end, at the same
+  16.4 samples a code, and uses KLU with a 1 ns cap between the clock edges, which are breakpoints. At tt it
+  took 524 s against 675 s, and all 15 transition levels moved by -0.29 or +0.86 mV, the shift of the sample
+  grid. Codes 0 and 15 still get about 16 samples each.
+- ``power`` uses KLU (137 s against 191 s at tt, 1.555 mW both ways). A 1 ns cap moved the power by 0.47 %, so
+  it keeps 100 ps.
+- ``encoder_delay`` and ``encoder_alone`` cap the step at 20 ps instead of 5 ps. At ss_cold ``encoder_delay``
+  moved by +1.2 ps (118 s against 289 s) and ``encoder_alone`` by -4.2 ps.
+- ``wakeup`` keeps both wakes of 250 ns, because a shorter window could not show the codes still correct past
+  the 200 ns of the specification. A 1 ns cap stopped it with "timestep too small" at 11.7 ns at tt. KLU on the
+  first cut found no power-down operating point at ss_cold, since the floating nodes left the matrix singular.
+  With the power-down state defined, ``wakeup``, ``powerdown``, ``powerdown_start`` and ``register_timing`` use
+  KLU, and ``wakeup`` at ss_cold gave the same 35.96 ns as Sparse.
+- The configurations run side by side, and ``.ci/run`` times the whole of ``make check`` with the shell, which
+  counts every process.
