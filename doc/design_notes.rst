@@ -144,6 +144,38 @@ plus 0.45 ns (ff_hot) to 1.03 ns (ss_cold) after that edge, and the receiver rea
 tt with the new latency gave all 16 codes, no falling step and 0.054 LSB of DNL, with its first transition at
 73.7 mV as before.
 
+Offset over 300 samples
+-----------------------
+
+``make offset300`` runs the ``offset`` bench over 300 mismatch samples at ss_hot and 1.08 V, the corner with the
+largest sigma in the first cut's sign-off run. Both comparators of each sample are searched together on the real
+ladder and bias. The run took 60 CPU-minutes.
+
+.. list-table:: Offset sigma at ss_hot, 1.08 V, ``make offset300``
+   :header-rows: 1
+
+   * - Comparator
+     - Sigma, 300 samples (mV)
+     - 5 to 95 % bootstrap range (mV)
+     - Sigma of six disjoint 50-sample sets (mV)
+     - Largest offset (mV)
+   * - Tap 1
+     - 1.71
+     - 1.57 to 1.83
+     - 1.44 to 1.98
+     - 5.23
+   * - Tap 15
+     - 1.79
+     - 1.67 to 1.91
+     - 1.62 to 2.02
+     - 5.64
+
+Both stay within the specification's 2.5 mV, with about 30 % margin. The repeat searches agreed within 16 uV on
+every sample. The first cut's 50 samples gave 2.13 mV on tap 1, at the top of the spread of 50-sample sets, and
+an independent 50-sample set of the first cut's tap-15 comparator gave 1.69 mV. The preamp's power-down devices
+added since then change the order of the mismatch draws, so these 300 samples are not the same draws as that
+run.
+
 Latch, clock gate and register
 ------------------------------
 

@@ -35,9 +35,16 @@ Logical Effort for High Speed Flash ADCs", sections II.3 and III).
 ```
 
 The latches, encoder and register run from a switched rail behind a PMOS header, and the ladder, bias, preamps
-and clock gate stay on `vdd`. A conversion starts on the rising edge of `clk`, when all 15 latches decide. The
-encoder settles in the first half period, the register takes the code on the falling edge, and your receiver
-takes `d3 ... d0` on the next rising edge.
+and clock gate stay on `vdd`. A conversion starts on the rising edge of `clk`, when all 15 latches decide. Each
+latch's NOR SR stage holds its decision until the next one, so the register takes the code on the following
+rising edge, a full period later, and a late decision of a few microvolts still reaches it settled. `d3 ... d0`
+change 0.45 ns (ff_hot) to 1.03 ns (ss_cold) after that edge, and your receiver takes them on the rising edge
+after it. The latency is therefore two periods, 10 ns at 200 MHz, from the sampling edge to the edge that reads
+the code.
+
+When `en` is low, the header is off and `vddsw` is discharged, the ladder switch is open, every preamp and the
+bias loop are off with their outputs pulled to `vss`, both internal clocks are held low, and the isolation gates
+hold `d3 ... d0` low. Every node then rests at a rail, so each wake starts from the same state.
 
 ## Results
 
@@ -91,14 +98,19 @@ The wake-up sequencer and its `valid` output are not built yet.
 
 ## Running it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy, pytest and matplotlib, and the
-`signoff` command. Run the whole converter at typical with a slow ramp, which prints the codes and DNL and writes
-the transfer curve to `doc/transfer_tt.png`. It takes about 20 minutes of one core:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout, Magic and Netgen, Python 3 with NumPy,
+pytest and matplotlib, and the `signoff` command. Draw the encoder, which writes `build/gds/encoder.gds` (the
+benches of `signoff/hulmux.toml` simulate its extraction):
+
+    make layout
+
+Run the whole converter at typical with a slow ramp, which prints the codes and DNL and writes the transfer curve
+to `doc/transfer_tt.png`. It takes about 9 minutes of one core:
 
     make converter
 
 Pass the tests, which is what CI runs (the measurement tests, then `signoff run` on every configuration in
-`signoff/`, then the pending list):
+`signoff/` side by side, then the pending list):
 
     make check
 
@@ -106,13 +118,20 @@ One bench at one corner:
 
     make bench BENCH=offset CORNER=ss_cold
 
+Two longer runs stay outside CI, and their results are kept in `doc/design_notes.rst`. `make crossings` runs the
+shortest bench of each block at the corners of the ranges that the sign-off corners do not hold (about an hour
+of one core), and `make offset300` runs the offset bench over 300 mismatch samples at ss_hot (about an hour of
+one core).
+
 ## Sign-off
 
 The project is signed off by `signoff`, a tool it needs but does not contain. `signoff run signoff/hulmux.toml`
 runs every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds
-each figure to its limit. Only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list, `signoff/pending`, which gives the reason for each open row
-and names every part not built yet.
+each figure to its limit. `signoff run signoff/encoder.toml` checks the drawn encoder alone: DRC in the kit's
+KLayout deck, LVS by Magic's extraction and Netgen, and its delay on a short encoder-alone bench simulated from
+the extraction. Only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list, `signoff/pending`, which gives the reason for each open row and
+names every part not built yet.
 
 ## CPU time
 
