@@ -8,9 +8,9 @@ RUNS := build/signoff/hulmux.sim
 .PHONY: converter test bench signoff check layout crossings offset300
 
 # whole converter at typical, slow ramp, transfer curve
-converter:
+converter: layout
 	signoff sim $(CONFIG) ramp --corner tt
-	python3 -m hulmux.plot $(RUNS).ramp/spec/ramp/tt/ramp_codes.txt doc/transfer_tt.png "Hulmux schematic, ramp bench, tt"
+	python3 -m hulmux.plot $(RUNS).ramp/spec/ramp/tt/ramp_codes.txt doc/transfer_tt.png "Hulmux, ramp bench, tt, extracted encoder"
 
 # encoder layout and its picture
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

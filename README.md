@@ -48,40 +48,55 @@ hold `d3 ... d0` low. Every node then rests at a rail, so each wake starts from 
 
 ## Results
 
-Every figure below comes from the whole sign-off run, `signoff run signoff/hulmux.toml` (`make signoff`), on
-the schematic netlists with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout.
-Corners are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow passives) and ff_hot (1.32 V, 85 C,
-fast passives). The offset rows are taken at 1.08 V at each of their corners.
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit b7e99e7 (`make
+check`: `signoff run` on `signoff/hulmux.toml` and `signoff/encoder.toml`). The encoder is drawn, and every bench
+simulates its extraction. Every other block is simulated from its schematic with estimated wire loads. Corners
+are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast
+passives). The offset rows are taken at 1.08 V at each of their corners.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | Missing codes, slow ramp | 0 | 0 | 0 | 0 | 0 |
 | Falling steps on a rising ramp | 0 | 0 | 0 | 0 | 0 |
-| Largest \|DNL\| (LSB) | 0.5 | 0.054 | 0.050 | 0.050 | 0.045 |
-| Encoder delay, 0000 to 1111 and back (ps) | 600 | | 441 | 428 | |
-| Encoder skew, every step (ps), stretch | 100 | | 240 | 219 | |
-| Switched-rail droop in the encoder bench (mV), block target | 54 | | 30.7 | 35.8 | |
-| Offset sigma, preamp plus latch, 50 samples at 1.08 V (mV) | 2.5 | 2.09 | 1.63 | 2.13 | |
-| Power-down current (uA), sequencer not included | 2 | 0.0074 | 0.0004 | 0.0066 | 0.37 |
-| Enable to first correct code, worse of two wakes (ns) | 200 | 13.1 | 28.5 | 13.5 | 12.9 |
-| Bias loop phase margin (deg) | 60 min | 73.7 | 78.0 | 79.0 | 70.3 |
+| Largest \|DNL\| (LSB) | 0.5 | 0.050 | 0.050 | 0.050 | 0.045 |
+| Encoder delay, 0000 to 1111 and back, in the converter bench (ps) | 600 | | 452 | 441 | |
+| Encoder delay, encoder alone (ps) | 600 | | 411 | 402 | |
+| Encoder skew, every step, in the converter bench (ps), stretch | 100 | | 224 | 199 | |
+| Switched-rail droop in the encoder bench (mV), block target | 54 | | 32.1 | 37.5 | |
+| Offset sigma, tap 1, 50 samples at 1.08 V (mV) | 2.5 | 1.42 | 1.23 | 1.44 | |
+| Offset sigma, tap 15, 50 samples at 1.08 V (mV), block target | 2.5 | 1.81 | 1.53 | 1.88 | |
+| Repeat of the offset search on one sample (uV), block target | 50 | 16 | 16 | 16 | |
+| Power-down current (uA), sequencer not included | 2 | 0.0097 | 0.0002 | 0.032 | 0.62 |
+| `vddsw` asleep, inputs at 0, 0.05 and 0.35 V (mV), block target | 5 | 0.0004 | 0.00001 | 0.0017 | 0.024 |
+| Enable to first correct code, worse of two wakes (ns) | 200 | 20.5 | 36.0 | 25.9 | 15.4 |
+| Bias loop phase margin (deg) | 60 min | 73.6 | 77.9 | 79.0 | 70.3 |
 | Active power, 200 MS/s, full-scale 90.6 MHz sine (mW) | 2.6 | 1.56 | | | |
 | Preamp gain, worse of taps 1 and 15, block target | 6 min | 4.23 | 5.05 | 3.91 | 3.63 |
-| Preamp bandwidth into its latch (MHz), block target | 600 min | 725 | 658 | 647 | 808 |
+| Preamp bandwidth into its latch (MHz), block target | 600 min | 719 | 653 | 642 | 802 |
 | Input-pair drain margin (mV), block target | 50 min | 169 | 239 | 148 | 93 |
 | Latch output changes while `clk` is low | 0 | 0 | 0 | 0 | 0 |
+| Far-wrong codes with a control tap's latch at 1 and 20 uV, block target | 0 | 0 | 0 | 0 | 0 |
+| Register hold margin of the next decision (ps) | | 851 | 1399 | 1371 | 600 |
+| Sampling edge to `d3 ... d0` settled (ns) | | 5.64 | 6.03 | 6.02 | 5.45 |
 
-The DNL figures are at the resolution of the ramp, 16.4 samples a code. The preamp gain misses its block target
-at every corner, and the encoder skew misses its stretch target at both slow corners. Both are on the pending list
-with their causes. The model, the wake-up sequencer and its `valid` flag, and the encoder layout are not built
-yet, so their rows are not measured. The power-down figure leaves out the sequencer's leakage for the same reason.
+The DNL figures are at the resolution of the ramp, 16.4 samples a code. `make offset300` gave an offset sigma of
+1.71 mV on tap 1 and 1.79 mV on tap 15 over 300 samples at ss_hot, where the 50 samples above give 1.44 and
+1.88 mV. The preamp gain misses its block target at every corner, and the encoder skew misses its stretch target
+at both slow corners. Both are on the pending list with their causes. The model, the wake-up sequencer and its
+`valid` flag are not built yet, so their rows are not measured, and the power-down figure leaves out the
+sequencer's leakage for the same reason. The crossings of the ranges and the 300-sample run are tabulated in
+`doc/design_notes.rst`.
 
 ![Transfer curve](doc/transfer_tt.png)
 
-The transfer curve is written by `make converter`, which runs the ramp bench at tt and gave the same 15
-transition levels as the sign-off run. Its first transition sits at 73.7 mV rather than
-68.75 mV, because the bench's 20 ohm reference sources and the ladder switch drop about 6 mV at the bottom of the
-ladder. This moves every tap alike and gives no DNL.
+The transfer curve is the tt ramp of that sign-off run, and `make converter` writes the same plot. Its first
+transition sits at 74.6 mV rather than 68.75 mV, because the bench's 20 ohm reference sources and the ladder
+switch drop about 6 mV at the bottom of the ladder. This moves every tap alike and gives no DNL.
+
+The encoder layout is drawn by `layout/encoder.py` (124.3 by 38.2 um, 108 devices, 247 fF of extracted wiring),
+and `doc/encoder_layout.png` is written from it by `layout/picture.py` (`make doc/encoder_layout.png`).
+
+![Encoder layout](doc/encoder_layout.png)
 
 ## Ports
 
@@ -135,19 +150,23 @@ names every part not built yet.
 
 ## CPU time
 
-Each ngspice run uses one core. Times are from the sign-off run above on this project's 8-core machine, and CI
-prints the same table after every run (`scripts/bench_times.py`). The whole run took 24.4 minutes of wall time.
+Each ngspice run uses one core. The times are from the sign-off run above on this project's 8-core machine. CI
+prints the same table after every run (`scripts/bench_times.py`), and the whole run's processor time as the shell
+measures it for `make check`. That run took 97.5 processor minutes and 13.4 minutes of wall time, with both
+configurations side by side. A 2-core machine would need about 50 minutes.
 
-| Bench | Runs | Longest run (min) | All runs (min, one core each) |
-| --- | --- | --- | --- |
-| ramp | 4 | 21.8 | 76.1 |
-| offset | 150 | 0.5 | 61.1 |
-| wakeup | 4 | 5.4 | 20.7 |
-| encoder_delay | 2 | 7.6 | 14.9 |
-| power | 1 | 4.7 | 4.7 |
-| latch_hold | 4 | 1.0 | 3.5 |
-| powerdown | 4 | 1.2 | 3.1 |
-| preamp_ac | 4 | 0.1 | 0.2 |
-| bias_loop | 4 | 0.0 | 0.1 |
-
-The planted fault reruns `powerdown` at every corner on a patched copy, which adds about 3 minutes of one core.
+| Configuration | Bench | Runs | Longest run (min) | All runs (min, one core each) |
+| --- | --- | --- | --- | --- |
+| hulmux | ramp | 4 | 8.8 | 32.1 |
+| hulmux | offset | 150 | 0.3 | 26.3 |
+| hulmux | wakeup | 4 | 4.5 | 17.1 |
+| hulmux | register_timing | 4 | 1.5 | 5.7 |
+| hulmux | encoder_delay | 2 | 2.1 | 4.1 |
+| hulmux | power | 1 | 3.7 | 3.7 |
+| hulmux | latch_hold | 4 | 0.8 | 3.0 |
+| hulmux | powerdown_start | 12 | 0.2 | 2.1 |
+| hulmux | powerdown | 4 | 0.4 | 1.5 |
+| hulmux | fault ladder_switch_polarity (powerdown) | 4 | 0.4 | 1.8 |
+| hulmux | preamp_ac and bias_loop | 8 | 0.1 | 0.3 |
+| encoder | encoder_alone | 2 | 0.8 | 1.7 |
+| encoder | DRC, extraction, LVS and fault encoder_wiring | 9 | 0.2 | 0.6 |
