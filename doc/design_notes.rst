@@ -137,8 +137,9 @@ previous code cleanly, and the bench runs each control tap at both levels.
 The register now takes the code on the rising edge of ``clkr``, a full period after the decision, because the
 NOR SR stage holds ``t`` and ``tb`` until the next decision. ``register_timing`` gives no far-wrong code at
 any corner. The next decision must not reach the master before it closes. The hold margin on that bench is
-587 ps at ff_hot, 822 ps at tt, 1313 ps at ss_hot and 1342 ps at ss_cold, with ``clkr`` 22 to 35 ps ahead of
-``clkl``, so the clock path needed no change. These margins are from +-20 mV latch inputs, and a full-scale
+600 ps at ff_hot, 851 ps at tt, 1371 ps at ss_hot and 1399 ps at ss_cold, with ``clkr`` 22 to 35 ps ahead of
+``clkl`` (the clean-clone sign-off run of the README, on the resized extracted encoder), so the clock path needed
+no change. These margins are from +-20 mV latch inputs, and a full-scale
 input would shorten the latch decision. A sample taken on rising edge k now stands at ``d3 ... d0`` one period
 plus 0.45 ns (ff_hot) to 1.03 ns (ss_cold) after that edge, and the receiver reads it on edge k+2. The ramp at
 tt with the new latency gave all 16 codes, no falling step and 0.054 LSB of DNL, with its first transition at
