@@ -48,7 +48,7 @@ xmgateoff gate enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * power-down: amplifier sources and ground return held at vss
 * With the sources low the input pair is off whatever its gates, so the tails leak into the source pull-down
 * and no longer through the pair into the held-low output.
-* The return pull-down leaves the 0.5 um driver as the one device off (about 26 nA at ff_hot).
+* The return pull-down leaves the 2 um by 0.5 um driver as the one device off (about 26 nA at ff_hot).
 xmsourceoff source1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmreturnoff switched enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 

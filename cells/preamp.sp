@@ -14,17 +14,14 @@ xmin1 outn inp tail vdd sg13_lv_pmos w=26u l=0.3u ng=8
 xmin2 outp inn tail vdd sg13_lv_pmos w=26u l=0.3u ng=8
 
 * loads: about 10.6 kOhm, so 28 uA a side makes 0.29 V
-xrl1 outn bottom vss rppd w=1u l=41u
-xrl2 outp bottom vss rppd w=1u l=41u
-
-* load switch, shared so that its drop is common mode
-* 3 um keeps the power-down leakage of the stack near 7 nA at ff_hot, for about 10 mV of drop.
-xmsw bottom en vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+* They return to vss with no switch, because in power-down both of their ends rest at vss.
+xrl1 outn vss vss rppd w=1u l=41u
+xrl2 outp vss vss rppd w=1u l=41u
 
 * power-down: outputs, loads and tail held at vss
 * The latch inputs then rest at the level of their discharged rail, so no gate current lifts the latch nodes.
 * The tail pull-down takes the tail PMOS off-current, about 30 nA at ff_hot, the one path with one device off.
-* 0.15 um devices leave the outputs and tail within 1 % of their enabled capacitance.
+* 0.15 um devices cost under 1 % of bandwidth.
 xmenp enb en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xmenn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmoffp outp enb vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -37,6 +34,5 @@ cwinn inn vss 3f
 cwtail tail vss 1f
 cwoutp outp vss 1f
 cwoutn outn vss 1f
-cwbottom bottom vss 1f
 cwenb enb vss 1f
 .ends preamp

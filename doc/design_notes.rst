@@ -59,8 +59,8 @@ Preamplifier and bias loop
   Moving it to the amplifier output removed the shelf.
 - The pull-up on the reference gate leaked 8 uA at ff_hot through the shared ground return, backwards through
   the amplifier pair and into the held-low output. The reference now has its own ground switch.
-- An 8 um load switch in the preamp leaked 17 nA a preamp at ff_hot. At 3 um it leaks 7 nA and costs 1.5 % of
-  gain.
+- An 8 um load switch in the preamp leaked 17 nA a preamp at ff_hot. At 3 um it leaked 7 nA and cost 1.5 % of
+  gain. It was later removed, when the power-down state held the outputs and loads at ``vss``.
 - The DC operating point with ``clk`` low puts a latch's SR stage at its metastable point (q = qb = 0.65 V,
   25 uA). ``preamp_ac`` starts its latches in a held state with ``.nodeset``.
 - Gain misses the block target of 6 at every corner (3.6 to 5.1). With the load voltage held at 0.294 V, gain
@@ -102,6 +102,10 @@ cut with the new bench. The fixes put each node at a rail through a device that 
   the tail PMOS off-current, about 30 nA a preamp at ff_hot, so the power-down current at ff_hot rose from
   0.37 uA to 0.62 uA (``powerdown``, ``signoff sim`` at ff_hot). Bandwidth fell by 0.8 % at tt and ff_hot
   (``preamp_ac``), and the gain did not move.
+- With the outputs and loads resting at ``vss``, the preamp's load switch no longer carried any current in
+  power-down, so it was removed and the loads return straight to ``vss``. That gave back its 10 mV of drop, and
+  the gain rose by 2 to 3 % (4.33 at tt, 5.18 at ss_cold, 4.03 at ss_hot and 3.72 at ff_hot, ``preamp_ac`` with
+  ``signoff sim``) with the bandwidth unchanged. The power-down current at ff_hot stayed at 0.62 uA.
 - The bias loop amplifier's sources and its ground return are pulled to ``vss``, so its input pair is off and
   the old path from its tail through the pair into the held-low output is gone. The return pull-down leaves
   the 2 um driver as the one device off, about 26 nA at ff_hot by the leakage table. A scratch operating point

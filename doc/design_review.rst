@@ -35,8 +35,10 @@ is listed in ``signoff/pending``.
    * - Power-down leakage at ff_hot adds up to 1.5 to 8 uA against 2 uA.
      - Blocks ``powerdown_current``
      - The off-current was measured first (``leakage`` bench), the ladder switch is 20 ohm, the latches, encoder
-       and register sit on a switched rail behind a header, every analog path has two devices off in series, and
-       the outputs pass isolation gates on ``vdd``.
+       and register sit on a switched rail behind a header, and the outputs pass isolation gates on ``vdd``. The
+       first cut put two devices off in series on every analog path. The power-down state of the second table
+       replaced the second device with pull-downs to ``vss``, so the preamp tails and the bias driver have one
+       device off each, sized from the same measurement.
      - ``powerdown`` at every corner. The sequencer is not built yet, so its leakage is not in the figure.
    * - The preamp load voltage followed ``vdd`` and the thresholds, leaving the tap-1 input pair with under
        30 mV of drain voltage at ff_hot.
