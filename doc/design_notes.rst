@@ -89,8 +89,9 @@ cut with the new bench. The fixes put each node at a rail through a device that 
 
 - ``vddsw`` is discharged by a 2 um NMOS on the inverted enable, the one device on the rail that is on in
   power-down. The 10 pF falls below a tenth of ``vdd`` 27 ns after ``en`` falls at ss_cold and 13 ns at ff_hot
-  (scratch run of the rail alone), so the second wake of ``wakeup`` starts from a partly discharged rail. Both
-  wakes gave the same time.
+  (scratch run of the rail alone), so the second wake of ``wakeup``, 20 ns after the first power-down, starts
+  from a partly discharged rail and a bias loop that has not fully collapsed. The two wakes then need not give
+  the same time, and both are held to the row.
 - The first fix held the preamp outputs at ``vdd`` with small PMOS devices, so that the input pair tied the tail
   high and the load switch was the one device off (0.39 uA at ff_hot). The latch input gates then sat at ``vdd``
   while their rail was at 0 V, and gate current lifted the latch and register nodes to 5 to 135 mV at ss_cold
@@ -117,9 +118,10 @@ cut with the new bench. The fixes put each node at a rail through a device that 
   "timestep too small" on ``vdd``, while the schematic encoder, or the outputs held high, each ran. Each
   isolation gate now holds its input at ``vss`` with a 0.15 um NMOS on its own inverted enable. The register
   outputs rest at -0.006 uV at ss_cold, and ``wakeup`` runs through both wakes.
-- ``wakeup`` at ss_cold gives 36.0 ns on both wakes, against 26.0 ns with the outputs held at ``vdd`` and the same
-  register. The preamps give code 0 until the sample at 30 ns, because the bias loop now starts with its replica
-  output at 0 V. This is within the 100 ns wake-up budget.
+- ``wakeup`` at ss_cold gave 36.0 ns on both wakes with the outputs low, against 26.0 ns with the outputs held
+  at ``vdd`` and the same register. The preamps gave code 0 until the sample at 30 ns, because the bias loop now
+  starts with its replica output at 0 V. With the load switch removed as well, the first wake comes one sample
+  earlier (30.9 ns) and the second stays at 36.0 ns. This is within the 100 ns wake-up budget.
 
 ``powerdown_start`` now holds ``vddsw`` at 0.0004 mV (tt), 0.000007 mV (ss_cold), 0.0017 mV (ss_hot) and
 0.024 mV (ff_hot), with the same levels for inputs of 0, 0.05 and 0.35 V, and no run of it shows a
