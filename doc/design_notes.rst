@@ -60,7 +60,7 @@ Preamplifier and bias loop
 - The pull-up on the reference gate leaked 8 uA at ff_hot through the shared ground return, backwards through
   the amplifier pair and into the held-low output. The reference now has its own ground switch.
 - An 8 um load switch in the preamp leaked 17 nA a preamp at ff_hot. At 3 um it leaked 7 nA and cost 1.5 % of
-  gain. It was later removed, when the power-down state held the outputs and loads at ``vss``.
+  gain. Since the power-down state holds the outputs and loads at ``vss``, it carries no current there.
 - The DC operating point with ``clk`` low puts a latch's SR stage at its metastable point (q = qb = 0.65 V,
   25 uA). ``preamp_ac`` starts its latches in a held state with ``.nodeset``.
 - Gain misses the block target of 6 at every corner (3.6 to 5.1). With the load voltage held at 0.294 V, gain
@@ -103,10 +103,16 @@ cut with the new bench. The fixes put each node at a rail through a device that 
   the tail PMOS off-current, about 30 nA a preamp at ff_hot, so the power-down current at ff_hot rose from
   0.37 uA to 0.62 uA (``powerdown``, ``signoff sim`` at ff_hot). Bandwidth fell by 0.8 % at tt and ff_hot
   (``preamp_ac``), and the gain did not move.
-- With the outputs and loads resting at ``vss``, the preamp's load switch no longer carried any current in
-  power-down, so it was removed and the loads return straight to ``vss``. That gave back its 10 mV of drop, and
-  the gain rose by 2 to 3 % (4.33 at tt, 5.18 at ss_cold, 4.03 at ss_hot and 3.72 at ff_hot, ``preamp_ac`` with
-  ``signoff sim``) with the bandwidth unchanged. The power-down current at ff_hot stayed at 0.62 uA.
+- With the outputs and loads resting at ``vss``, the preamp's load switch no longer carries any current in
+  power-down. Removing it gave back its 10 mV of drop, and the gain rose by 2 to 3 % (4.33 at tt, 5.18 at
+  ss_cold, 4.03 at ss_hot and 3.72 at ff_hot, ``preamp_ac`` with ``signoff sim``) with the bandwidth and the
+  power-down current unchanged. The clean-clone sign-off run of that netlist then stopped ``wakeup`` at tt with
+  "timestep too small" at 290.604 ns, 0.5 ns into the second decision after the second wake, while the other
+  three corners ran. The same instant failed with Sparse instead of KLU and with ``itl4=100``. A run that
+  saved every node up to 290.6 ns showed only the StrongARM outputs of the latches near the input code rising
+  together through 0.53 V, as they do in every evaluation, with the step falling from 6 ps to 0.5 ps. The
+  cause was not found, so the switch was put back, and the figures in the README are from the netlist with
+  it.
 - The bias loop amplifier's sources and its ground return are pulled to ``vss``, so its input pair is off and
   the old path from its tail through the pair into the held-low output is gone. The return pull-down leaves
   the 2 um driver as the one device off, about 26 nA at ff_hot by the leakage table. A scratch operating point
@@ -120,8 +126,8 @@ cut with the new bench. The fixes put each node at a rail through a device that 
   outputs rest at -0.006 uV at ss_cold, and ``wakeup`` runs through both wakes.
 - ``wakeup`` at ss_cold gave 36.0 ns on both wakes with the outputs low, against 26.0 ns with the outputs held
   at ``vdd`` and the same register. The preamps gave code 0 until the sample at 30 ns, because the bias loop now
-  starts with its replica output at 0 V. With the load switch removed as well, the first wake comes one sample
-  earlier (30.9 ns) and the second stays at 36.0 ns. This is within the 100 ns wake-up budget.
+  starts with its replica output at 0 V. This is within the 100 ns wake-up budget. Without the load switch the
+  first wake came one sample earlier (30.9 ns) and the second stayed at 36.0 ns.
 
 ``powerdown_start`` now holds ``vddsw`` at 0.0004 mV (tt), 0.000007 mV (ss_cold), 0.0017 mV (ss_hot) and
 0.024 mV (ff_hot), with the same levels for inputs of 0, 0.05 and 0.35 V, and no run of it shows a
