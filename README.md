@@ -48,7 +48,7 @@ hold `d3 ... d0` low. Every node then rests at a rail, so each wake starts from 
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit b7e99e7 (`make
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit f34f9e1 (`make
 check`: `signoff run` on `signoff/hulmux.toml` and `signoff/encoder.toml`). The encoder is drawn, and every bench
 simulates its extraction. Every other block is simulated from its schematic with estimated wire loads. Corners
 are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast
@@ -120,7 +120,7 @@ benches of `signoff/hulmux.toml` simulate its extraction):
     make layout
 
 Run the whole converter at typical with a slow ramp, which prints the codes and DNL and writes the transfer curve
-to `doc/transfer_tt.png`. It takes about 9 minutes of one core:
+to `doc/transfer_tt.png`. It takes about 10 minutes of one core:
 
     make converter
 
@@ -152,21 +152,22 @@ names every part not built yet.
 
 Each ngspice run uses one core. The times are from the sign-off run above on this project's 8-core machine. CI
 prints the same table after every run (`scripts/bench_times.py`), and the whole run's processor time as the shell
-measures it for `make check`. That run took 97.5 processor minutes and 13.4 minutes of wall time, with both
-configurations side by side. A 2-core machine would need about 50 minutes.
+measures it for `make check`. That run took 106.6 processor minutes and 14.6 minutes of wall time, with both
+configurations side by side. A 2-core machine would need about 55 minutes. An earlier run of the same netlists
+took 97.5 processor minutes, which shows how much these times vary from run to run.
 
 | Configuration | Bench | Runs | Longest run (min) | All runs (min, one core each) |
 | --- | --- | --- | --- | --- |
-| hulmux | ramp | 4 | 8.8 | 32.1 |
-| hulmux | offset | 150 | 0.3 | 26.3 |
-| hulmux | wakeup | 4 | 4.5 | 17.1 |
-| hulmux | register_timing | 4 | 1.5 | 5.7 |
-| hulmux | encoder_delay | 2 | 2.1 | 4.1 |
-| hulmux | power | 1 | 3.7 | 3.7 |
-| hulmux | latch_hold | 4 | 0.8 | 3.0 |
-| hulmux | powerdown_start | 12 | 0.2 | 2.1 |
-| hulmux | powerdown | 4 | 0.4 | 1.5 |
-| hulmux | fault ladder_switch_polarity (powerdown) | 4 | 0.4 | 1.8 |
-| hulmux | preamp_ac and bias_loop | 8 | 0.1 | 0.3 |
-| encoder | encoder_alone | 2 | 0.8 | 1.7 |
+| hulmux | ramp | 4 | 9.6 | 36.0 |
+| hulmux | offset | 150 | 0.4 | 29.7 |
+| hulmux | wakeup | 4 | 4.7 | 18.1 |
+| hulmux | register_timing | 4 | 1.9 | 6.9 |
+| hulmux | encoder_delay | 2 | 2.2 | 4.2 |
+| hulmux | power | 1 | 3.9 | 3.9 |
+| hulmux | latch_hold | 4 | 0.7 | 2.4 |
+| hulmux | powerdown_start | 12 | 0.2 | 2.4 |
+| hulmux | powerdown | 4 | 0.4 | 1.4 |
+| hulmux | fault ladder_switch_polarity (powerdown) | 4 | 0.4 | 1.7 |
+| hulmux | preamp_ac and bias_loop | 8 | 0.0 | 0.3 |
+| encoder | encoder_alone | 2 | 0.8 | 1.5 |
 | encoder | DRC, extraction, LVS and fault encoder_wiring | 9 | 0.2 | 0.6 |
