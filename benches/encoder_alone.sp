@@ -32,7 +32,7 @@ cwqbm qbm vss 1f
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
 
-* register clock: rises with each decision, the register takes the code on the falling edge
+* register clock: rises with each decision and frames each step, high while the encoder settles
 vclock clocksource 0 pulse(0 {vdd} 2n 100p 100p 2.4n 5n)
 rclock clocksource clk 50
 

@@ -135,7 +135,8 @@ xmb1d1n b1d1 y2_8 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmb1p b1 b1d1 vdd vdd sg13_lv_pmos w=1.35u l=0.13u
 xmb1n b1 b1d1 vss vss sg13_lv_nmos w=0.67u l=0.13u
 
-* b2 delay inverters, 1x and 1.5x, trimmed to bring the falling b2 of 1111 to 0000 in line with b3
+* b2 delay inverters, 1x with a half-width NMOS and 1.5x, trimmed to bring the falling b2 of 1111 to 0000
+* in line with b3
 xmb2d1p b2d1 z1_8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmb2d1n b2d1 z1_8 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmb2d2p b2d2 b2d1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u
