@@ -153,8 +153,9 @@ names every part not built yet.
 Each ngspice run uses one core. The times are from the sign-off run above on this project's 8-core machine. CI
 prints the same table after every run (`scripts/bench_times.py`), and the whole run's processor time as the shell
 measures it for `make check`. That run took 106.6 processor minutes and 14.6 minutes of wall time, with both
-configurations side by side. A 2-core machine would need about 55 minutes. An earlier run of the same netlists
-took 97.5 processor minutes, which shows how much these times vary from run to run.
+configurations side by side. Two other clean-clone runs of the same netlists took 97.5 and 123.0 processor
+minutes (the last on commit 8c6e8f1, 17.0 minutes of wall time), so these times vary by about a quarter from run
+to run. At the largest, a 2-core machine would need about an hour.
 
 | Configuration | Bench | Runs | Longest run (min) | All runs (min, one core each) |
 | --- | --- | --- | --- | --- |
