@@ -237,3 +237,27 @@ def first_correct_time(enable_edge, sample_edges, codes, output_edges, expected,
         raise MeasureError("the code is still wrong at the last sample before power-down")
     first = index[0] if not len(wrong) else wrong[-1] + 1
     return output_edges[first] - enable_edge
+
+
+# dynamic
+def coherent_enob(codes, cycles):
+    """ENOB of a coherently sampled sine from its codes.
+
+    The record must hold a whole number of input cycles, coprime to its length, so the sine falls in
+    one FFT bin and no window is needed. SINAD counts every other bin but DC.
+    """
+    codes = np.asarray(codes, float)
+    count = len(codes)
+    if count < 16 or not 0 < cycles < count / 2:
+        raise MeasureError(f"{cycles} cycles in {count} samples cannot be analysed")
+    if np.gcd(int(cycles), count) != 1:
+        raise MeasureError(f"{cycles} cycles in {count} samples repeat the same input phases")
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    signal = spectrum[cycles]
+    rest = spectrum[1:].sum() - signal
+    if signal <= 0:
+        raise MeasureError("the record holds no signal at the input bin")
+    if rest <= 0:
+        raise MeasureError("the record holds no noise or distortion, so SINAD is unbounded")
+    sinad = 10 * np.log10(signal / rest)
+    return (sinad - 1.76) / 6.02

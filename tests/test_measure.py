@@ -268,3 +268,32 @@ def test_output_edges_follow_the_launching_edge():
     assert edges[0] - taken[0] == pytest.approx(PERIOD + 0.4e-9, abs=1e-11)
     assert edges[1] - taken[1] == pytest.approx(PERIOD, abs=1e-11)
     assert edges[2] - taken[2] == pytest.approx(PERIOD + 0.4e-9, abs=1e-11)
+
+
+# dynamic
+def quantised_sine(bits, count, cycles, amplitude=1.0):
+    """Codes of an ideal converter with the given resolution on a coherent sine."""
+    levels = 2 ** bits
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    return np.clip(np.floor(levels / 2 + amplitude * levels / 2 * np.sin(phase + 0.1)), 0, levels - 1)
+
+
+@pytest.mark.parametrize("bits", [4, 6])
+def test_enob_of_an_ideal_quantiser_is_near_its_resolution(bits):
+    assert measure.coherent_enob(quantised_sine(bits, 1024, 333), 333) == pytest.approx(bits, abs=0.15)
+
+
+def test_enob_drops_by_one_bit_at_half_scale():
+    full = measure.coherent_enob(quantised_sine(6, 1024, 333), 333)
+    half = measure.coherent_enob(quantised_sine(6, 1024, 333, amplitude=0.5), 333)
+    assert full - half == pytest.approx(1.0, abs=0.2)
+
+
+def test_enob_refuses_a_record_that_repeats_its_phases():
+    with pytest.raises(measure.MeasureError):
+        measure.coherent_enob(quantised_sine(4, 64, 8), 8)
+
+
+def test_enob_refuses_a_signal_bin_past_nyquist():
+    with pytest.raises(measure.MeasureError):
+        measure.coherent_enob(quantised_sine(4, 64, 29), 40)
