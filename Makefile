@@ -5,10 +5,10 @@ CORNER ?= tt
 BENCH ?= ramp
 RUNS := build/signoff/hulmux.sim
 
-.PHONY: converter test bench signoff check layout crossings offset300
+.PHONY: converter test bench signoff check layout sequencer crossings offset300
 
 # whole converter at typical, slow ramp, transfer curve
-converter: layout
+converter: layout sequencer
 	signoff sim $(CONFIG) ramp --corner tt
 	python3 -m hulmux.plot $(RUNS).ramp/spec/ramp/tt/ramp_codes.txt doc/transfer_tt.png "Hulmux, ramp bench, tt, extracted encoder"
 
@@ -20,6 +20,18 @@ layout:
 doc/encoder_layout.png: layout/picture.py
 	$(MAKE) layout
 	$(KLAYOUT) -r layout/picture.py
+
+# sequencer netlist: the flow's own synthesis, as SPICE of the kit's cells
+# MAKEFLAGS is cleared, because the flow's Makefile must not see this one's command-line variables.
+SEQUENCER := build/sequencer
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+sequencer: $(SEQUENCER)/sequencer.sp
+
+$(SEQUENCER)/sequencer.sp: rtl/sequencer.sv flow/sequencer/config.mk flow/sequencer/sequencer.sdc scripts/sequencer_spice.py
+	rm -rf $(SEQUENCER)/flow && mkdir -p $(SEQUENCER)
+	MAKEFLAGS= $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/sequencer/config.mk \
+	  WORK_HOME=$(CURDIR)/$(SEQUENCER)/flow synth > $(SEQUENCER)/synth.log 2>&1 || { tail -20 $(SEQUENCER)/synth.log; exit 1; }
+	python3 scripts/sequencer_spice.py $(SEQUENCER)/flow/results/ihp-sg13g2/sequencer/base/1_2_yosys.v $(STDCELL_SPICE) $@
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := ff_cold_1v32,ff_hot_1v08,ss_cold_1v32,ss_hot_1v32,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
@@ -43,7 +55,7 @@ bench:
 # Each run's lines carry its configuration's name, and its exit code goes to a file because a pipe would hide it.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: layout
+signoff: layout sequencer
 	@test -n "$(CONFIGS)" || { echo "no configuration under signoff/"; exit 1; }
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
