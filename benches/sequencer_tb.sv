@@ -37,7 +37,7 @@ module sequencer_tb;
     end
   end
 
-  // model: count gated edges since en rose
+  // model valid by counting gated edges since en rose
   always @(negedge en) edges = 0;
   always @(posedge clk) if (en === 1'b1) edges++;
 
@@ -106,13 +106,13 @@ module sequencer_tb;
   int expected_rises = 0;
 
   initial begin
-    // reset test: en low from the start, clock stopped by the gate
+    // test the reset, with en low from the start and the clock stopped by the gate
     $display("reset test");
     en = 1'b0;
     #1 check("reset");
     #8 check("reset");
 
-    // three frames, the first with en on a clock rise as in the converter benches, the second 20 ns after power-down
+    // run three frames, the first with en on a clock rise as in the converter benches, the second 20 ns after power-down
     $display("three frames");
     frame(10.0, 100.0);
     frame(130.0, 100.0);
@@ -126,7 +126,7 @@ module sequencer_tb;
       expected_rises++;
     end
 
-    // en glitches low for 3 ns after valid has risen, and valid comes again a whole wake later
+    // glitch en low for 3 ns after valid has risen, so that valid comes again a whole wake later
     $display("glitches");
     start_ns = next_rise($realtime + 20.0) + 1.3;
     set_en(start_ns, 1'b1);
@@ -134,7 +134,7 @@ module sequencer_tb;
     set_en(start_ns + 140.0, 1'b0);
     expected_rises += 2;
 
-    // en glitches low for less than a period while counting, first with the clock high, then low
+    // glitch en low for less than a period while counting, first with the clock high, then low
     start_ns = next_rise($realtime + 20.0) + 3.7;
     set_en(start_ns, 1'b1);
     pulse(next_rise(start_ns + 20.0) + 0.5, 1.2, 1'b0);
@@ -142,7 +142,7 @@ module sequencer_tb;
     set_en($realtime + 80.0, 1'b0);
     expected_rises++;
 
-    // en glitches high in power-down, for 3 ns and for less than a period
+    // glitch en high in power-down, for 3 ns and for less than a period
     pulse($realtime + 20.0, 3.0, 1'b1);
     pulse($realtime + 20.0, 0.7, 1'b1);
 
