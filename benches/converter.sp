@@ -17,5 +17,6 @@ cd3 d3 0 20f
 cd2 d2 0 20f
 cd1 d1 0 20f
 cd0 d0 0 20f
+cvalid valid 0 20f
 
-xdut vin vrefp vrefn clk en d3 d2 d1 d0 vdd 0 hulmux
+xdut vin vrefp vrefn clk en d3 d2 d1 d0 valid vdd 0 hulmux

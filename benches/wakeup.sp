@@ -11,11 +11,11 @@ ren enable_source en 100
 vinput input_source 0 {vrefn + 8.5*(vrefp - vrefn)/16}
 rinput input_source vin 50
 
-.save v(clk) v(en) v(input_source) v(d3) v(d2) v(d1) v(d0)
+.save v(clk) v(en) v(input_source) v(d3) v(d2) v(d1) v(d0) v(valid)
 .control
 * default reltol and a 100 ps step cap run the converter 2.7 times faster than 1e-4 and 20 ps
 option reltol=1e-3 klu
 tran 100p 530n
-wrdata wakeup.dat v(clk) v(en) v(input_source) v(d3) v(d2) v(d1) v(d0)
+wrdata wakeup.dat v(clk) v(en) v(input_source) v(d3) v(d2) v(d1) v(d0) v(valid)
 .endc
 .end

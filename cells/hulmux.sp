@@ -1,5 +1,8 @@
 * Hulmux converter top
 
+* wake-up sequencer, mapped to sg13g2 cells by `make sequencer`
+.include build/sequencer/sequencer.sp
+
 * switched rail for the latches, encoder and register
 .subckt hulmux_rail en vdd vddsw vss
 * enable inverter, minimum size, it only drives the header gate
@@ -41,7 +44,7 @@ cw2 mid vss 1f
 cw3 enb vss 1f
 .ends hulmux_isolation
 
-.subckt hulmux vin vrefp vrefn clk en d3 d2 d1 d0 vdd vss
+.subckt hulmux vin vrefp vrefn clk en d3 d2 d1 d0 valid vdd vss
 
 * references and bias
 xladder vrefp vrefn en tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
@@ -93,9 +96,16 @@ cwb2 b2 vss 1.2f
 cwb1 b1 vss 1.2f
 cwb0 b0 vss 1.2f
 
+* wake-up sequencer on the always-on rail, clocked by clkr
+xseq clkr en ready vdd vss sequencer
+* clkr route from the clock buffers to the sequencer, about 25 um of Metal2
+cwclkr clkr vss 2f
+cwready ready vss 1f
+
 * isolated outputs
 xiso3 q3 en d3 vdd vss hulmux_isolation
 xiso2 q2 en d2 vdd vss hulmux_isolation
 xiso1 q1 en d1 vdd vss hulmux_isolation
 xiso0 q0 en d0 vdd vss hulmux_isolation
+xisovalid ready en valid vdd vss hulmux_isolation
 .ends hulmux

@@ -239,6 +239,24 @@ def first_correct_time(enable_edge, sample_edges, codes, output_edges, expected,
     return output_edges[first] - enable_edge
 
 
+def valid_rise(time, valid, enable_edge, disable_edge, vdd):
+    """Time from enable to the rise of valid, which must stay high until power-down.
+
+    valid must be low at the enable edge and rise exactly once before disable_edge.
+    """
+    if valid[np.searchsorted(time, enable_edge)] > vdd / 2:
+        raise MeasureError("valid is already high at enable")
+    inside = (time >= enable_edge) & (time <= disable_edge)
+    window, level = time[inside], valid[inside]
+    rises = crossings(window, level, vdd / 2, +1)
+    falls = crossings(window, level, vdd / 2, -1)
+    if len(rises) == 0:
+        raise MeasureError("valid never rises between enable and power-down")
+    if len(rises) > 1 or len(falls):
+        raise MeasureError("valid falls again before power-down")
+    return rises[0] - enable_edge
+
+
 # dynamic
 def coherent_enob(codes, cycles):
     """ENOB of a coherently sampled sine from its codes.

@@ -83,7 +83,7 @@ def output_edges(table, taken, vdd):
 
 
 def wakeup(folder, vdd):
-    table = measure.read_table(folder / "wakeup.dat", ["clk", "en", "input"] + BITS)
+    table = measure.read_table(folder / "wakeup.dat", ["clk", "en", "input"] + BITS + ["valid"])
     taken, levels, codes = samples(table, vdd)
     edges = output_edges(table, taken, vdd)
     rises = measure.crossings(table["time"], table["en"], vdd / 2, +1)
@@ -95,14 +95,18 @@ def wakeup(folder, vdd):
     lsb = (float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])) / measure.CODES
     expected = int((np.median(levels) - float(os.environ["SIGNOFF_VREFN"])) // lsb)
     show("expected_code", expected)
-    times = []
+    times, margins = [], []
     for wake, rise in enumerate(rises, 1):
         after = falls[falls > rise]
         stop = after[0] if len(after) else table["time"][-1]
         time = measure.first_correct_time(rise, taken, codes, edges, expected, stop)
+        valid = measure.valid_rise(table["time"], table["valid"], rise, stop, vdd)
         show(f"first_code_ns_wake{wake}", 1e9 * time)
+        show(f"valid_ns_wake{wake}", 1e9 * valid)
         times.append(time)
+        margins.append(valid - time)
     show("first_code_ns", 1e9 * max(times))
+    show("valid_margin_ns", 1e9 * min(margins))
 
 
 def whole_periods(table, vdd, periods):
@@ -123,7 +127,7 @@ def powerdown(folder, vdd):
 
 
 def power(folder, vdd):
-    names = ["clk", "v_vdd", "i_vdd", "v_vrefp", "i_vrefp", "v_vrefn", "i_vrefn"]
+    names = ["clk", "v_vdd", "i_vdd", "v_vrefp", "i_vrefp", "v_vrefn", "i_vrefn", "i_rail", "i_preamps", "i_bias"]
     table = measure.read_table(folder / "power.dat", names)
     start, stop = whole_periods(table, vdd, 64)
     total = 0.0
@@ -132,6 +136,14 @@ def power(folder, vdd):
         show(f"{pin}_mw", 1e3 * watts)
         total += watts
     show("active_mw", 1e3 * total)
+
+    # split the vdd pin by block; the rest is the clock gate, sequencer, isolation and enable inverters
+    supply_mw = -1e3 * measure.mean_over(table["time"], table["v_vdd"] * table["i_vdd"], start, stop)
+    blocks = {}
+    for name, column in (("switched_rail", "i_rail"), ("preamps", "i_preamps"), ("bias", "i_bias")):
+        blocks[name] = 1e3 * measure.mean_over(table["time"], table["v_vdd"] * table[column], start, stop)
+        show(f"{name}_mw", blocks[name])
+    show("clocks_and_logic_mw", supply_mw - sum(blocks.values()))
 
 
 def latch_hold(folder, vdd):

@@ -185,6 +185,44 @@ def test_sample_cut_off_by_power_down_does_not_count():
     assert time == pytest.approx(outputs[1] - 1e-9)
 
 
+
+def valid_wave(rise, fall=None, glitch=None):
+    """A valid line on a 10 ps grid that rises at the given time, and may fall or glitch."""
+    time = np.arange(0, 100e-9, 10e-12)
+    wave = np.where(time >= rise, VDD, 0.0)
+    if fall is not None:
+        wave[time >= fall] = 0.0
+    if glitch is not None:
+        wave[(time >= glitch) & (time < glitch + 1e-9)] = VDD
+    return time, wave
+
+
+def test_valid_rise_is_taken_from_enable():
+    time, wave = valid_wave(55e-9)
+    assert measure.valid_rise(time, wave, 10e-9, 90e-9, VDD) == pytest.approx(45e-9, abs=20e-12)
+
+
+def test_valid_that_falls_before_power_down_fails():
+    time, wave = valid_wave(55e-9, fall=70e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.valid_rise(time, wave, 10e-9, 90e-9, VDD)
+
+
+def test_valid_with_an_early_glitch_fails():
+    time, wave = valid_wave(55e-9, glitch=20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.valid_rise(time, wave, 10e-9, 90e-9, VDD)
+
+
+def test_valid_that_never_rises_or_starts_high_fails():
+    time, wave = valid_wave(95e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.valid_rise(time, wave, 10e-9, 90e-9, VDD)
+    time, wave = valid_wave(5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.valid_rise(time, wave, 10e-9, 90e-9, VDD)
+
+
 # register latency
 PERIOD = 5e-9
 
