@@ -1,0 +1,408 @@
+"""Hulmux model and agreement benches"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hulmux import measure, model
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
+THRESHOLDS_DECK = ROOT / "benches" / "model_thresholds.sp"
+PARAMETER_FILE = "model_parameters.json"
+DRAWS = 2000
+LSB_V = 0.01875
+
+# one side of each matched pair, and its mirror
+PAIRS = {
+    "preamp": {"xmin1": "xmin2", "xrl1": "xrl2"},
+    "latch": {"xmin1": "xmin2", "xmcp1": "xmcp2", "xmcn1": "xmcn2", "xmrs1": "xmrs2", "xmro1": "xmro2",
+              "xmbp1": "xmbp3", "xmbn1": "xmbn3", "xmbp2": "xmbp4", "xmbn2": "xmbn4",
+              "xmqbp1": "xmqp1", "xmqbp2": "xmqp2", "xmqbn1": "xmqn1", "xmqbn2": "xmqn2"},
+}
+
+# devices that serve both sides: a change of one leaves the comparator symmetric, so to first order
+# the threshold does not move
+SHARED = {"preamp": {"xmtail", "xmsw"}, "latch": {"xmckp", "xmckn", "xmtail"}}
+
+# power-down pull-downs and the inverter that holds them off: no current flows in them while converting
+OFF = {"preamp": {"xmenp", "xmenn", "xmoffp", "xmoffn", "xmofftail"}, "latch": set()}
+
+# perturbation of each term in kit sigmas
+# Three sigmas move the threshold by 0.1 to 2.4 mV on the terms that matter, far above the 8 uV search step,
+# and keep the response linear. A term that moves it by a step or less adds at most 3 uV a sigma, and
+# all such terms together well under 0.1 mV in quadrature.
+PERTURBATION_SIGMAS = 3
+
+# threshold search: +-8 mV about each tap in 11 halvings, 7.8 uV at the end
+# Each halving is one operating point and one transient of every comparator in the deck, about 16 s of
+# processor time with the 44 comparators of the sensitivity deck, so the step is no finer.
+SPAN_V = 0.008
+STEPS = 11
+
+MOS_KINDS = ("threshold", "width", "length")
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class BlockError(RuntimeError):
+    """A netlist, deck or simulation that the benches cannot work from."""
+
+
+# netlist
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not found:
+        raise BlockError(f"{text!r} is not a SPICE number")
+    return float(found.group(1)) * SUFFIX.get(found.group(2), 1.0)
+
+
+def subcircuit(netlist, name):
+    """Header and body lines of a subcircuit; every copy of it in the netlist must agree."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    copies, inside = [], None
+    for line in lines:
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and len(words) > 1 and words[1] == name:
+            inside = [line]
+        elif inside is not None:
+            if words[:1] == [".ends"]:
+                copies.append(inside)
+                inside = None
+            elif line and not line.startswith("*"):
+                inside.append(line)
+    if not copies:
+        raise BlockError(f"the netlist has no subcircuit {name}")
+    if any(copy != copies[0] for copy in copies):
+        raise BlockError(f"the netlist holds differing copies of subcircuit {name}")
+    return copies[0][0], copies[0][1:]
+
+
+def device(line):
+    """Name, nodes, model and parameters of an instance line."""
+    words = line.split()
+    first = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    parameters = dict(word.lower().split("=", 1) for word in words[first:])
+    return {"name": words[0].lower(), "nodes": words[1:first - 1], "model": words[first - 1].lower(),
+            "parameters": parameters}
+
+
+def devices(body):
+    return {found["name"]: found for found in map(device, body) if found["name"].startswith("x")}
+
+
+def device_type(found):
+    if found["model"] == "rppd":
+        return "rppd"
+    if found["model"] in ("sg13_lv_pmos", "sg13_lv_nmos"):
+        return found["model"][-4:]
+    raise BlockError(f"device {found['name']} of model {found['model']} has no mismatch terms here")
+
+
+def size(found, key):
+    if key not in found["parameters"]:
+        raise BlockError(f"device {found['name']} has no {key}")
+    return spice_number(found["parameters"][key])
+
+
+def check_places(cell, body):
+    """Every device of the cell is one side of a pair, its mirror of the same size, shared, or off."""
+    instances = devices(body)
+    placed = set(PAIRS[cell]) | set(PAIRS[cell].values()) | SHARED[cell] | OFF[cell]
+    for name in instances:
+        if name not in placed:
+            raise BlockError(f"device {name} of {cell} is neither paired, shared nor off, so it has no offset term")
+    for side, mirror in PAIRS[cell].items():
+        if side not in instances or mirror not in instances:
+            raise BlockError(f"{cell} lacks {side} or {mirror}")
+        one, other = instances[side], instances[mirror]
+        if one["model"] != other["model"] or one["parameters"] != other["parameters"]:
+            raise BlockError(f"{cell}: {side} and {mirror} differ, so they are no matched pair")
+    return instances
+
+
+def ladder_segments(netlist):
+    """Width and length of the 16 segments from vrefn's end up, and the node below tap 1."""
+    _, body = subcircuit(netlist, "ladder")
+    resistors = [found for found in devices(body).values() if found["model"] == "rppd"]
+    ends = [f"tap{index}" for index in range(16)] + ["vrefp"]
+    segments, bottom = [], None
+    for index in range(1, 17):
+        upper = ends[index]
+        if index == 1:
+            matches = [r for r in resistors if "tap1" in r["nodes"][:2] and "tap2" not in r["nodes"][:2]]
+        else:
+            matches = [r for r in resistors if set(r["nodes"][:2]) == {ends[index - 1], upper}]
+        if len(matches) != 1:
+            raise BlockError(f"ladder segment {index} is not one rppd ({len(matches)} found)")
+        if index == 1:
+            bottom = next(node for node in matches[0]["nodes"][:2] if node != "tap1")
+        segments.append({"w_m": size(matches[0], "w"), "l_m": size(matches[0], "l")})
+    if bottom != "bottom":
+        raise BlockError(f"the ladder's lowest segment ends on {bottom}, and the block deck reads xladder.bottom")
+    return segments
+
+
+# offset terms
+def offset_terms(netlist):
+    """Terms to perturb, one side of each pair, with the kit sigma and the perturbation of each."""
+    terms = []
+    for cell in ("preamp", "latch"):
+        _, body = subcircuit(netlist, cell)
+        instances = check_places(cell, body)
+        for name in PAIRS[cell]:
+            found = instances[name]
+            kind_of = device_type(found)
+            term = {"cell": cell, "device": f"{cell}.{name}", "name": name, "type": kind_of,
+                    "w_m": size(found, "w"), "l_m": size(found, "l")}
+            kinds = ("resistance",) if kind_of == "rppd" else MOS_KINDS
+            for kind in kinds:
+                sigma = max(model.term_sigmas(dict(term, kind=kind)))
+                terms.append(dict(term, kind=kind, perturbation=PERTURBATION_SIGMAS * sigma))
+    return terms
+
+
+def perturbed(header, body, new_name, term):
+    """A copy of a cell with one device moved by its term's perturbation."""
+    words = header.split()
+    lines = [" ".join([words[0], new_name] + words[2:])]
+    for line in body:
+        found = device(line)
+        if found["name"] != term["name"]:
+            lines.append(line)
+            continue
+        words = line.split()
+        amount = term["perturbation"]
+        if term["kind"] == "threshold":
+            # series gate source: the device sees its gate moved by the perturbation
+            gate = words[2]
+            words[2] = f"{term['name']}_gate"
+            lines.append(f"vshift_{term['name']} {words[2]} {gate} dc {amount:.9e}")
+        else:
+            # scale the width for the current factor (factuo) and the width draw alike
+            key = "l" if term["kind"] in ("length", "resistance") else "w"
+            for index, word in enumerate(words):
+                if word.lower().startswith(f"{key}="):
+                    old = spice_number(word.split("=", 1)[1])
+                    new = old + amount if term["kind"] == "length" else old * (1 + amount)
+                    words[index] = f"{key}={new:.9e}"
+        lines.append(" ".join(words))
+    lines.append(f".ends {new_name}")
+    return "\n".join(lines)
+
+
+# decks
+def included(deck_file, header, netlist, extra=""):
+    """A bench deck with the corner's header and netlist included after its title line."""
+    lines = deck_file.read_text().splitlines()
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n" + extra
+
+
+def threshold_search(comparators):
+    """Comparators on their taps and a bisection of all their input sources together.
+
+    comparators lists (label, tap, preamp cell, latch cell).
+    """
+    lines = []
+    for label, tap, preamp, latch in comparators:
+        lines += [f"vinput_{label} input_{label}_source 0 {{vrefn + {tap}*(vrefp - vrefn)/16}}",
+                  f"rinput_{label} input_{label}_source vin_{label} 50",
+                  f"xpre_{label} vin_{label} tap{tap} vbp en outp_{label} outn_{label} vdd 0 {preamp}",
+                  f"xlatch_{label} outp_{label} outn_{label} clkl q_{label} qb_{label} vdd 0 {latch}",
+                  f"xload_{label} q_{label} qb_{label} vdd 0 gate_loads"]
+    taps = sorted({tap for _, tap, _, _ in comparators})
+    lines.append(".save v(vdd) " + " ".join(f"v(tap{tap})" for tap in taps) + " " +
+                 " ".join(f"v(q_{label})" for label, *_ in comparators))
+
+    control = [".control", "op", "let half = 0.5 * v(vdd)", 'set half = "$&half"']
+    for label, tap, _, _ in comparators:
+        control += [f"let bound = v(tap{tap})", f'set tap_{label} = "$&bound"',
+                    f"let bound = v(tap{tap}) - {SPAN_V}", f'set low_{label} = "$&bound"',
+                    f"let bound = v(tap{tap}) + {SPAN_V}", f'set high_{label} = "$&bound"']
+    control += ["destroy all", "set step = 0", f"while $step < {STEPS}"]
+    for label, *_ in comparators:
+        control += [f"  let middle = ($low_{label} + $high_{label}) / 2", f'  set middle_{label} = "$&middle"',
+                    f"  alter vinput_{label} dc = $middle_{label}"]
+    control.append("  tran 20p 2.6n")
+    for label, *_ in comparators:
+        control += [f"  let decision = v(q_{label})[length(v(q_{label})) - 1]",
+                    "  if decision > $half", f'    set high_{label} = "$middle_{label}"',
+                    "  else", f'    set low_{label} = "$middle_{label}"', "  end"]
+    control += ["  destroy all", "  let next = $step + 1", '  set step = "$&next"', "end"]
+    for label, *_ in comparators:
+        control += [f"let threshold = ($low_{label} + $high_{label}) / 2",
+                    f'echo "threshold_{label} = $&threshold"', f'echo "tap_{label} = $tap_{label}"']
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def run_deck(folder, name, text):
+    """Run one deck in the run folder and return the figures that it printed."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{name}: ngspice exit {result.returncode}, {seconds:.1f} s of processor time")
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise BlockError(f"{name}: ngspice failed, see {log}")
+    figures = {}
+    for found in re.finditer(r"^(\w+) = (\S+)\s*$", text, re.MULTILINE):
+        try:
+            figures[found.group(1)] = float(found.group(2))
+        except ValueError as error:
+            raise BlockError(f"{name}: {found.group(1)} = {found.group(2)} is not a number") from error
+    return figures
+
+
+def figure(figures, name, deck):
+    if name not in figures or not np.isfinite(figures[name]):
+        raise BlockError(f"{deck} printed no {name}")
+    return figures[name]
+
+
+def thresholds(figures, labels, deck):
+    """Thresholds found by a search, each checked to lie inside its window."""
+    result = {}
+    for label in labels:
+        threshold, tap = figure(figures, f"threshold_{label}", deck), figure(figures, f"tap_{label}", deck)
+        if abs(threshold - tap) > SPAN_V * (1 - 2 ** (2 - STEPS)):
+            raise BlockError(f"{deck}: threshold of {label} at the edge of its +-{1e3 * SPAN_V:g} mV window")
+        result[label] = (threshold, tap)
+    return result
+
+
+def environment():
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]))
+    except KeyError as error:
+        raise BlockError(f"{error.args[0]} is not set; the bench runs under signoff") from error
+
+
+# block runs
+def block_figures(folder, header, netlist_file, netlist):
+    """Ladder taps, preamp gain, poles and noise at the run's corner."""
+    figures = run_deck(folder, "model_blocks", included(BLOCKS_DECK, header, netlist_file))
+    deck = "model_blocks"
+    taps = np.array([figure(figures, f"tap{index}_v", deck) for index in range(1, 16)])
+    gains = [figure(figures, f"gain_tap{tap}", deck) for tap in (1, 15)]
+    poles = [figure(figures, f"pole_hz_tap{tap}", deck) for tap in (1, 15)]
+    if min(gains) <= 0 or min(poles) <= 0:
+        raise BlockError(f"{deck}: gain {gains} or pole {poles} missing or not positive")
+
+    # refer the worse tap's output noise to the input through its own gain
+    noise = max(figure(figures, f"output_noise_v_tap{tap}", deck) / gain for tap, gain in zip((1, 15), gains))
+
+    # interpolate the poles between taps 1 and 15
+    pole_hz = np.interp(np.arange(1, 16), [1, 15], poles)
+    return {
+        "vrefn_v": float(os.environ.get("SIGNOFF_VREFN", "nan")),
+        "vrefp_v": float(os.environ.get("SIGNOFF_VREFP", "nan")),
+        "fclk_hz": float(os.environ.get("SIGNOFF_FCLK", "nan")),
+        "ladder_bottom_v": figure(figures, "ladder_bottom_v", deck),
+        "ladder_top_v": figure(figures, "ladder_top_v", deck),
+        "taps_v": taps.tolist(),
+        "segments": ladder_segments(netlist),
+        "preamp_gain": min(gains),
+        "pole_hz": pole_hz.tolist(),
+        "noise_v": noise,
+    }
+
+
+def offset_figures(folder, header, netlist_file, netlist, with_terms=True):
+    """Nominal offset at tap 1 and the threshold shift of each perturbed comparator copy.
+
+    Every copy sits on tap 1, the common mode at which the offset row is judged, so the model gives
+    every comparator the offset sigma of that common mode.
+    """
+    terms = offset_terms(netlist) if with_terms else []
+    copies = []
+    comparators = [("nominal", 1, "preamp", "latch")]
+    for index, term in enumerate(terms, 1):
+        header_line, body = subcircuit(netlist, term["cell"])
+        name = f"{term['cell']}_term{index}"
+        copies.append(perturbed(header_line, body, name, term))
+        preamp = name if term["cell"] == "preamp" else "preamp"
+        latch = name if term["cell"] == "latch" else "latch"
+        comparators.append((f"term{index}", 1, preamp, latch))
+    extra = "\n".join(copies) + "\n" + threshold_search(comparators)
+    deck = "model_thresholds"
+    found = thresholds(run_deck(folder, deck, included(THRESHOLDS_DECK, header, netlist_file, extra)),
+                       [label for label, *_ in comparators], deck)
+    nominal, tap = found["nominal"]
+    shifted = []
+    for index, term in enumerate(terms, 1):
+        record = {key: term[key] for key in ("device", "kind", "type", "w_m", "l_m", "perturbation")}
+        record["shift_v"] = found[f"term{index}"][0] - nominal
+        shifted.append(record)
+    return nominal - tap, shifted
+
+
+def model_bench():
+    folder, header, netlist_file = environment()
+    netlist = netlist_file.read_text()
+    parameters = block_figures(folder, header, netlist_file, netlist)
+    parameters["nominal_offset_v"], parameters["offset_terms"] = offset_figures(folder, header, netlist_file, netlist)
+    model.write_parameters(folder / PARAMETER_FILE, parameters)
+
+    # read the figures back from the file, as the model checks them
+    model.report(model.read_parameters(folder / PARAMETER_FILE), DRAWS, model.seed())
+
+
+def agreement_bench():
+    folder, header, netlist_file = environment()
+    netlist = netlist_file.read_text()
+
+    # model the levels from the nominal taps and the nominal comparator, with no mismatch
+    parameters = block_figures(folder, header, netlist_file, netlist)
+    parameters["nominal_offset_v"], parameters["offset_terms"] = offset_figures(
+        folder, header, netlist_file, netlist, with_terms=False)
+    model.write_parameters(folder / PARAMETER_FILE, parameters)
+    levels = model.nominal_levels(model.read_parameters(folder / PARAMETER_FILE))
+
+    # search the thresholds of all 15 transistor comparators on their own taps together, by bisection
+    comparators = [(f"tap{tap}", tap, "preamp", "latch") for tap in range(1, 16)]
+    deck = "agreement_thresholds"
+    found = thresholds(run_deck(folder, deck, included(THRESHOLDS_DECK, header, netlist_file,
+                                                        threshold_search(comparators))),
+                       [label for label, *_ in comparators], deck)
+    transistor = np.array([found[label][0] for label, *_ in comparators])
+
+    # compare level by level
+    for tap, (mine, theirs) in enumerate(zip(levels, transistor), 1):
+        print(f"transition {tap}: model {1e3 * mine:.4f} mV, transistors {1e3 * theirs:.4f} mV, "
+              f"difference {1e3 * (mine - theirs):+.4f} mV")
+    model.show("transition_error_lsb", float(np.max(np.abs(levels - transistor))) / LSB_V)
+
+
+BENCHES = {"model": model_bench, "agreement": agreement_bench}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m hulmux.blocks {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except (BlockError, model.ModelError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"error: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,334 @@
+"""Hulmux behavioural model"""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hulmux import measure
+
+COMPARATORS = measure.CODES - 1
+SEGMENTS = measure.CODES
+YIELD_DNL_LSB = 0.75
+
+# kit mismatch coefficients, sg13_lv MOS (sg13g2_lv_*_delvto_mm, _factuo_mm, _dw_mm, _dl_mm)
+# The kit draws delvto and factuo with coefficient / sqrt(W*L in um2) and dw, dl as absolute widths and lengths.
+MOS_MISMATCH = {
+    "pmos": {"delvto": 2.2e-3, "factuo": 3.3e-3, "dw": 4e-9, "dl": 2e-9},
+    "nmos": {"delvto": 3.9e-3, "factuo": 5.0e-3, "dw": 4e-9, "dl": 2e-9},
+}
+
+# kit mismatch coefficients, rppd (smm_rsh in % um, smm_w and smm_l in um^1.5)
+# r3_cmc draws the sheet resistance with smm_rsh / sqrt(W*L), the width with smm_w / sqrt(L) and the length
+# with smm_l / sqrt(W), all in um.
+RPPD_MISMATCH = {"smm_rsh": 1.5, "smm_w": 0.01, "smm_l": 0.01}
+
+# coherent sine record, as in the power bench
+RECORD_SAMPLES = 64
+RECORD_CYCLES = 29
+
+# slow ramp for the static figures
+RAMP_SAMPLES_PER_LSB = 64
+RAMP_MARGIN_LSB = 2
+
+DEFAULT_SEED = 20240611
+
+REQUIRED = {
+    "vrefn_v": float, "vrefp_v": float, "fclk_hz": float,
+    "ladder_bottom_v": float, "ladder_top_v": float, "taps_v": list, "segments": list,
+    "preamp_gain": float, "pole_hz": list, "noise_v": float,
+    "nominal_offset_v": float, "offset_terms": list,
+}
+TERM_KEYS = {"device": str, "kind": str, "type": str, "w_m": float, "l_m": float,
+             "perturbation": float, "shift_v": float}
+KINDS = {"threshold", "width", "length", "resistance"}
+
+
+class ModelError(ValueError):
+    """A parameter file or a request that the model cannot work from."""
+
+
+# parameter file
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{where}: {value!r} is not a finite number")
+    return float(value)
+
+
+def _checked(record, keys, where):
+    if not isinstance(record, dict):
+        raise ModelError(f"{where}: expected a table")
+    result = {}
+    for key, kind in keys.items():
+        if key not in record:
+            raise ModelError(f"{where}: key {key} is missing")
+        value = record[key]
+        if kind is float:
+            result[key] = _number(value, f"{where} {key}")
+        elif not isinstance(value, kind):
+            raise ModelError(f"{where} {key}: expected {kind.__name__}")
+        else:
+            result[key] = value
+    return result
+
+
+def check_parameters(record, where="parameters"):
+    """Block figures with every key present, every number finite and every list of its length."""
+    parameters = _checked(record, REQUIRED, where)
+    parameters["taps_v"] = np.array([_number(value, f"{where} taps_v") for value in parameters["taps_v"]])
+    if len(parameters["taps_v"]) != COMPARATORS:
+        raise ModelError(f"{where}: {len(parameters['taps_v'])} taps, expected {COMPARATORS}")
+    parameters["pole_hz"] = np.array([_number(value, f"{where} pole_hz") for value in parameters["pole_hz"]])
+    if len(parameters["pole_hz"]) != COMPARATORS or np.any(parameters["pole_hz"] <= 0):
+        raise ModelError(f"{where}: pole_hz needs {COMPARATORS} positive poles")
+    segments = [_checked(segment, {"w_m": float, "l_m": float}, f"{where} segment")
+                for segment in parameters["segments"]]
+    if len(segments) != SEGMENTS:
+        raise ModelError(f"{where}: {len(segments)} ladder segments, expected {SEGMENTS}")
+    parameters["segments"] = segments
+    terms = [_checked(term, TERM_KEYS, f"{where} term") for term in parameters["offset_terms"]]
+    for term in terms:
+        if term["kind"] not in KINDS or term["type"] not in ("pmos", "nmos", "rppd"):
+            raise ModelError(f"{where}: term {term['device']} of kind {term['kind']} on {term['type']}")
+        if term["perturbation"] == 0:
+            raise ModelError(f"{where}: term {term['device']} {term['kind']} has no perturbation")
+    parameters["offset_terms"] = terms
+    if not parameters["ladder_bottom_v"] < parameters["taps_v"][0] or \
+            not np.all(np.diff(parameters["taps_v"]) > 0) or not parameters["taps_v"][-1] < parameters["ladder_top_v"]:
+        raise ModelError(f"{where}: the ladder voltages do not rise from bottom to top")
+    if parameters["noise_v"] < 0 or parameters["fclk_hz"] <= 0 or parameters["vrefp_v"] <= parameters["vrefn_v"]:
+        raise ModelError(f"{where}: noise, clock or references out of range")
+    return parameters
+
+
+def read_parameters(path):
+    """Block figures from the file that the bench wrote, checked."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise ModelError(f"{path}: cannot be read ({error.strerror})") from error
+    except ValueError as error:
+        raise ModelError(f"{path}: not a valid parameter file ({error})") from error
+    return check_parameters(record, str(path))
+
+
+def write_parameters(path, parameters):
+    """Write block figures; lists of numbers become plain lists."""
+    record = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in parameters.items()}
+    check_parameters(json.loads(json.dumps(record)), str(path))
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+# ladder
+def segment_sigma(w_m, l_m):
+    """Relative sigma of one rppd segment's resistance.
+
+    Sheet, width and length terms are all applied to the whole segment, contacts included, which
+    overstates the mismatch of a short segment a little.
+    """
+    w, l = w_m * 1e6, l_m * 1e6
+    sheet = RPPD_MISMATCH["smm_rsh"] / 100 / math.sqrt(w * l)
+    width = RPPD_MISMATCH["smm_w"] / math.sqrt(l) / w
+    length = RPPD_MISMATCH["smm_l"] / math.sqrt(w) / l
+    return math.sqrt(sheet ** 2 + width ** 2 + length ** 2)
+
+
+def ladder_taps(bottom, top, resistances):
+    """Tap voltages of a string of resistances between its two end voltages.
+
+    The ends are held at their nominal voltages, so a change of total resistance does not move them;
+    the reference and switch resistances in series make that a common gain error, which DNL ignores.
+    """
+    resistances = np.asarray(resistances, float)
+    share = np.cumsum(resistances, axis=-1)[..., :-1] / np.sum(resistances, axis=-1, keepdims=True)
+    return bottom + (top - bottom) * share
+
+
+def nominal_resistances(parameters):
+    """Segment resistances in proportion, from the drops of the nominal DC run."""
+    voltages = np.concatenate(([parameters["ladder_bottom_v"]], parameters["taps_v"], [parameters["ladder_top_v"]]))
+    return np.diff(voltages)
+
+
+# comparator offset
+def term_sigmas(term):
+    """Kit sigmas of one term in the units of its perturbation."""
+    w_um, l_um = term["w_m"] * 1e6, term["l_m"] * 1e6
+    if term["kind"] == "resistance":
+        return [segment_sigma(term["w_m"], term["l_m"])]
+    kit = MOS_MISMATCH[term["type"]]
+    area = math.sqrt(w_um * l_um)
+    if term["kind"] == "threshold":
+        return [kit["delvto"] / area]
+    if term["kind"] == "width":
+        # the run scales the width, which stands for both the current factor and the width draw
+        return [kit["factuo"] / area, kit["dw"] / term["w_m"]]
+    return [kit["dl"]]
+
+
+def offset_contributions(terms):
+    """Threshold sigma of each term's device, in volts: sensitivity times kit sigma."""
+    result = {}
+    for term in terms:
+        sensitivity = term["shift_v"] / term["perturbation"]
+        for index, sigma in enumerate(term_sigmas(term)):
+            name = f"{term['device']}.{term['kind']}" + (".dw" if index else "")
+            result[name] = abs(sensitivity) * sigma
+    return result
+
+
+def offset_sigma(terms):
+    """Comparator offset sigma, every term in quadrature.
+
+    Each term is one side of a matched pair, so its mirror adds the same variance.
+    """
+    if not terms:
+        raise ModelError("no offset terms to sum")
+    contributions = np.array(list(offset_contributions(terms).values()))
+    return float(np.sqrt(2 * np.sum(contributions ** 2)))
+
+
+# converter
+def encode(thermometer):
+    """Backward successive selection of a thermometer code, comparators along the last axis.
+
+    Each bit picks the next line half way up the remaining range, as the encoder's TCMUX tree does,
+    so a bubble gives the encoder's code and not a count of ones.
+    """
+    thermometer = np.asarray(thermometer, bool)
+    code = np.zeros(thermometer.shape[:-1], int)
+    for weight in (8, 4, 2, 1):
+        line = np.take_along_axis(thermometer, (code + weight - 1)[..., None], axis=-1)[..., 0]
+        code = code + weight * line
+    return code
+
+
+def ramp_levels(parameters):
+    """Input levels of a slow ramp from below vrefn to above vrefp."""
+    lsb = (parameters["vrefp_v"] - parameters["vrefn_v"]) / measure.CODES
+    start = parameters["vrefn_v"] - RAMP_MARGIN_LSB * lsb
+    stop = parameters["vrefp_v"] + RAMP_MARGIN_LSB * lsb
+    count = int(round((stop - start) / lsb * RAMP_SAMPLES_PER_LSB))
+    return np.linspace(start, stop, count)
+
+
+def static_figures(thresholds, levels):
+    """Missing codes and DNL of codes 1 to 14 from a slow ramp, as the ramp bench reads them."""
+    codes = encode(levels[:, None] > thresholds[None, :])
+    missing = measure.missing_codes(codes)
+    transitions = measure.transition_levels(levels, codes)
+    return missing, measure.dnl(transitions)
+
+
+def sine_record(parameters):
+    """Input of the coherent record at each sample, full scale vrefn to vrefp."""
+    middle = 0.5 * (parameters["vrefp_v"] + parameters["vrefn_v"])
+    amplitude = 0.5 * (parameters["vrefp_v"] - parameters["vrefn_v"])
+    frequency = RECORD_CYCLES / RECORD_SAMPLES * parameters["fclk_hz"]
+    phase = 2 * np.pi * frequency * np.arange(RECORD_SAMPLES) / parameters["fclk_hz"]
+    return middle, amplitude, frequency, phase
+
+
+def filtered_sine(parameters):
+    """Input seen by each comparator's decision, after its preamp pole, samples by comparators.
+
+    A single pole in steady state scales and delays the sine; the tap on the other input is DC.
+    """
+    middle, amplitude, frequency, phase = sine_record(parameters)
+    ratio = frequency / parameters["pole_hz"]
+    gain = 1 / np.sqrt(1 + ratio ** 2)
+    delay = np.arctan(ratio)
+    return middle + amplitude * gain[None, :] * np.sin(phase[:, None] - delay[None, :])
+
+
+def dynamic_enob(thresholds, filtered, noise_v, generator):
+    """ENOB of the coherent record with each decision's own noise."""
+    noise = noise_v * generator.standard_normal(filtered.shape)
+    codes = encode(filtered + noise > thresholds[None, :])
+    return measure.coherent_enob(codes, RECORD_CYCLES)
+
+
+def seed():
+    """Fixed seed, moved by the run's sample seed where one is set."""
+    text = os.environ.get("SIGNOFF_SEED", "").strip()
+    if not text:
+        return DEFAULT_SEED
+    try:
+        return DEFAULT_SEED + int(text)
+    except ValueError as error:
+        raise ModelError(f"SIGNOFF_SEED {text!r} is not an integer") from error
+
+
+def monte_carlo(parameters, draws, random_seed, sigma_v=None):
+    """Draws of ladder and offset mismatch: yield, median ENOB and the median draw's worst DNL."""
+    if draws < 1:
+        raise ModelError("the model needs at least one draw")
+    generator = np.random.default_rng(random_seed)
+    sigma_v = offset_sigma(parameters["offset_terms"]) if sigma_v is None else sigma_v
+    resistances = nominal_resistances(parameters)
+    segment_sigmas = np.array([segment_sigma(s["w_m"], s["l_m"]) for s in parameters["segments"]])
+    levels = ramp_levels(parameters)
+    filtered = filtered_sine(parameters)
+
+    good, enobs, worst = 0, [], []
+    for _ in range(draws):
+        # draw segment resistances and comparator offsets
+        drawn = resistances * (1 + segment_sigmas * generator.standard_normal(SEGMENTS))
+        taps = ladder_taps(parameters["ladder_bottom_v"], parameters["ladder_top_v"], drawn)
+        thresholds = taps + parameters["nominal_offset_v"] + sigma_v * generator.standard_normal(COMPARATORS)
+
+        # measure the static and dynamic figures
+        missing, dnl = static_figures(thresholds, levels)
+        largest = float(np.max(np.abs(dnl)))
+        good += missing == 0 and largest <= YIELD_DNL_LSB
+        worst.append(largest)
+        enobs.append(dynamic_enob(thresholds, filtered, parameters["noise_v"], generator))
+
+    return {"yield_pct": 100.0 * good / draws, "draws": draws, "sigma_v": sigma_v,
+            "enob_median": float(np.median(enobs)), "dnl_median_lsb": float(np.median(worst))}
+
+
+def nominal_levels(parameters):
+    """Transition levels without mismatch: nominal taps plus the nominal comparator offset."""
+    return parameters["taps_v"] + parameters["nominal_offset_v"]
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def report(parameters, draws, random_seed):
+    """Print the model's figures."""
+    for name, value in sorted(offset_contributions(parameters["offset_terms"]).items(), key=lambda item: -item[1]):
+        print(f"offset term {name}: {1e3 * value:.4f} mV (one side of its pair)")
+    result = monte_carlo(parameters, draws, random_seed)
+    print(f"seed {random_seed}, {draws} draws")
+    print("noise: an estimate from .noise of the preamp into its latch; ngspice has no periodic noise analysis "
+          "and its devices are silent in transient, so the latch's own noise is not included")
+    print("ENOB: median over the draws of a 64-sample coherent record, 29 cycles, full scale")
+    show("offset_sigma_mv", 1e3 * result["sigma_v"])
+    show("noise_mv", 1e3 * parameters["noise_v"])
+    show("yield_pct", result["yield_pct"])
+    show("draws", result["draws"])
+    show("enob_bits", result["enob_median"])
+    show("dnl_max_lsb_median", result["dnl_median_lsb"])
+    return result
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m hulmux.model PARAMETER_FILE DRAWS", file=sys.stderr)
+        return 2
+    try:
+        report(read_parameters(argv[0]), int(argv[1]), seed())
+    except (ModelError, measure.MeasureError, ValueError) as error:
+        print(f"error: model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,224 @@
+"""Model cases with known answers"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hulmux import blocks, model
+
+CASES = Path(__file__).parent / "cases"
+CELLS = Path(__file__).parent.parent / "cells"
+LSB = 0.01875
+
+
+@pytest.fixture
+def ideal():
+    return model.read_parameters(CASES / "model_ideal.json")
+
+
+def static(parameters, thresholds):
+    return model.static_figures(np.asarray(thresholds), model.ramp_levels(parameters))
+
+
+# parameter file
+def test_ideal_file_reads_back(ideal):
+    assert ideal["taps_v"][0] == pytest.approx(0.06875)
+    assert ideal["taps_v"][-1] == pytest.approx(0.33125)
+    assert len(ideal["segments"]) == 16
+
+
+@pytest.mark.parametrize("name", ["model_garbled.json", "model_missing_key.json", "model_short_taps.json",
+                                  "model_not_a_number.json", "absent.json"])
+def test_bad_parameter_files_fail(name):
+    with pytest.raises(model.ModelError):
+        model.read_parameters(CASES / name)
+
+
+def test_written_file_reads_back_equal(ideal, tmp_path):
+    model.write_parameters(tmp_path / "parameters.json", ideal)
+    again = model.read_parameters(tmp_path / "parameters.json")
+    assert again["taps_v"] == pytest.approx(ideal["taps_v"])
+    assert again["offset_terms"] == ideal["offset_terms"]
+
+
+# static figures
+def test_ideal_taps_give_no_missing_code_and_zero_dnl(ideal):
+    missing, dnl = static(ideal, ideal["taps_v"])
+    assert missing == 0
+    assert np.max(np.abs(dnl)) < 0.02
+
+
+@pytest.mark.parametrize("tap, error, wide, narrow", [(9, +1, 8, 9), (4, -1, 4, 3)])
+def test_one_lsb_tap_error_gives_its_dnl(ideal, tap, error, wide, narrow):
+    thresholds = ideal["taps_v"].copy()
+    thresholds[tap - 1] += error * LSB
+    missing, dnl = static(ideal, thresholds)
+    assert missing == 1
+    assert dnl[wide - 1] == pytest.approx(1.0, abs=0.03)
+    assert dnl[narrow - 1] == pytest.approx(-1.0, abs=0.03)
+    others = np.delete(dnl, [wide - 1, narrow - 1])
+    assert np.max(np.abs(others)) < 0.03
+
+
+def test_double_segment_widens_its_code(ideal):
+    resistances = np.ones(16)
+    resistances[8] = 2.0
+    taps = model.ladder_taps(0.05, 0.35, resistances)
+    missing, dnl = static(ideal, taps)
+    assert missing == 0
+    assert np.argmax(dnl) == 7
+    assert dnl[7] == pytest.approx(2 * 14 / 15 - 1, abs=0.03)
+
+
+def test_nominal_resistances_follow_the_drops(ideal):
+    assert model.nominal_resistances(ideal) == pytest.approx(np.full(16, LSB))
+    assert model.ladder_taps(0.05, 0.35, np.full(16, 3.0)) == pytest.approx(ideal["taps_v"])
+
+
+# encoder
+def test_encoder_counts_a_clean_thermometer():
+    for count in range(16):
+        assert model.encode([True] * count + [False] * (15 - count)) == count
+
+
+def test_encoder_selects_through_a_bubble():
+    line = [True] * 15
+    line[7] = False
+    assert model.encode(line) == 7
+    line = [False] * 15
+    line[11] = True
+    assert model.encode(line) == 0
+
+
+# mismatch sigmas
+def test_segment_sigma_from_the_kit():
+    expected = np.sqrt((0.015 / np.sqrt(5.2)) ** 2 + (0.01 / np.sqrt(1.3) / 4) ** 2 + (0.01 / 2 / 1.3) ** 2)
+    assert model.segment_sigma(4e-6, 1.3e-6) == pytest.approx(expected)
+    assert model.segment_sigma(4e-6, 2.6e-6) < model.segment_sigma(4e-6, 1.3e-6)
+
+
+def test_offset_sigma_sums_both_sides(ideal):
+    # one square micron of PMOS has 2.2 mV of threshold sigma, and the pair doubles its variance
+    assert model.offset_sigma(ideal["offset_terms"]) == pytest.approx(np.sqrt(2) * 2.2e-3)
+    halved = [dict(term, shift_v=term["shift_v"] / 2) for term in ideal["offset_terms"]]
+    assert model.offset_sigma(halved) == pytest.approx(np.sqrt(2) * 1.1e-3)
+
+
+def test_width_term_holds_current_factor_and_width():
+    term = {"device": "d", "kind": "width", "type": "nmos", "w_m": 2e-6, "l_m": 0.5e-6,
+            "perturbation": 0.01, "shift_v": -0.001}
+    contributions = model.offset_contributions([term])
+    assert contributions["d.width"] == pytest.approx(0.1 * 5e-3)
+    assert contributions["d.width.dw"] == pytest.approx(0.1 * 4e-9 / 2e-6)
+
+
+def test_no_terms_fail():
+    with pytest.raises(model.ModelError):
+        model.offset_sigma([])
+
+
+# yield and ENOB
+def test_small_offset_keeps_the_yield(ideal):
+    result = model.monte_carlo(ideal, 400, 1, sigma_v=1.5e-3)
+    assert result["yield_pct"] == 100.0
+
+
+def test_offset_of_3p5_mv_loses_yield(ideal):
+    result = model.monte_carlo(ideal, 400, 1, sigma_v=3.5e-3)
+    assert result["yield_pct"] < 97.5
+
+
+def test_ideal_converter_enob_is_near_four_bits(ideal):
+    generator = np.random.default_rng(1)
+    enob = model.dynamic_enob(ideal["taps_v"], model.filtered_sine(ideal), 0.0, generator)
+    assert 3.8 < enob < 4.3
+    noisy = model.dynamic_enob(ideal["taps_v"], model.filtered_sine(ideal), LSB, generator)
+    assert noisy < enob - 0.3
+
+
+def test_slow_pole_shrinks_the_sine(ideal):
+    slow = dict(ideal, pole_hz=np.full(15, 90.625e6))
+    swing = np.ptp(model.filtered_sine(slow), axis=0)
+    assert swing == pytest.approx(np.ptp(model.filtered_sine(ideal), axis=0) / np.sqrt(2), rel=0.02)
+
+
+def test_seed_follows_the_sample(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert model.seed() == model.DEFAULT_SEED
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert model.seed() == model.DEFAULT_SEED + 7
+    monkeypatch.setenv("SIGNOFF_SEED", "seven")
+    with pytest.raises(model.ModelError):
+        model.seed()
+
+
+# netlist copies for the sensitivity runs
+def cell_text(name):
+    return (CELLS / f"{name}.sp").read_text()
+
+
+def test_every_comparator_device_has_a_place():
+    for cell in ("preamp", "latch"):
+        _, body = blocks.subcircuit(cell_text(cell), cell)
+        blocks.check_places(cell, body)
+
+
+def test_unplaced_device_fails():
+    text = cell_text("preamp").replace(".ends preamp", "xmextra outp inp tail vdd sg13_lv_pmos w=1u l=1u\n.ends preamp")
+    _, body = blocks.subcircuit(text, "preamp")
+    with pytest.raises(blocks.BlockError):
+        blocks.check_places("preamp", body)
+
+
+def test_unequal_pair_fails():
+    text = cell_text("preamp").replace("xmin2 outp inn tail vdd sg13_lv_pmos w=26u", "xmin2 outp inn tail vdd sg13_lv_pmos w=27u")
+    _, body = blocks.subcircuit(text, "preamp")
+    with pytest.raises(blocks.BlockError):
+        blocks.check_places("preamp", body)
+
+
+def test_differing_copies_fail():
+    text = cell_text("preamp") + cell_text("preamp").replace("w=26u", "w=25u")
+    with pytest.raises(blocks.BlockError):
+        blocks.subcircuit(text, "preamp")
+
+
+@pytest.mark.parametrize("kind, expected", [
+    ("threshold", "xmin1 outn xmin1_gate tail vdd sg13_lv_pmos w=26u l=0.3u ng=8"),
+    ("width", "xmin1 outn inp tail vdd sg13_lv_pmos w=2.626000000e-05 l=0.3u ng=8"),
+    ("length", "xmin1 outn inp tail vdd sg13_lv_pmos w=26u l=3.010000000e-07 ng=8"),
+])
+def test_perturbed_copy_moves_one_device(kind, expected):
+    header, body = blocks.subcircuit(cell_text("preamp"), "preamp")
+    amount = {"threshold": 0.002, "width": 0.01, "length": 1e-9}[kind]
+    copy = blocks.perturbed(header, body, "preamp_term1", {"name": "xmin1", "kind": kind, "perturbation": amount})
+    lines = copy.splitlines()
+    assert lines[0].startswith(".subckt preamp_term1 inp inn")
+    assert lines[-1] == ".ends preamp_term1"
+    assert expected in lines
+    assert "xmin2 outp inn tail vdd sg13_lv_pmos w=26u l=0.3u ng=8" in lines
+    if kind == "threshold":
+        assert "vshift_xmin1 xmin1_gate inp dc 2.000000000e-03" in lines
+
+
+def test_ladder_segments_in_order():
+    segments = blocks.ladder_segments(cell_text("ladder"))
+    assert len(segments) == 16
+    assert segments[0] == {"w_m": pytest.approx(4e-6), "l_m": pytest.approx(1.3e-6)}
+
+
+def test_ladder_segment_of_double_length_is_found():
+    text = cell_text("ladder").replace("xr9 tap8 tap9 vss rppd w=4u l=1.3u", "xr9 tap8 tap9 vss rppd w=4u l=2.6u")
+    segments = blocks.ladder_segments(text)
+    assert segments[8]["l_m"] == pytest.approx(2.6e-6)
+    assert segments[7]["l_m"] == pytest.approx(1.3e-6)
+
+
+def test_spice_numbers():
+    assert blocks.spice_number("26u") == pytest.approx(26e-6)
+    assert blocks.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert blocks.spice_number("3f") == pytest.approx(3e-15)
+    with pytest.raises(blocks.BlockError):
+        blocks.spice_number("wide")
+
