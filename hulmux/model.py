@@ -34,7 +34,7 @@ RECORD_CYCLES = 29
 RAMP_SAMPLES_PER_LSB = 64
 RAMP_MARGIN_LSB = 2
 
-DEFAULT_SEED = 20240611
+DEFAULT_SEED = 1729
 
 REQUIRED = {
     "vrefn_v": float, "vrefp_v": float, "fclk_hz": float,
