@@ -240,8 +240,8 @@ def first_correct_time(enable_edge, sample_edges, codes, output_edges, expected,
 
 
 # dynamic
-def coherent_enob(codes, cycles):
-    """ENOB of a coherently sampled sine from its codes.
+def coherent_sinad(codes, cycles):
+    """SINAD in dB of a coherently sampled sine from its codes.
 
     The record must hold a whole number of input cycles, coprime to its length, so the sine falls in
     one FFT bin and no window is needed. SINAD counts every other bin but DC.
@@ -259,5 +259,9 @@ def coherent_enob(codes, cycles):
         raise MeasureError("the record holds no signal at the input bin")
     if rest <= 0:
         raise MeasureError("the record holds no noise or distortion, so SINAD is unbounded")
-    sinad = 10 * np.log10(signal / rest)
-    return (sinad - 1.76) / 6.02
+    return 10 * np.log10(signal / rest)
+
+
+def coherent_enob(codes, cycles):
+    """ENOB of a coherently sampled sine from its codes, from its SINAD."""
+    return (coherent_sinad(codes, cycles) - 1.76) / 6.02

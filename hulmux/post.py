@@ -105,6 +105,49 @@ def wakeup(folder, vdd):
     show("first_code_ns", 1e9 * max(times))
 
 
+# coherent sine
+SINE_SAMPLES = 64
+SINE_CYCLES = 29
+
+
+def input_cycles(time, level, start, stop):
+    """Number of input cycles between start and stop, from the rising crossings of the mean level."""
+    inside = (time >= start) & (time <= stop)
+    rises = measure.crossings(time[inside], level[inside], float(np.mean(level[inside])), +1)
+    if len(rises) < 3:
+        raise measure.MeasureError("fewer than three input cycles in the record")
+    period = float(np.mean(np.diff(rises)))
+    return (stop - start) / period
+
+
+def sine(folder, vdd):
+    table = measure.read_table(folder / "sine.dat", ["clk", "input"] + BITS)
+    taken, levels, codes = samples(table, vdd)
+    if len(codes) < SINE_SAMPLES:
+        raise measure.MeasureError(f"{len(codes)} samples, the record needs {SINE_SAMPLES}")
+    taken, levels, codes = taken[-SINE_SAMPLES:], levels[-SINE_SAMPLES:], codes[-SINE_SAMPLES:]
+
+    # the record must hold exactly its cycles of the input
+    period = float(np.median(np.diff(taken)))
+    cycles = input_cycles(table["time"], table["input"], taken[0], taken[0] + SINE_SAMPLES * period)
+    if abs(cycles - SINE_CYCLES) > 0.05:
+        raise measure.MeasureError(f"the record holds {cycles:.3f} input cycles, not {SINE_CYCLES}")
+    np.savetxt(folder / "sine_codes.txt", np.column_stack((taken, levels, codes)), fmt="%.6e %.6e %d",
+               header="t_s vin_v code")
+
+    # ideal 4-bit codes of the same input levels, for the record's own limit
+    vrefn = float(os.environ["SIGNOFF_VREFN"])
+    lsb = (float(os.environ["SIGNOFF_VREFP"]) - vrefn) / measure.CODES
+    ideal = np.clip(np.floor((levels - vrefn) / lsb), 0, measure.CODES - 1)
+
+    show("samples", len(codes))
+    show("input_mhz", 1e-6 * SINE_CYCLES / (SINE_SAMPLES * period))
+    show("missing_codes", measure.missing_codes(codes))
+    show("sinad_db", measure.coherent_sinad(codes, SINE_CYCLES))
+    show("enob_bits", measure.coherent_enob(codes, SINE_CYCLES))
+    show("ideal_enob_bits", measure.coherent_enob(ideal, SINE_CYCLES))
+
+
 def whole_periods(table, vdd, periods):
     """The last given number of whole clock periods of the run."""
     rising = measure.crossings(table["time"], table["clk"], vdd / 2, +1)
@@ -256,7 +299,7 @@ def register_timing(folder, vdd):
 
 
 BENCHES = {"ramp": ramp, "wakeup": wakeup, "powerdown": powerdown, "power": power,
-           "latch_hold": latch_hold, "encoder_delay": encoder_delay,
+           "sine": sine, "latch_hold": latch_hold, "encoder_delay": encoder_delay,
            "encoder_alone": encoder_alone, "register_timing": register_timing}
 
 
