@@ -5,12 +5,12 @@ CORNER ?= tt
 BENCH ?= ramp
 RUNS := build/signoff/hulmux.sim
 
-.PHONY: converter test bench signoff check layout crossings offset300
+.PHONY: converter test bench signoff check layout crossings offset300 enob datasheet-plots
 
-# whole converter at typical, slow ramp, transfer curve
+# whole converter at typical, slow ramp, transfer curve and DNL
 converter: layout
 	signoff sim $(CONFIG) ramp --corner tt
-	python3 -m hulmux.plot $(RUNS).ramp/spec/ramp/tt/ramp_codes.txt doc/transfer_tt.png "Hulmux, ramp bench, tt, extracted encoder"
+	python3 -m hulmux.datasheet ramp $(RUNS).ramp/spec/ramp/tt "ramp bench, tt, extracted encoder, $(RUNS).ramp"
 
 # encoder layout and its picture
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -30,6 +30,23 @@ crossings: layout
 # offset of taps 1 and 15 over 300 mismatch samples at ss_hot, the worst offset corner, outside CI
 offset300:
 	signoff sim $(CONFIG) offset --corner ss_hot --samples 300 -j 4 --out build/offset300
+
+# transistor ENOB of a coherent 90.625 MHz sine at 1.08 V, outside CI
+enob: layout
+	signoff sim scripts/sine.toml sine --corner ss_cold,ss_hot,tt_1v08 -j 2 --out build/enob
+
+# datasheet plots from the run folders of a sign-off run
+# Each plot can come from another run: set RAMP_RUN, OFFSET_RUN or WAKEUP_RUN to its output folder.
+PLOTS_RUN ?= build/signoff/hulmux
+RAMP_RUN ?= $(PLOTS_RUN)
+OFFSET_RUN ?= $(PLOTS_RUN)
+WAKEUP_RUN ?= $(PLOTS_RUN)
+OFFSET_CORNER ?= tt
+WAKEUP_CORNER ?= ss_cold
+datasheet-plots:
+	python3 -m hulmux.datasheet ramp $(RAMP_RUN)/spec/ramp/tt "ramp bench, tt, $(RAMP_RUN)"
+	python3 -m hulmux.datasheet offset $(OFFSET_RUN) $(OFFSET_CORNER) "offset bench, $(OFFSET_CORNER), 1.08 V, $(OFFSET_RUN)"
+	python3 -m hulmux.datasheet wakeup $(WAKEUP_RUN)/spec/wakeup/$(WAKEUP_CORNER) "wakeup bench, $(WAKEUP_CORNER), $(WAKEUP_RUN)"
 
 # measurement tests
 test:
