@@ -139,14 +139,17 @@ def transfer(levels, codes, picture, title):
 
 
 def dnl(levels, codes, picture, title):
-    errors = measure.dnl(measure.transition_levels(levels, codes))
+    transitions = measure.transition_levels(levels, codes)
+    errors = measure.dnl(transitions)
+    lsb = (transitions[-1] - transitions[0]) / (measure.CODES - 2)
+    step = float(np.median(np.diff(levels))) / lsb
     figure, (axes,) = new_figure()
     axes.bar(range(1, measure.CODES - 1), errors, width=0.6)
     axes.axhline(0, color="black", linewidth=0.5)
     axes.set_xlabel("code")
     axes.set_ylabel("DNL (LSB)")
     axes.set_xticks(range(1, measure.CODES - 1))
-    axes.text(0.02, 0.92, f"largest |DNL| {np.max(np.abs(errors)):.3f} LSB", transform=axes.transAxes, fontsize=8)
+    axes.set_title(f"largest |DNL| {np.max(np.abs(errors)):.3f} LSB, ramp step {step:.3f} LSB", fontsize=8)
     axes.grid(alpha=0.3, axis="y")
     save(figure, picture, title)
 
@@ -178,7 +181,8 @@ def wakeup(table, picture, title):
     levels.legend(fontsize=7, loc="center right")
     codes.step(time, code_wave(table, vdd), where="post", linewidth=1, color="tab:green")
     codes.set_ylabel("code")
-    codes.set_yticks(range(0, 16, 4))
+    codes.set_ylim(-0.5, 15.5)
+    codes.set_yticks([0, 4, 8, 12, 15])
     codes.set_xlabel("time (ns)")
     for axes in (levels, codes):
         axes.grid(alpha=0.3)
@@ -202,6 +206,7 @@ def main(argv):
     args = parser.parse_args(argv)
 
     out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
     try:
         if args.plot == "ramp":
             name = Path(args.point).name
