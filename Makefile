@@ -43,10 +43,11 @@ OFFSET_RUN ?= $(PLOTS_RUN)
 WAKEUP_RUN ?= $(PLOTS_RUN)
 OFFSET_CORNER ?= tt
 WAKEUP_CORNER ?= ss_cold
+PLOTS_OUT ?= doc
 datasheet-plots:
-	python3 -m hulmux.datasheet ramp $(RAMP_RUN)/spec/ramp/tt "ramp bench, tt, $(RAMP_RUN)"
-	python3 -m hulmux.datasheet offset $(OFFSET_RUN) $(OFFSET_CORNER) "offset bench, $(OFFSET_CORNER), 1.08 V, $(OFFSET_RUN)"
-	python3 -m hulmux.datasheet wakeup $(WAKEUP_RUN)/spec/wakeup/$(WAKEUP_CORNER) "wakeup bench, $(WAKEUP_CORNER), $(WAKEUP_RUN)"
+	python3 -m hulmux.datasheet --out $(PLOTS_OUT) ramp $(RAMP_RUN)/spec/ramp/tt "ramp bench, tt, $(RAMP_RUN)"
+	python3 -m hulmux.datasheet --out $(PLOTS_OUT) offset $(OFFSET_RUN) $(OFFSET_CORNER) "offset bench, $(OFFSET_CORNER), 1.08 V, $(OFFSET_RUN)"
+	python3 -m hulmux.datasheet --out $(PLOTS_OUT) wakeup $(WAKEUP_RUN)/spec/wakeup/$(WAKEUP_CORNER) "wakeup bench, $(WAKEUP_CORNER), $(WAKEUP_RUN)"
 
 # measurement tests
 test:
