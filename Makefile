@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= ramp
 RUNS := build/signoff/hulmux.sim
 
-.PHONY: converter test bench signoff check layout sequencer crossings offset300 enob datasheet-plots
+.PHONY: converter test bench signoff check layout sequencer crossings offset300 enob datasheet
 
 # whole converter at typical, slow ramp, transfer curve and DNL
 converter: layout sequencer
@@ -47,19 +47,24 @@ offset300:
 enob: layout sequencer
 	signoff sim scripts/sine.toml sine --corner ss_cold,ss_hot,tt_1v08 -j 2 --out build/enob
 
-# datasheet plots from the run folders of a sign-off run
-# Each plot can come from another run: set RAMP_RUN, OFFSET_RUN or WAKEUP_RUN to its output folder.
+# datasheet plots and row table from the output folders of a sign-off run
+# Each plot can come from another run: set RAMP_RUN, OFFSET_RUN or WAKEUP_RUN to its output folder, and name
+# the run in RUN_NAME for the titles.
 PLOTS_RUN ?= build/signoff/hulmux
+ENCODER_RUN ?= build/signoff/encoder
 RAMP_RUN ?= $(PLOTS_RUN)
 OFFSET_RUN ?= $(PLOTS_RUN)
 WAKEUP_RUN ?= $(PLOTS_RUN)
 OFFSET_CORNER ?= tt
 WAKEUP_CORNER ?= ss_cold
 PLOTS_OUT ?= doc
-datasheet-plots:
-	python3 -m hulmux.datasheet --out $(PLOTS_OUT) ramp $(RAMP_RUN)/spec/ramp/tt "ramp bench, tt, $(RAMP_RUN)"
-	python3 -m hulmux.datasheet --out $(PLOTS_OUT) offset $(OFFSET_RUN) $(OFFSET_CORNER) "offset bench, $(OFFSET_CORNER), 1.08 V, $(OFFSET_RUN)"
-	python3 -m hulmux.datasheet --out $(PLOTS_OUT) wakeup $(WAKEUP_RUN)/spec/wakeup/$(WAKEUP_CORNER) "wakeup bench, $(WAKEUP_CORNER), $(WAKEUP_RUN)"
+RUN_NAME ?= $(PLOTS_RUN)
+datasheet:
+	python3 -m hulmux.datasheet --out $(PLOTS_OUT) ramp $(RAMP_RUN)/spec/ramp/tt "ramp bench, tt, $(RUN_NAME)"
+	python3 -m hulmux.datasheet --out $(PLOTS_OUT) offset $(OFFSET_RUN) $(OFFSET_CORNER) "offset bench, $(OFFSET_CORNER), 1.08 V, $(RUN_NAME)"
+	python3 -m hulmux.datasheet --out $(PLOTS_OUT) wakeup $(WAKEUP_RUN)/spec/wakeup/$(WAKEUP_CORNER) "wakeup bench, $(WAKEUP_CORNER), $(RUN_NAME)"
+	python3 -m hulmux.spec_table $(PLOTS_OUT)/datasheet_rows.rst --run $(PLOTS_RUN) --run $(ENCODER_RUN) \
+	  --config signoff/hulmux.toml --config signoff/encoder.toml
 
 # measurement tests
 test:
