@@ -392,6 +392,112 @@ Converter benches
   back to its transient operating point (0.099 V on ``vddsw``). This was a floating-node defect, and the section
   on the power-down state gives its fix.
 
+Behavioural model
+-----------------
+
+The model (``hulmux/model.py``) draws ladder and comparator mismatch on block figures that its bench simulates
+at the corner of the run: the ladder's DC taps, the preamp's gain, pole and ``.noise`` into its latch, and the
+threshold sensitivity of a tap-1 comparator to each mismatch term of the kit. The sensitivities come from one
+deck (``benches/model_thresholds.sp``) that holds a nominal comparator and 43 perturbed copies on the shared
+ladder, bias and clock, each with one term moved by 3 sigma, and finds all 44 thresholds in one bisection of
++-8 mV in 11 halvings (7.8 uV). The copies are written from the preamp and latch as they stand in the run's
+netlist, so a change to either cell reaches the model. One side of each matched pair is perturbed and its
+mirror adds the same variance. The devices that both sides share (tails, clock inverter, load switch) and the
+power-down devices are left out, because they move both sides alike or are off.
+
+These figures are from ``signoff sim`` of the ``model`` bench on the first cut of the model, 2000 draws each
+(``build/sim-model``, ``build/sim-model-cold``, ``build/sim-model-tt108``), against the 50-sample transistor
+Monte Carlo of the ``offset`` bench at tap 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model offset sigma (mV)
+     - Monte Carlo, 50 samples (mV)
+     - Noise estimate (mV rms)
+     - CPU of one model run
+   * - ss_hot
+     - 1.675
+     - 1.44 (1.71 over 300 samples)
+     - 0.44
+     - 2 min 56 s
+   * - ss_cold
+     - 1.364
+     - 1.23
+     - 0.30
+     - 2 min 53 s
+   * - tt, 1.08 V
+     - 1.635
+     - 1.42
+     - 0.38
+     - 2 min 41 s
+
+The model reads 11 to 16 % above the 50-sample sigma, one to 1.6 standard errors of such a sigma, and within 2 %
+of the 300-sample sigma at ss_hot. The largest terms at ss_hot, each for one side of its pair, are the preamp
+pair's threshold (0.79 mV), the latch pair's threshold (0.57 mV) and length (0.32 mV), and the latch's NMOS and
+PMOS cross pairs (0.37 and 0.33 mV). The NOR SR stage moves the threshold by exactly zero, because it acts after
+the decision. The nominal comparator sits 2.2 to 2.5 mV above its tap at the slow corners, which moves every
+threshold alike and gives no DNL.
+
+- Every comparator takes the tap-1 sigma. The transistor Monte Carlo gives more at tap 15 (1.88 mV at ss_hot).
+  With that sigma on every comparator the model still gives 100 % yield on the ss_hot parameters above, and the
+  yield first falls below 99 % near 3.0 mV of sigma (98.55 %, and 93.45 % at 3.5 mV), so the slow-corner yield
+  row holds about 1.8 times its offset.
+- The noise figure is an estimate. It covers the preamp and its loads into the latch's input capacitance, from
+  ``.noise``, and not the latch's own noise, because ngspice has no periodic noise analysis and its devices are
+  silent in transient. At ss_hot it is 0.44 mV, above the plan's 0.4 mV budget, and no row holds it.
+- The first sensitivity deck bisected in 12 halvings and a model run took 3 min 49 s at ss_hot. Each halving is
+  an operating point and a transient of all 44 comparators, so 11 halvings (2 min 56 s) were kept. The coarser
+  step moves a term's sigma by at most about 3 uV.
+- The planted long segment doubles the drawn length of segment 9, but its contacts stay, so its resistance
+  grows 1.85 times and code 8 is 0.744 LSB too wide, just under the 0.75 LSB of the yield row, where the plan
+  expected about 1 LSB. The fault is still caught, because the offsets push about half the draws past the limit
+  (51 % yield at ss_hot on a patched scratch copy).
+- The ``agreement`` bench searches the thresholds of all 15 comparators on the real ladder and bias in one
+  bisection, rather than running a ramp, and compares them with the model's nominal levels. Without samples,
+  signoff loads the models without mismatch, so both sides are nominal. At tt the largest difference was
+  0.00125 LSB (23 uV at tap 2, ``build/sim-agree``), in 58 s of CPU.
+
+Wake-up sequencer
+-----------------
+
+``en`` low clears every flop of ``rtl/sequencer.sv``. A synchroniser with its first input tied high releases a
+counter, and ``valid`` rises on the 11th rising edge of ``clkr`` after ``en``, counting the edge that sets the
+first stage, and stays high until ``en`` falls. The count comes from the worst wake-up of the last sign-off run,
+36.0 ns at ss_cold, with 25 % margin, so ``valid`` must not rise before 45 ns.
+
+- With 10 edges the Icarus bench's phase sweep put ``valid`` 42.65 ns after ``en``. The clock gate passes a high
+  clock as soon as ``en`` rises, so the first edge can come with ``en`` and the second half a period later. The
+  count is 11, which gives 47.5 ns at the earliest phase and 57.5 ns at the latest.
+- In the converter benches the clock is high when ``en`` crosses mid-supply, so the first ``clkr`` edge follows
+  ``en`` by 0.16 to 0.33 ns. The first stage caught that edge at tt, ss_cold and ff_hot in a scratch run of the
+  clock gate, sequencer and isolation gate from the kit's cell netlists, and ``valid`` rose 0.2 to 0.5 ns after
+  the 11th edge and was below 0.01 mV 1 ns after ``en`` fell.
+- The flow's platform grid put TopMetal straps on a core too small for them and stopped with PDN-0185, so the
+  sequencer has its own grid of a ring and Metal1 rails. The flow's ``make drc`` applies the chip-level density
+  and fill rules, which a 70 um block cannot meet (15 errors), so the flow script runs the kit's deck with
+  ``densityRules=false``. ``en`` reaches only the asynchronous clears and the first stage, whose input is
+  constant, so it is timed with a 5 ns maximum delay and no hold check. Without a constraint its paths were
+  left untimed and ``check_setup`` said nothing.
+- The converter simulates the netlist of the flow's own synthesis (20 cells). The routed block also holds two
+  port buffers and three clock buffers, which the converter benches do not see.
+- With the sequencer in the converter, the first scratch runs gave ``valid`` 50.47 ns after both wakes at tt,
+  29.86 ns after the first correct code (``wakeup``, ``build/lead-wv``), and 0.826 uA of power-down current at
+  ff_hot against 0.62 before (``powerdown``, ``build/lead-pdv``).
+
+Transistor ENOB
+---------------
+
+``make enob`` runs the whole converter on a coherent full-scale sine of 90.625 MHz (29 cycles in 64 samples at
+200 MS/s) at 1.08 V, outside CI, with the extracted encoder. Those runs (``build/enob``) gave 3.711 bits at
+ss_cold, 3.735 at ss_hot and 3.788 at tt, against the 3.7-bit stretch target, in about 3.2 CPU-minutes a
+corner. An ideal 4-bit quantiser reads only 3.905 bits on the same 64 input levels, because so short a record
+does not spread the quantisation error evenly. A scratch run at ss_cold with 128 samples (57 cycles, 89.06 MHz)
+gave 3.785 bits against 3.948 ideal, so the 64-sample figure reads about 0.07 bits low there. The model uses
+the same 64-sample record. At ss_hot 58 of the 64 codes matched an ideal quantiser at the sampling instant,
+which falls 170 to 210 ps after the clock edge, and the six others were 1 LSB off.
+
 Sign-off cost
 -------------
 

@@ -26,12 +26,15 @@ is listed in ``signoff/pending``.
      - Blocks ``valid_after_code``
      - ``en`` low clears every sequencer flop at once, a synchroniser with its first input tied high releases the
        counter, and isolation gates hold ``valid`` low while ``en`` is low.
-     - Not built yet: the sequencer bench with the gated clock over three frames, and the two-wake ``wakeup``
-       bench (the wakes are built, ``valid`` is not).
+     - ``sequencer_bench`` with the clock gated by ``en``: three frames, the second 20 ns after power-down, a
+       sweep of ``en`` against the clock, ``en`` low for 3, 1.2 and 0.8 ns (the last inside a clock-low phase),
+       ``valid`` checked 0.1 ns after every change of ``en`` and against a counting model every period. Also
+       ``wakeup`` at every corner, whose second wake follows 20 ns of power-down (row ``valid_after_code``).
    * - The planted narrow-input-pair fault cannot move the model yield below 99 %.
      - Every sign-off run would fail
      - The planted slip is one ladder segment drawn twice as long.
-     - Not built yet: the fault entry on ``model_yield`` and a model test at 3.5 mV of offset sigma.
+     - Fault ``long_segment``, caught by ``model_yield`` at ss_cold and ss_hot, and a model test at 3.5 mV of
+       offset sigma.
    * - Power-down leakage at ff_hot adds up to 1.5 to 8 uA against 2 uA.
      - Blocks ``powerdown_current``
      - The off-current was measured first (``leakage`` bench), the ladder switch is 20 ohm, the latches, encoder
@@ -39,7 +42,7 @@ is listed in ``signoff/pending``.
        first cut put two devices off in series on every analog path. The power-down state of the second table
        replaced the second device with pull-downs to ``vss``, so the preamp tails and the bias driver have one
        device off each, sized from the same measurement.
-     - ``powerdown`` at every corner. The sequencer is not built yet, so its leakage is not in the figure.
+     - ``powerdown`` at every corner, the sequencer's cells included.
    * - The preamp load voltage followed ``vdd`` and the thresholds, leaving the tap-1 input pair with under
        30 mV of drain voltage at ff_hot.
      - Rows at ff_hot, preamp gain
@@ -123,7 +126,8 @@ Review of the first cut
    * - Doubling an end segment of the ladder widens only code 0 or 15 and escapes the yield row.
      - Serious for the fault
      - The planted slip doubles an inner segment.
-     - Not built yet: the fault entry on ``model_yield``.
+     - Fault ``long_segment`` on ``model_yield``. Its segment is 0.744 LSB too wide, not 1 LSB, because the
+       contacts keep their resistance, and the offsets carry about half the draws past the limit.
    * - The drawn encoder's extraction drops the routes to and from it, while each ``t`` line counted 5 fF twice.
      - Moderate
      - The latch keeps its 5 fF on ``t`` and ``tb`` as the route, and the routes from the encoder to the register
