@@ -74,6 +74,24 @@ Preamplifier and bias loop
   pair of ten fingers for more gm/Id gave 4.26 and 3.96, but 583 MHz at ss_hot. Gain 6 at 600 MHz would take
   about 2.5 to 3 times today's preamp current, 1.6 to 2.1 mW more, which breaks the 2.6 mW active power row.
   Neither copy was kept, and the row stays open with its best figure.
+- Attempt 3 on ``preamp_gain`` searched the pair's shape, the load voltage and the load capacitance together on
+  scratch copies (``preamp_ac`` at all four corners, 35 candidates, ``build/sim-pa-1`` to ``-35`` in a worktree).
+  Gain is (gm/Id) times the load voltage over (1 + gds/Id times that voltage). The tap-1 drain margin at ff_hot
+  falls about 15.5 mV for each tap that the loop reference moves up (93, 77 and 62 mV on ``tap13``, ``tap14`` and
+  ``tap15``), so the load can rise to about 0.36 V at most, where gain 6 needs an effective gm/Id of 17.1. At the
+  pair's gate area of 7.8 um2 the effective gm/Id peaks at about 13.6 near L = 0.2 um (12.1 at 0.3 um, 12.3 at
+  0.13 um, where gds/Id reaches 1.6), which caps the gain near 4.4 to 4.8 at any load voltage the drain margin
+  allows. About 9.6 fF a side of the output load is fixed (latch input 4.5 fF, load resistor 3 fF, wiring), so
+  the one lever left was that capacitance. The best candidate that kept every other row took a 36 um by 0.22 um
+  pair of 12 fingers, 0.5 um wide loads and a 2.5 um latch input pair. Its gain was 4.79, 5.84, 4.41 and 4.05
+  at tt, ss_cold, ss_hot and ff_hot (worst 4.05 against 3.63, 11.6 % more) at 715, 653, 634 and 795 MHz. It
+  raised the tap-15 offset sigma at ss_hot from 1.88 to 2.02 mV over 50 samples, because the narrow loads match
+  worse and the smaller latch pair refers more offset, and it took the ss_hot bandwidth margin from 7 % to
+  5.7 %. A 2 um latch pair gave more bandwidth but slowed the 1 uV decision at ss_cold from 2427 to 2658 ps,
+  past the offset bench's 2.3 ns read, and the repeat search read 46.8 uV on one sample. The gain serves the
+  offset, and the candidate made the offset worse, so it was not taken into the design. With three attempts and
+  the gm/Id ceiling above, the row stays open as out of reach, with its best figure of 3.63 at ff_hot on the
+  design and 4.05 on the candidate.
 
 - ``vbp`` sits at 0.94 V at ff_hot, just above the 0.45 to 0.9 V that the plan gave the loop, while the loop
   amplifier's output stays within 0.37 to 0.52 V at every corner (schematic operating points of the

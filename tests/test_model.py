@@ -155,12 +155,13 @@ def test_seed_follows_the_sample(monkeypatch):
 
 # netlist copies for the sensitivity runs
 def cell_text(name):
-    return (CELLS / f"{name}.sp").read_text()
+    """A fixed copy of a cell, so that the cases keep their sizes when the design's change."""
+    return (CASES / f"model_{name}.sp").read_text()
 
 
-def test_every_comparator_device_has_a_place():
+def test_every_comparator_device_of_the_design_has_a_place():
     for cell in ("preamp", "latch"):
-        _, body = blocks.subcircuit(cell_text(cell), cell)
+        _, body = blocks.subcircuit((CELLS / f"{cell}.sp").read_text(), cell)
         blocks.check_places(cell, body)
 
 
