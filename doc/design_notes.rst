@@ -451,7 +451,8 @@ Monte Carlo of the ``offset`` bench at tap 1:
      - 0.38
      - 2 min 41 s
 
-The model reads 11 to 16 % above the 50-sample sigma, one to 1.6 standard errors of such a sigma, and within 2 %
+The clean-clone sign-off run of 9d684ef gave the same sigma and noise at ss_cold and ss_hot, 100 % yield at
+both and a median ENOB of 3.81 and 3.79 bits. The model reads 11 to 16 % above the 50-sample sigma, one to 1.6 standard errors of such a sigma, and within 2 %
 of the 300-sample sigma at ss_hot. The largest terms at ss_hot, each for one side of its pair, are the preamp
 pair's threshold (0.79 mV), the latch pair's threshold (0.57 mV) and length (0.32 mV), and the latch's NMOS and
 PMOS cross pairs (0.37 and 0.33 mV). The NOR SR stage moves the threshold by exactly zero, because it acts after
@@ -471,7 +472,7 @@ threshold alike and gives no DNL.
 - The planted long segment doubles the drawn length of segment 9, but its contacts stay, so its resistance
   grows 1.85 times and code 8 is 0.744 LSB too wide, just under the 0.75 LSB of the yield row, where the plan
   expected about 1 LSB. The fault is still caught, because the offsets push about half the draws past the limit
-  (51 % yield at ss_hot on a patched scratch copy).
+  (59.9 % yield at ss_cold and 53.1 % at ss_hot in the clean-clone sign-off run of 9d684ef).
 - The ``agreement`` bench searches the thresholds of all 15 comparators on the real ladder and bias in one
   bisection, rather than running a ramp, and compares them with the model's nominal levels. Without samples,
   signoff loads the models without mismatch, so both sides are nominal. At tt the largest difference was
@@ -502,7 +503,9 @@ first stage, and stays high until ``en`` falls. The count comes from the worst w
   port buffers and three clock buffers, which the converter benches do not see.
 - With the sequencer in the converter, the first scratch runs gave ``valid`` 50.47 ns after both wakes at tt,
   29.86 ns after the first correct code (``wakeup``, ``build/lead-wv``), and 0.826 uA of power-down current at
-  ff_hot against 0.62 before (``powerdown``, ``build/lead-pdv``).
+  ff_hot against 0.62 before (``powerdown``, ``build/lead-pdv``). In the clean-clone sign-off run of 9d684ef ``valid`` rose 50.3 to
+  50.8 ns after enable at the four corners, at least 14.8 ns after the first correct code (ss_cold), and the
+  routed block had 2.272 ns of setup slack (slow), 0.129 ns of hold slack (fast) and no violation.
 
 Transistor ENOB
 ---------------
@@ -549,3 +552,8 @@ same bench before the change.
   KLU, and ``wakeup`` at ss_cold gave the same 35.96 ns as Sparse.
 - The configurations run side by side, and ``.ci/run`` times the whole of ``make check`` with the shell, which
   counts every process.
+- The sequencer's 20 cells switch with ``clkr`` in every converter bench, and the model, agreement, sequencer
+  and their two faults added their own runs. The clean-clone sign-off run of 9d684ef took 144.5 processor
+  minutes against 97.5 to 123.0 before. Each ramp took 12 to 14 minutes of wall time against at most 9.6, and
+  each wake-up 5.5 to 6.1 against at most 4.7, so the sequencer adds about a third to the converter benches.
+  The model, its fault and the agreement bench took 12 minutes, and the flow 1.2 minutes.

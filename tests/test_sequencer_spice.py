@@ -39,13 +39,23 @@ def test_inner_nets_get_wiring_and_ports_do_not():
     assert capacitors == ["n_0_", "n_1_", "nstage_0_"]
 
 
-@pytest.mark.parametrize("netlist, message", [
-    ("sequencer_constant.v", "constant"),
-    ("sequencer_open_input.v", "unconnected"),
-    ("sequencer_unknown_cell.v", "not in the kit"),
-    ("missing.v", "No such file"),
+@pytest.mark.parametrize("edit, message", [
+    (("    .D(_0_),", "    .D(1'b1),"), "constant"),
+    (("    .A_N(en),", ""), "unconnected"),
+    (("  sg13g2_buf_1 _4_ (", "  sg13g2_buf_16 _4_ ("), "not in the kit"),
 ])
-def test_bad_netlists_fail(netlist, message, capsys):
-    with pytest.raises((SystemExit, FileNotFoundError)) as error:
-        convert(netlist)
+def test_bad_netlists_fail(edit, message, tmp_path):
+    text = (CASES / "sequencer_netlist.v").read_text()
+    assert edit[0] in text
+    netlist = tmp_path / "bad.v"
+    netlist.write_text(text.replace(edit[0], edit[1]))
+    with pytest.raises(SystemExit) as error:
+        sequencer_spice.subcircuit(sequencer_spice.read_netlist(netlist),
+                                   sequencer_spice.cell_ports(CASES / "sequencer_cells.spice"))
     assert message in str(error.value)
+
+
+def test_missing_netlist_fails():
+    with pytest.raises((SystemExit, FileNotFoundError)) as error:
+        convert("missing.v")
+    assert "No such file" in str(error.value)

@@ -1,0 +1,252 @@
+Hulmux datasheet
+================
+
+Hulmux is a 4-bit, 200 MS/s flash ADC hard macro on IHP SG13G2 for the pulse-detection baseband of an
+impulse-radio UWB receiver. It converts a single-ended input of 0.05 to 0.35 V (1 LSB is 18.75 mV) on every
+rising edge of ``clk``. You power it down between frames with ``en``, and it gives correct codes well within
+200 ns of enable and raises ``valid`` once they are. Its encoder is a backward successive selection encoder,
+whose static TCMUX gates select each binary bit straight from the thermometer code.
+
+Every figure in this datasheet comes from the sign-off run named under `Performance`_ unless its text names
+another run. The encoder is simulated from its extracted layout in every bench, and every other block from its
+schematic with estimated wire loads.
+
+Block diagram
+-------------
+
+::
+
+            vrefp  vrefn           en                         clk
+              |      |             |                           |
+          +---v------v---+     +---v--------+            +-----v------+
+          | ladder       |---->| bias       |            | clkgen     |<-- en
+          | 16 x rppd    |tap8 | replica    |            +--+------+--+
+          | PD switch    |tap13| loop       |               |clkl  |clkr
+          +--+--------+--+     +-----+------+               |      |
+             |tap1 .. |tap15         | vbp                  |      |
+   vin ------v--------v--------------v---+                  |      |
+          | 15 x preamp (PMOS in, rppd)  |                  |      |
+          +--+--------+------------------+                  |      |
+             |        |                                     |      |
+          +--v--------v------------------+                  |      |
+          | 15 x latch (StrongARM + NOR) |<-----------------+      |
+          +--+--------+------------------+                         |
+             | t, tb                                               |
+          +--v-----------+  b3..b0  +--------+                     |
+          | encoder      |--------->| outreg |<--------------------+
+          | backward SSE |          +---+----+                     |
+          +--------------+              | isolation (en)           |
+                                        +--------------> d3..d0    |
+                                 +-----------+                     |
+                          en --->| sequencer |<--------------------+
+                                 +-----+-----+
+                                       | isolation (en)
+                                       +---------------> valid
+
+The latches, encoder and register run from a switched rail, ``vddsw``, behind a PMOS header with 9.6 pF of
+decoupling. The ladder, bias loop, preamplifiers, clock gate, sequencer and isolation gates stay on ``vdd``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Description
+   * - ``vin``
+     - input
+     - Analog input, 0.05 to 0.35 V
+   * - ``vrefp``, ``vrefn``
+     - input
+     - References, 0.35 V and 0.05 V. The ladder draws about 180 uA from ``vrefp`` into ``vrefn``.
+   * - ``clk``
+     - input
+     - Conversion clock, 200 MHz, 50 % duty
+   * - ``en``
+     - input
+     - High to convert, low to power down. Asynchronous.
+   * - ``d3`` ... ``d0``
+     - output
+     - Output code, ``d3`` the MSB, held low while ``en`` is low
+   * - ``valid``
+     - output
+     - High once the codes are correct after enable, low while ``en`` is low
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply ``vdd``
+     - 1.08 to 1.32 V
+     - Corners at 1.08, 1.2 and 1.32 V
+   * - Junction temperature
+     - -40 to 85 C
+     -
+   * - ``vrefp``, ``vrefn``
+     - 0.35 V, 0.05 V
+     - Each through 20 ohm or less
+   * - Input ``vin``
+     - 0.05 to 0.35 V
+     - Through 50 ohm or less
+   * - Clock
+     - 200 MHz
+     - 100 ps edges, through 50 ohm
+   * - Output load
+     - 20 fF a pin
+     -
+
+The sign-off corners are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow passives) and
+ff_hot (1.32 V, 85 C, fast passives). The offset rows are taken at 1.08 V at each of their corners.
+
+Performance
+-----------
+
+The table below lists every row of the specification and of the design's own block targets, with its limit,
+its figure at tt, its worst figure and the corner where that occurs. Each row's words say whether it comes from
+the model, the schematic or the extracted encoder, and the status is the one that ``signoff`` gave. A row
+with mismatch gives the sigma of its samples. The table is written by ``make datasheet`` from the output
+folders of the clean-clone sign-off run of commit 9d684ef (``.ci/run``, which runs ``signoff run`` on
+``signoff/hulmux.toml`` and ``signoff/encoder.toml``).
+
+.. include:: datasheet_rows.rst
+
+``signoff`` calls a figure "on the schematic" while any block of its bench is simulated from its schematic,
+although the encoder is extracted in every bench. Two rows are missed. The preamp gain, a block target of the
+design that serves the offset, is 3.63 at ff_hot against 6, and three recorded attempts showed that the input
+pair cannot reach it within the offset, bandwidth, drain margin and power rows, while the offset rows it serves
+are met. The encoder skew, a stretch row, is 224 ps at ss_cold against 100 ps, because the paths through the
+control inputs of the TCMUX gates settle last. Neither limits the codes, whose delay is within 452 of 600 ps.
+
+The model and the transistors at 1.08 V with a 90.625 MHz full-scale sine give these ENOB figures. The
+transistor figures are from ``make enob``, outside CI, with the extracted encoder. An ideal 4-bit quantiser
+reads 3.905 bits on the same 64-sample record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ENOB at 1.08 V (bits)
+     - ss_cold
+     - ss_hot
+   * - Model, median of 2000 draws (sign-off run)
+     - 3.808
+     - 3.786
+   * - Transistors, whole converter (``make enob``, ``build/enob``)
+     - 3.711
+     - 3.735
+
+.. image:: transfer_tt.png
+
+.. image:: dnl_tt.png
+
+.. image:: offset_tt.png
+
+Power
+-----
+
+Active power at tt (1.2 V, 200 MS/s, full-scale 90.625 MHz sine) is 1.60 mW against the 2.6 mW row. The
+``power`` bench splits the ``vdd`` pin by the currents of the header, the 15 preamp tails and the bias loop's
+branches, and the rest of ``vdd`` is the clock gate, sequencer, isolation gates and enable inverters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power at tt (mW)
+   * - Preamplifiers, 15
+     - 0.953
+   * - Latches, encoder and register (switched rail)
+     - 0.389
+   * - Clock gate, sequencer and isolation
+     - 0.104
+   * - Bias loop
+     - 0.101
+   * - Ladder (``vrefp`` less what returns into ``vrefn``)
+     - 0.052
+   * - Total
+     - 1.599
+
+In power-down only leakage flows. The supply and reference current is 0.83 uA at ff_hot (1.32 V, 85 C), the
+sequencer's cells included, and below 0.04 uA at the other corners.
+
+Timing
+------
+
+A conversion starts on the rising edge of ``clk``, when all 15 latches decide. The register takes the code on
+the next rising edge, and ``d3`` ... ``d0`` settle 5.45 ns (ff_hot) to 6.03 ns (ss_cold) after that edge. You take the code on the
+rising edge after it, so the latency is two periods, 10 ns at 200 MHz, from the sampling edge to the edge that
+reads the code.
+
+The sequencer raises ``valid`` on the 11th rising edge of the register clock after ``en``, 47.5 to 57.5 ns after
+enable depending on the phase of ``en`` against ``clk``. The count is 1.25 times the slowest wake-up measured at
+the corners (36.0 ns at ss_cold) rounded up to whole clock edges, so ``valid`` never rises before the codes are
+correct. The ``wakeup`` bench holds the input at the middle of code 8 and wakes twice, the second time after
+20 ns of power-down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Enable to first correct code, worse wake (ns)
+     - Enable to ``valid`` (ns)
+     - ``valid`` after the first correct code, smaller wake (ns)
+   * - tt
+     - 20.6
+     - 50.5
+     - 29.9
+   * - ss_cold
+     - 36.0
+     - 50.8
+     - 14.8
+   * - ss_hot
+     - 26.0
+     - 50.8
+     - 24.8
+   * - ff_hot
+     - 15.4
+     - 50.3
+     - 34.9
+
+.. image:: wakeup_ss_cold.png
+
+Integration
+-----------
+
+Power-down and wake-up
+  Drive ``en`` low to power down. The clock may keep running, because the clock gate holds both internal
+  clocks low. ``d3`` ... ``d0`` and ``valid`` go low with ``en`` and stay low. Every node then rests at a
+  rail, so each wake starts from the same state, also after a power-down of only 20 ns. After ``en`` rises,
+  take codes only while ``valid`` is high. The codes before ``valid`` may be wrong by several LSB while the
+  bias loop and the switched rail settle. A glitch of ``en`` low clears the sequencer, and ``valid`` then comes
+  again a whole wake later.
+
+References
+  The ladder is 16 rppd segments of about 100 ohm and a 20 ohm power-down switch at the ``vrefn`` end, with
+  0.5 pF on each tap. Source resistance on ``vrefp`` and ``vrefn`` shifts every tap alike, so it gives a
+  gain and offset error but no DNL. With the 20 ohm sources of the benches the first transition sits about
+  6 mV above its ideal 68.75 mV. Decouple both references at the macro.
+
+Input
+  The input drives 15 PMOS pair gates and their wiring. The benches drive it through 50 ohm, and the ENOB
+  figures above include that source.
+
+Supply
+  ``vddsw`` carries its own 9.6 pF, which holds its droop to the block target of 54 mV at the slow corners.
+  Decouple ``vdd`` at the macro as for any 200 MHz logic load of about 2 mW.
+
+Layout
+  Only the encoder is drawn (124.3 by 38.2 um, 108 devices, DRC and LVS clean). The other blocks are
+  schematics, so a drawn comparator array will add wiring that these figures do not hold.
+
+.. image:: encoder_layout.png

@@ -29,9 +29,14 @@ Logical Effort for High Speed Flash ADCs", sections II.3 and III).
              | t, tb                                               |
           +--v-----------+  b3..b0  +--------+                     |
           | encoder      |--------->| outreg |<--------------------+
-          | backward SSE |          +---+----+
-          +--------------+              | isolation (en)
-                                        +--------------> d3..d0
+          | backward SSE |          +---+----+                     |
+          +--------------+              | isolation (en)           |
+                                        +--------------> d3..d0    |
+                                 +-----------+                     |
+                          en --->| sequencer |<--------------------+
+                                 +-----+-----+
+                                       | isolation (en)
+                                       +---------------> valid
 ```
 
 The latches, encoder and register run from a switched rail behind a PMOS header, and the ladder, bias, preamps
@@ -43,16 +48,24 @@ after it. The latency is therefore two periods, 10 ns at 200 MHz, from the sampl
 the code.
 
 When `en` is low, the header is off and `vddsw` is discharged, the ladder switch is open, every preamp and the
-bias loop are off with their outputs pulled to `vss`, both internal clocks are held low, and the isolation gates
-hold `d3 ... d0` low. Every node then rests at a rail, so each wake starts from the same state.
+bias loop are off with their outputs pulled to `vss`, both internal clocks are held low, the wake-up sequencer is
+cleared, and the isolation gates hold `d3 ... d0` and `valid` low. Every node then rests at a rail, so each wake
+starts from the same state. After `en` rises, the sequencer (`rtl/sequencer.sv`, mapped to the kit's standard
+cells) synchronises it and raises `valid` on the 11th rising edge of the register clock, 47.5 to 57.5 ns after
+enable, which is at least 1.25 times the slowest measured wake-up. Take codes only while `valid` is high.
+
+The datasheet, `doc/datasheet.rst`, gives every row with its typical and worst figure, power by block, timing
+and integration notes.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit f34f9e1 (`make
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 9d684ef (`make
 check`: `signoff run` on `signoff/hulmux.toml` and `signoff/encoder.toml`). The encoder is drawn, and every bench
-simulates its extraction. Every other block is simulated from its schematic with estimated wire loads. Corners
-are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast
-passives). The offset rows are taken at 1.08 V at each of their corners.
+simulates its extraction. The sequencer is simulated from the kit's transistor netlists of its standard cells, and
+every other block from its schematic with estimated wire loads. Corners are tt (1.2 V, 27 C), ss_cold and ss_hot
+(1.08 V, -40 and 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). The offset rows are taken at
+1.08 V at each of their corners. `signoff run signoff/encoder.toml` ends SIGNOFF PASS, and `signoff run
+signoff/hulmux.toml` ends SIGNOFF OPEN, with the preamp gain target recorded as out of reach.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -66,12 +79,16 @@ passives). The offset rows are taken at 1.08 V at each of their corners.
 | Offset sigma, tap 1, 50 samples at 1.08 V (mV) | 2.5 | 1.42 | 1.23 | 1.44 | |
 | Offset sigma, tap 15, 50 samples at 1.08 V (mV), block target | 2.5 | 1.81 | 1.53 | 1.88 | |
 | Repeat of the offset search on one sample (uV), block target | 50 | 16 | 16 | 16 | |
-| Power-down current (uA), sequencer not included | 2 | 0.0097 | 0.0002 | 0.032 | 0.62 |
+| Model yield, 2000 draws at 1.08 V (%) | 99 min | | 100 | 100 | |
+| Model ENOB, 90.625 MHz at 1.08 V, median of the draws (bits), stretch | 3.7 min | | 3.81 | 3.79 | |
+| Model against transistor transition levels (LSB) | 0.15 | 0.0012 | | | |
+| Power-down current (uA) | 2 | 0.014 | 0.0002 | 0.035 | 0.83 |
 | `vddsw` asleep, inputs at 0, 0.05 and 0.35 V (mV), block target | 5 | 0.0004 | 0.00001 | 0.0017 | 0.024 |
-| Enable to first correct code, worse of two wakes (ns) | 200 | 20.5 | 36.0 | 25.9 | 15.4 |
+| Enable to first correct code, worse of two wakes (ns) | 200 | 20.6 | 36.0 | 26.0 | 15.4 |
+| `valid` after the first correct code, smaller of two wakes (ns) | 0 min | 29.9 | 14.8 | 24.8 | 34.9 |
 | Bias loop phase margin (deg) | 60 min | 73.6 | 77.9 | 79.0 | 70.3 |
-| Active power, 200 MS/s, full-scale 90.6 MHz sine (mW) | 2.6 | 1.56 | | | |
-| Preamp gain, worse of taps 1 and 15, block target | 6 min | 4.23 | 5.05 | 3.91 | 3.63 |
+| Active power, 200 MS/s, full-scale 90.6 MHz sine (mW) | 2.6 | 1.60 | | | |
+| Preamp gain, worse of taps 1 and 15, block target, out of reach | 6 min | 4.23 | 5.05 | 3.91 | 3.63 |
 | Preamp bandwidth into its latch (MHz), block target | 600 min | 719 | 653 | 642 | 802 |
 | Input-pair drain margin (mV), block target | 50 min | 169 | 239 | 148 | 93 |
 | Latch output changes while `clk` is low | 0 | 0 | 0 | 0 | 0 |
@@ -79,13 +96,20 @@ passives). The offset rows are taken at 1.08 V at each of their corners.
 | Register hold margin of the next decision (ps) | | 851 | 1399 | 1371 | 600 |
 | Sampling edge to `d3 ... d0` settled (ns) | | 5.64 | 6.03 | 6.02 | 5.45 |
 
+The sequencer rows are one run each: its Icarus bench gives no failure, and its routed block has 2.272 ns of
+setup slack at the slow corner, 0.129 ns of hold slack at the fast corner (5 % derate each) and no routing or DRC
+violation. The four planted faults are caught: the ladder switch on the inverted enable draws 195 uA in
+power-down at ff_hot, the long ladder segment takes the model yield to 59.9 % at ss_cold and 53.1 % at ss_hot,
+the early `valid` gives 38 failures in the sequencer bench, and the miswired encoder fails LVS.
+
 The DNL figures are at the resolution of the ramp, 16.4 samples a code. `make offset300` gave an offset sigma of
 1.71 mV on tap 1 and 1.79 mV on tap 15 over 300 samples at ss_hot, where the 50 samples above give 1.44 and
-1.88 mV. The preamp gain misses its block target at every corner, and the encoder skew misses its stretch target
-at both slow corners. Both are on the pending list with their causes. The model, the wake-up sequencer and its
-`valid` flag are not built yet, so their rows are not measured, and the power-down figure leaves out the
-sequencer's leakage for the same reason. The crossings of the ranges and the 300-sample run are tabulated in
-`doc/design_notes.rst`.
+1.88 mV. The preamp gain misses its block target at every corner, and three recorded attempts showed it out of
+reach within the offset, bandwidth and power rows, while the offset rows it serves are met. The encoder skew
+misses its stretch target at both slow corners. Both are on the pending list with their causes, and so is the
+crossing of the ranges where the rail droop target is missed. `make enob` gives a transistor-level ENOB of 3.71
+bits at ss_cold and 3.74 at ss_hot on the model's 64-sample record. The crossings, the 300-sample run and the
+ENOB runs are tabulated in `doc/design_notes.rst`.
 
 ![Transfer curve](doc/transfer_tt.png)
 
@@ -107,25 +131,25 @@ and `doc/encoder_layout.png` is written from it by `layout/picture.py` (`make do
 | `clk` | input | Conversion clock, 200 MHz |
 | `en` | input | Enable, high to convert and low to power down |
 | `d3 ... d0` | output | Output code, `d3` the MSB, held low while `en` is low |
+| `valid` | output | High once the codes are correct after enable, low while `en` is low |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
-
-The wake-up sequencer and its `valid` output are not built yet.
 
 ## Running it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout, Magic and Netgen, Python 3 with NumPy,
-pytest and matplotlib, and the `signoff` command. Draw the encoder, which writes `build/gds/encoder.gds` (the
-benches of `signoff/hulmux.toml` simulate its extraction):
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout, Magic and Netgen, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and matplotlib, and the
+`signoff` command. Draw the encoder, which writes `build/gds/encoder.gds`, and synthesise the sequencer, which
+writes `build/sequencer/sequencer.sp` from the flow's own synthesis (the converter benches simulate both):
 
-    make layout
+    make layout sequencer
 
 Run the whole converter at typical with a slow ramp, which prints the codes and DNL and writes the transfer curve
-to `doc/transfer_tt.png`. It takes about 10 minutes of one core:
+and DNL plot to `doc/`. It takes about 13 minutes of one core:
 
     make converter
 
-Pass the tests, which is what CI runs (the measurement tests, then `signoff run` on every configuration in
-`signoff/` side by side, then the pending list):
+Pass the tests, which is what CI runs (the measurement and model tests, then `signoff run` on every configuration
+in `signoff/` side by side, then the pending list):
 
     make check
 
@@ -133,10 +157,16 @@ One bench at one corner:
 
     make bench BENCH=offset CORNER=ss_cold
 
-Two longer runs stay outside CI, and their results are kept in `doc/design_notes.rst`. `make crossings` runs the
-shortest bench of each block at the corners of the ranges that the sign-off corners do not hold (about an hour
-of one core), and `make offset300` runs the offset bench over 300 mismatch samples at ss_hot (about an hour of
-one core).
+After a sign-off run, write the datasheet's plots and row table from its output folders, naming the run for the
+plot titles:
+
+    make datasheet RUN_NAME="sign-off run of commit 1234abc"
+
+Three longer runs stay outside CI, and their results are kept in `doc/design_notes.rst`. `make crossings` runs
+the shortest bench of each block at the corners of the ranges that the sign-off corners do not hold (about an
+hour of one core), `make offset300` runs the offset bench over 300 mismatch samples at ss_hot (about an hour of
+one core), and `make enob` runs the whole converter on a coherent 90.625 MHz sine at 1.08 V at three corners
+(about 10 minutes of one core).
 
 ## Sign-off
 
@@ -152,23 +182,50 @@ names every part not built yet.
 
 Each ngspice run uses one core. The times are from the sign-off run above on this project's 8-core machine. CI
 prints the same table after every run (`scripts/bench_times.py`), and the whole run's processor time as the shell
-measures it for `make check`. That run took 106.6 processor minutes and 14.6 minutes of wall time, with both
-configurations side by side. Two other clean-clone runs of the same netlists took 97.5 and 123.0 processor
-minutes (the last on commit 8c6e8f1, 17.0 minutes of wall time), so these times vary by about a quarter from run
-to run. At the largest, a 2-core machine would need about an hour.
+measures it for `make check`. That run took 144.5 processor minutes and 20.8 minutes of wall time, with both
+configurations side by side. The table takes each tool's wall time, which is its processor time for the
+one-thread ngspice runs but not for the sequencer's flow, which runs on two threads. Earlier clean-clone runs of
+one netlist varied by about a quarter from run to run, so at the largest a 2-core machine would need about 90
+minutes of its 120.
 
 | Configuration | Bench | Runs | Longest run (min) | All runs (min, one core each) |
 | --- | --- | --- | --- | --- |
-| hulmux | ramp | 4 | 9.6 | 36.0 |
-| hulmux | offset | 150 | 0.4 | 29.7 |
-| hulmux | wakeup | 4 | 4.7 | 18.1 |
-| hulmux | register_timing | 4 | 1.9 | 6.9 |
-| hulmux | encoder_delay | 2 | 2.2 | 4.2 |
-| hulmux | power | 1 | 3.9 | 3.9 |
-| hulmux | latch_hold | 4 | 0.7 | 2.4 |
-| hulmux | powerdown_start | 12 | 0.2 | 2.4 |
-| hulmux | powerdown | 4 | 0.4 | 1.4 |
-| hulmux | fault ladder_switch_polarity (powerdown) | 4 | 0.4 | 1.7 |
-| hulmux | preamp_ac and bias_loop | 8 | 0.0 | 0.3 |
-| encoder | encoder_alone | 2 | 0.8 | 1.5 |
-| encoder | DRC, extraction, LVS and fault encoder_wiring | 9 | 0.2 | 0.6 |
+| encoder | encoder_alone | 2 | 1.0 | 1.9 |
+| encoder | drc/extra | 1 | 0.3 | 0.3 |
+| encoder | drc/back | 1 | 0.2 | 0.2 |
+| encoder | drc/front | 1 | 0.1 | 0.1 |
+| encoder | build (fault encoder_wiring) | 1 | 0.1 | 0.1 |
+| encoder | run (fault encoder_wiring) | 1 | 0.0 | 0.0 |
+| encoder | cells/encoder/extract | 1 | 0.0 | 0.0 |
+| encoder | run/cells/encoder/extract (fault encoder_wiring) | 1 | 0.0 | 0.0 |
+| encoder | cells/encoder/netgen | 1 | 0.0 | 0.0 |
+| encoder | patch (fault encoder_wiring) | 1 | 0.0 | 0.0 |
+| hulmux | ramp | 4 | 13.9 | 51.4 |
+| hulmux | offset | 150 | 0.4 | 30.1 |
+| hulmux | wakeup | 4 | 6.1 | 23.3 |
+| hulmux | register_timing | 4 | 1.7 | 6.4 |
+| hulmux | model | 2 | 2.9 | 5.7 |
+| hulmux | model (fault long_segment) | 2 | 2.7 | 5.3 |
+| hulmux | encoder_delay | 2 | 2.6 | 5.1 |
+| hulmux | power | 1 | 5.0 | 5.0 |
+| hulmux | powerdown_start | 12 | 0.3 | 2.9 |
+| hulmux | run (fault long_segment) | 1 | 2.8 | 2.8 |
+| hulmux | latch_hold | 4 | 0.7 | 2.3 |
+| hulmux | powerdown (fault ladder_switch_polarity) | 4 | 0.6 | 2.2 |
+| hulmux | powerdown | 4 | 0.6 | 2.1 |
+| hulmux | sequencer_flow | 1 | 1.2 | 1.2 |
+| hulmux | run (fault ladder_switch_polarity) | 1 | 1.1 | 1.1 |
+| hulmux | agreement | 1 | 1.0 | 1.0 |
+| hulmux | preamp_ac | 4 | 0.1 | 0.2 |
+| hulmux | bias_loop | 4 | 0.0 | 0.1 |
+| hulmux | run (fault early_valid) | 1 | 0.0 | 0.0 |
+| hulmux | cells/encoder/extract | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/extract (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
+| hulmux | cells/encoder/netgen | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/netgen (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
+| hulmux | sequencer_bench | 1 | 0.0 | 0.0 |
+| hulmux | sequencer_bench (fault early_valid) | 1 | 0.0 | 0.0 |
+| hulmux | patch (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
+| hulmux | patch (fault long_segment) | 1 | 0.0 | 0.0 |
+| hulmux | patch (fault early_valid) | 1 | 0.0 | 0.0 |
+| all | every run | 226 | | 151.0 |
