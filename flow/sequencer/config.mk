@@ -11,7 +11,7 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# small die: six flip-flops and a few gates, with room for the supply ring in the margin
+# small die: seven flip-flops and a dozen gates, with room for the supply ring in the margin
 export DIE_AREA = 0 0 70 70
 export CORE_AREA = 17.5 17.5 52.5 52.5
 export PLACE_DENSITY = 0.6

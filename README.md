@@ -172,11 +172,15 @@ one core), and `make enob` runs the whole converter on a coherent 90.625 MHz sin
 
 The project is signed off by `signoff`, a tool it needs but does not contain. `signoff run signoff/hulmux.toml`
 runs every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds
-each figure to its limit. `signoff run signoff/encoder.toml` checks the drawn encoder alone: DRC in the kit's
+each figure to its limit. Its `model` bench simulates the ladder, preamp and comparator sensitivities at its
+corner and runs 2000 draws of the behavioural model (`hulmux/model.py`), its `agreement` bench compares the
+model's transition levels with a threshold search of the 15 transistor comparators at tt, and its sequencer
+benches run the Icarus testbench and the OpenROAD flow. Each planted fault under `tests/faults/` is applied to a
+copy and must fail its row. `signoff run signoff/encoder.toml` checks the drawn encoder alone: DRC in the kit's
 KLayout deck, LVS by Magic's extraction and Netgen, and its delay on a short encoder-alone bench simulated from
 the extraction. Only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, `signoff/pending`, which gives the reason for each open row and
-names every part not built yet.
+everything that failed is on the pending list, `signoff/pending`, which gives the reason for each open row. A row
+that three recorded attempts showed out of reach keeps its records under `doc/attempts/`.
 
 ## CPU time
 
