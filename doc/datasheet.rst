@@ -142,9 +142,9 @@ reads 3.905 bits on the same 64-sample record.
    * - Model, median of 2000 draws (sign-off run)
      - 3.808
      - 3.786
-   * - Transistors, whole converter (``make enob``, ``build/enob``)
-     - 3.711
-     - 3.735
+   * - Transistors, whole converter (``make enob`` on commit a638aa3)
+     - 3.699
+     - 3.775
 
 .. image:: transfer_tt.png
 

@@ -511,9 +511,11 @@ Transistor ENOB
 ---------------
 
 ``make enob`` runs the whole converter on a coherent full-scale sine of 90.625 MHz (29 cycles in 64 samples at
-200 MS/s) at 1.08 V, outside CI, with the extracted encoder. Those runs (``build/enob``) gave 3.711 bits at
-ss_cold, 3.735 at ss_hot and 3.788 at tt, against the 3.7-bit stretch target, in about 3.2 CPU-minutes a
-corner. An ideal 4-bit quantiser reads only 3.905 bits on the same 64 input levels, because so short a record
+200 MS/s) at 1.08 V, outside CI, with the extracted encoder. On commit a638aa3, with the sequencer in the
+converter, it gave 3.699 bits at ss_cold, 3.775 at ss_hot and 3.788 at tt (``build/enob``), in about 4 CPU-minutes
+a corner, against the 3.7-bit stretch target, which ss_cold misses by 0.001 bit. The first runs, before the
+sequencer was added, gave 3.711, 3.735 and 3.788. One or two codes of the 64 moving by 1 LSB make that much
+difference on so short a record. An ideal 4-bit quantiser reads only 3.905 bits on the same 64 input levels, because so short a record
 does not spread the quantisation error evenly. A scratch run at ss_cold with 128 samples (57 cycles, 89.06 MHz)
 gave 3.785 bits against 3.948 ideal, so the 64-sample figure reads about 0.07 bits low there. The model uses
 the same 64-sample record. At ss_hot 58 of the 64 codes matched an ideal quantiser at the sampling instant,

@@ -107,8 +107,9 @@ The DNL figures are at the resolution of the ramp, 16.4 samples a code. `make of
 1.88 mV. The preamp gain misses its block target at every corner, and three recorded attempts showed it out of
 reach within the offset, bandwidth and power rows, while the offset rows it serves are met. The encoder skew
 misses its stretch target at both slow corners. Both are on the pending list with their causes, and so is the
-crossing of the ranges where the rail droop target is missed. `make enob` gives a transistor-level ENOB of 3.71
-bits at ss_cold and 3.74 at ss_hot on the model's 64-sample record. The crossings, the 300-sample run and the
+crossing of the ranges where the rail droop target is missed. `make enob` on commit a638aa3 gives a
+transistor-level ENOB of 3.70 bits at ss_cold (0.001 bit under the stretch target, listed as pending) and 3.78 at
+ss_hot on the model's 64-sample record, on which an ideal 4-bit quantiser reads 3.90. The crossings, the 300-sample run and the
 ENOB runs are tabulated in `doc/design_notes.rst`.
 
 ![Transfer curve](doc/transfer_tt.png)
