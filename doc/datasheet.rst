@@ -117,7 +117,7 @@ The table below lists every row of the specification and of the design's own blo
 its figure at tt, its worst figure and the corner where that occurs. Each row's words say whether it comes from
 the model, the schematic or the extracted encoder, and the status is the one that ``signoff`` gave. A row
 with mismatch gives the sigma of its samples. The table is written by ``make datasheet`` from the output
-folders of the clean-clone sign-off run of commit 9d684ef (``.ci/run``, which runs ``signoff run`` on
+folders of the clean-clone sign-off run of commit 4704e5a (``.ci/run``, which runs ``signoff run`` on
 ``signoff/hulmux.toml`` and ``signoff/encoder.toml``).
 
 .. include:: datasheet_rows.rst
@@ -139,7 +139,7 @@ reads 3.905 bits on the same 64-sample record.
    * - ENOB at 1.08 V (bits)
      - ss_cold
      - ss_hot
-   * - Model, median of 2000 draws (sign-off run)
+   * - Model, median of 2000 draws (sign-off run of 4704e5a)
      - 3.808
      - 3.786
    * - Transistors, whole converter (``make enob`` on commit a638aa3)

@@ -555,7 +555,7 @@ same bench before the change.
 - The configurations run side by side, and ``.ci/run`` times the whole of ``make check`` with the shell, which
   counts every process.
 - The sequencer's 20 cells switch with ``clkr`` in every converter bench, and the model, agreement, sequencer
-  and their two faults added their own runs. The clean-clone sign-off run of 9d684ef took 144.5 processor
-  minutes against 97.5 to 123.0 before. Each ramp took 12 to 14 minutes of wall time against at most 9.6, and
+  and their two faults added their own runs. The clean-clone sign-off runs of 9d684ef and 4704e5a took 144.5
+  and 129.6 processor minutes against 97.5 to 123.0 before. Each ramp took 12 to 14 minutes of wall time against at most 9.6, and
   each wake-up 5.5 to 6.1 against at most 4.7, so the sequencer adds about a third to the converter benches.
   The model, its fault and the agreement bench took 12 minutes, and the flow 1.2 minutes.

@@ -59,7 +59,7 @@ and integration notes.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 9d684ef (`make
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 4704e5a (`make
 check`: `signoff run` on `signoff/hulmux.toml` and `signoff/encoder.toml`). The encoder is drawn, and every bench
 simulates its extraction. The sequencer is simulated from the kit's transistor netlists of its standard cells, and
 every other block from its schematic with estimated wire loads. Corners are tt (1.2 V, 27 C), ss_cold and ss_hot
@@ -187,50 +187,50 @@ that three recorded attempts showed out of reach keeps its records under `doc/at
 
 Each ngspice run uses one core. The times are from the sign-off run above on this project's 8-core machine. CI
 prints the same table after every run (`scripts/bench_times.py`), and the whole run's processor time as the shell
-measures it for `make check`. That run took 144.5 processor minutes and 20.8 minutes of wall time, with both
-configurations side by side. The table takes each tool's wall time, which is its processor time for the
-one-thread ngspice runs but not for the sequencer's flow, which runs on two threads. Earlier clean-clone runs of
-one netlist varied by about a quarter from run to run, so at the largest a 2-core machine would need about 90
-minutes of its 120.
+measures it for `make check`. That run took 129.6 processor minutes and 19.4 minutes of wall time, with both
+configurations side by side, and the run before it on commit 9d684ef, with the same netlists and figures, took
+144.5 and 20.8. The table takes each tool's wall time, which is its processor time for the one-thread ngspice
+runs but not for the sequencer's flow, which runs on two threads. Clean-clone runs of one netlist have varied by
+about a quarter, so at the largest a 2-core machine would need about 90 minutes of its 120.
 
 | Configuration | Bench | Runs | Longest run (min) | All runs (min, one core each) |
 | --- | --- | --- | --- | --- |
-| encoder | encoder_alone | 2 | 1.0 | 1.9 |
-| encoder | drc/extra | 1 | 0.3 | 0.3 |
+| encoder | encoder_alone | 2 | 0.7 | 1.3 |
 | encoder | drc/back | 1 | 0.2 | 0.2 |
+| encoder | drc/extra | 1 | 0.2 | 0.2 |
 | encoder | drc/front | 1 | 0.1 | 0.1 |
 | encoder | build (fault encoder_wiring) | 1 | 0.1 | 0.1 |
 | encoder | run (fault encoder_wiring) | 1 | 0.0 | 0.0 |
-| encoder | cells/encoder/extract | 1 | 0.0 | 0.0 |
 | encoder | run/cells/encoder/extract (fault encoder_wiring) | 1 | 0.0 | 0.0 |
+| encoder | cells/encoder/extract | 1 | 0.0 | 0.0 |
 | encoder | cells/encoder/netgen | 1 | 0.0 | 0.0 |
 | encoder | patch (fault encoder_wiring) | 1 | 0.0 | 0.0 |
-| hulmux | ramp | 4 | 13.9 | 51.4 |
-| hulmux | offset | 150 | 0.4 | 30.1 |
-| hulmux | wakeup | 4 | 6.1 | 23.3 |
-| hulmux | register_timing | 4 | 1.7 | 6.4 |
-| hulmux | model | 2 | 2.9 | 5.7 |
-| hulmux | model (fault long_segment) | 2 | 2.7 | 5.3 |
-| hulmux | encoder_delay | 2 | 2.6 | 5.1 |
-| hulmux | power | 1 | 5.0 | 5.0 |
-| hulmux | powerdown_start | 12 | 0.3 | 2.9 |
-| hulmux | run (fault long_segment) | 1 | 2.8 | 2.8 |
-| hulmux | latch_hold | 4 | 0.7 | 2.3 |
-| hulmux | powerdown (fault ladder_switch_polarity) | 4 | 0.6 | 2.2 |
-| hulmux | powerdown | 4 | 0.6 | 2.1 |
-| hulmux | sequencer_flow | 1 | 1.2 | 1.2 |
+| hulmux | ramp | 4 | 12.1 | 45.5 |
+| hulmux | offset | 150 | 0.3 | 25.7 |
+| hulmux | wakeup | 4 | 5.6 | 21.4 |
+| hulmux | model (fault long_segment) | 2 | 3.5 | 6.4 |
+| hulmux | register_timing | 4 | 1.6 | 5.9 |
+| hulmux | model | 2 | 2.8 | 5.3 |
+| hulmux | power | 1 | 4.5 | 4.5 |
+| hulmux | run (fault long_segment) | 1 | 3.5 | 3.5 |
+| hulmux | encoder_delay | 2 | 1.8 | 3.5 |
+| hulmux | powerdown_start | 12 | 0.3 | 2.7 |
+| hulmux | latch_hold | 4 | 0.7 | 2.4 |
+| hulmux | powerdown (fault ladder_switch_polarity) | 4 | 0.5 | 2.0 |
+| hulmux | powerdown | 4 | 0.5 | 1.9 |
 | hulmux | run (fault ladder_switch_polarity) | 1 | 1.1 | 1.1 |
-| hulmux | agreement | 1 | 1.0 | 1.0 |
-| hulmux | preamp_ac | 4 | 0.1 | 0.2 |
+| hulmux | sequencer_flow | 1 | 1.0 | 1.0 |
+| hulmux | agreement | 1 | 0.8 | 0.8 |
+| hulmux | preamp_ac | 4 | 0.0 | 0.1 |
 | hulmux | bias_loop | 4 | 0.0 | 0.1 |
 | hulmux | run (fault early_valid) | 1 | 0.0 | 0.0 |
 | hulmux | cells/encoder/extract | 1 | 0.0 | 0.0 |
 | hulmux | run/cells/encoder/extract (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
-| hulmux | cells/encoder/netgen | 1 | 0.0 | 0.0 |
 | hulmux | run/cells/encoder/netgen (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
+| hulmux | cells/encoder/netgen | 1 | 0.0 | 0.0 |
 | hulmux | sequencer_bench | 1 | 0.0 | 0.0 |
 | hulmux | sequencer_bench (fault early_valid) | 1 | 0.0 | 0.0 |
-| hulmux | patch (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
 | hulmux | patch (fault long_segment) | 1 | 0.0 | 0.0 |
 | hulmux | patch (fault early_valid) | 1 | 0.0 | 0.0 |
-| all | every run | 226 | | 151.0 |
+| hulmux | patch (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
+| all | every run | 226 | | 135.9 |
