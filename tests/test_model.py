@@ -1,5 +1,6 @@
 """Model cases with known answers"""
 
+import json
 from pathlib import Path
 
 import numpy as np
@@ -28,11 +29,29 @@ def test_ideal_file_reads_back(ideal):
     assert len(ideal["segments"]) == 16
 
 
-@pytest.mark.parametrize("name", ["model_garbled.json", "model_missing_key.json", "model_short_taps.json",
-                                  "model_not_a_number.json", "absent.json"])
-def test_bad_parameter_files_fail(name):
+@pytest.mark.parametrize("damage", ["garbled", "missing_key", "short_taps", "not_a_number"])
+def test_bad_parameter_files_fail(damage, tmp_path):
+    text = (CASES / "model_ideal.json").read_text()
+    record = json.loads(text)
+    if damage == "garbled":
+        text = text[: len(text) // 2]
+    else:
+        if damage == "missing_key":
+            del record["noise_v"]
+        elif damage == "short_taps":
+            record["taps_v"] = record["taps_v"][:-1]
+        else:
+            record["noise_v"] = float("nan")
+        text = json.dumps(record)
+    path = tmp_path / "parameters.json"
+    path.write_text(text)
     with pytest.raises(model.ModelError):
-        model.read_parameters(CASES / name)
+        model.read_parameters(path)
+
+
+def test_absent_parameter_file_fails():
+    with pytest.raises(model.ModelError):
+        model.read_parameters(CASES / "absent.json")
 
 
 def test_written_file_reads_back_equal(ideal, tmp_path):
