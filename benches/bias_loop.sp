@@ -20,13 +20,13 @@ rin vin_src vin 50
 * ladder
 xladder vrefp vrefn en tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
 
-* bias cell opened for the probe
-* This is exactly the bias subcircuit, bias_core plus a preamp replica, with a probe between the replica output and the loop amplifier.
-xcore en tap13 amp_in vbp vdd vss bias_core
+* bias loop as in the converter, with a probe between the replica output and the loop amplifier
+xbias en tap13 amp_in vbp vdd vss bias
 xreplica tap8 tap8 vbp en replica replica vdd vss preamp
 
-* idle copy of the cell, held in power-down; it brings the cell's netlist into the run and shows vbp at vdd
-xidle vss tap8 tap13 vbp_idle vdd vss bias
+* idle copy of the loop, held in power-down, to show vbp at vdd
+xidle vss tap13 idle_sense vbp_idle vdd vss bias
+xidle_replica tap8 tap8 vbp_idle vss idle_sense idle_sense vdd vss preamp
 
 * Tian probe: series voltage injection and shunt current injection at the replica output
 vprobe replica amp_in dc 0 ac 1

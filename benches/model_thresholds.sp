@@ -16,7 +16,9 @@ rclock clock_source clk 50
 
 * reference and bias as in the converter
 xladder vrefp vrefn en tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 0 ladder
-xbias en tap8 tap13 vbp vdd 0 bias
+xbias en tap13 sense vbp vdd 0 bias
+* replica preamp as in the converter
+xreplica tap8 tap8 vbp en sense sense vdd 0 preamp
 xclkgen clk en clkl clkr vdd 0 clkgen
 
 * three encoder gate inputs on q, one on qb

@@ -13,7 +13,7 @@ vinput input_source 0 {vin_level}
 rinput input_source vin 50
 
 .save v(xdut.vddsw) v(xdut.outp1) v(xdut.outn1) v(xdut.xpre1.tail) v(xdut.outp15) v(xdut.outn15) v(xdut.xpre15.tail)
-.save v(xdut.xbias.sense) v(xdut.xbias.xcore.switched) v(xdut.xbias.xcore.source1) v(xdut.xbias.xcore.mirror)
+.save v(xdut.sense) v(xdut.xbias.switched) v(xdut.xbias.source1) v(xdut.xbias.mirror)
 .save v(xdut.xclkgen.stack) v(xdut.xlat8.tail) v(xdut.t8) v(xdut.q0) v(xdut.xiso0.mid)
 .control
 option reltol=1e-3 klu
@@ -28,10 +28,10 @@ let tail1_mv = 1e3 * v(xdut.xpre1.tail)[last]
 let outp15_mv = 1e3 * v(xdut.outp15)[last]
 let outn15_mv = 1e3 * v(xdut.outn15)[last]
 let tail15_mv = 1e3 * v(xdut.xpre15.tail)[last]
-let replica_out_mv = 1e3 * v(xdut.xbias.sense)[last]
-let bias_return_mv = 1e3 * v(xdut.xbias.xcore.switched)[last]
-let bias_source_mv = 1e3 * v(xdut.xbias.xcore.source1)[last]
-let bias_mirror_mv = 1e3 * v(xdut.xbias.xcore.mirror)[last]
+let replica_out_mv = 1e3 * v(xdut.sense)[last]
+let bias_return_mv = 1e3 * v(xdut.xbias.switched)[last]
+let bias_source_mv = 1e3 * v(xdut.xbias.source1)[last]
+let bias_mirror_mv = 1e3 * v(xdut.xbias.mirror)[last]
 let clock_stack_mv = 1e3 * v(xdut.xclkgen.stack)[last]
 let latch8_tail_mv = 1e3 * v(xdut.xlat8.tail)[last]
 let t8_mv = 1e3 * v(xdut.t8)[last]

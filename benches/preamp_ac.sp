@@ -19,7 +19,9 @@ rclk clk_in clk 50
 
 * ladder and bias
 xladder vrefp vrefn en tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
-xbias en tap8 tap13 vbp vdd vss bias
+xbias en tap13 sense vbp vdd vss bias
+* replica preamp as in the converter
+xreplica tap8 tap8 vbp en sense sense vdd vss preamp
 
 * preamps under test, each with its own input source and latch
 vin1 vin1_src 0 dc 0.06875 ac 1

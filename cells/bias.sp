@@ -1,7 +1,9 @@
 * Replica bias for the preamplifier tails
 
-* loop amplifier and vbp driver, the whole loop except the replica
-.subckt bias_core en tap13 sense vbp vdd vss
+* loop amplifier and vbp driver
+* The replica preamp is not in this cell. It is an instance of preamp at the level above, with both inputs on
+* tap8 and its shorted outputs on sense, so that a drawn preamp serves the replica too.
+.subckt bias en tap13 sense vbp vdd vss
 
 * reference, about 5 uA
 xmref pref pref vdd vdd sg13_lv_pmos w=1u l=0.5u
@@ -65,10 +67,4 @@ cwsense sense vss 1f
 cwtap13 tap13 vss 1f
 cwvbp vbp vss 1f
 cwenb enb vss 1f
-.ends bias_core
-
-.subckt bias en tap8 tap13 vbp vdd vss
-xcore en tap13 sense vbp vdd vss bias_core
-* replica with both inputs on tap8; its outputs are shorted, so they sit at the common mode
-xreplica tap8 tap8 vbp en sense sense vdd vss preamp
 .ends bias

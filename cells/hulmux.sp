@@ -48,7 +48,9 @@ cw3 enb vss 1f
 
 * references and bias
 xladder vrefp vrefn en tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
-xbias en tap8 tap13 vbp vdd vss bias
+xbias en tap13 sense vbp vdd vss bias
+* replica preamp with both inputs on tap8; its outputs are shorted, so they sit at the common mode
+xreplica tap8 tap8 vbp en sense sense vdd vss preamp
 
 * clock gate and switched rail
 xclkgen clk en clkl clkr vdd vss clkgen
