@@ -5,17 +5,29 @@ CORNER ?= tt
 BENCH ?= ramp
 RUNS := build/signoff/hulmux.sim
 
-.PHONY: converter test bench signoff check layout sequencer crossings offset300 enob datasheet
+.PHONY: converter test bench signoff check layout pex sequencer crossings offset300 enob datasheet
 
-# whole converter at typical, slow ramp, transfer curve and DNL
-converter: layout sequencer
+# whole converter at typical, slow ramp, transfer curve and DNL under build/converter
+# The datasheet's own plots in doc/ come from `make datasheet` alone.
+converter: layout pex sequencer
 	signoff sim $(CONFIG) ramp --corner tt
-	python3 -m hulmux.datasheet ramp $(RUNS).ramp/spec/ramp/tt "ramp bench, tt, extracted encoder, $(RUNS).ramp"
+	python3 -m hulmux.datasheet --out build/converter ramp $(RUNS).ramp/spec/ramp/tt \
+	  "ramp bench, tt, extracted encoder, $(RUNS).ramp"
 
 # encoder layout and its picture
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	$(KLAYOUT) -r layout/encoder.py
+
+# encoder extraction in KLayout-PEX, which .ci/run installs in build/kpex
+KPEX ?= build/kpex/bin/kpex
+pex: build/pex/encoder.spice
+
+build/pex/encoder.spice: build/gds/encoder.gds cells/encoder.sp layout/pex.py
+	python3 layout/pex.py encoder --gds $< --schematic cells/encoder.sp --kpex $(KPEX) --out $@
+
+build/gds/encoder.gds: layout/encoder.py
+	$(MAKE) layout
 
 doc/encoder_layout.png: layout/picture.py
 	$(MAKE) layout
@@ -35,7 +47,7 @@ $(SEQUENCER)/sequencer.sp: rtl/sequencer.sv flow/sequencer/config.mk flow/sequen
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := ff_cold_1v32,ff_hot_1v08,ss_cold_1v32,ss_hot_1v32,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
-crossings: layout sequencer
+crossings: layout pex sequencer
 	signoff sim scripts/crossings.toml preamp_ac bias_loop latch_hold powerdown_start encoder_delay \
 	  --corner $(CROSSINGS) -j 3 --out build/crossings
 
@@ -44,7 +56,7 @@ offset300:
 	signoff sim $(CONFIG) offset --corner ss_hot --samples 300 -j 4 --out build/offset300
 
 # transistor ENOB of a coherent 90.625 MHz sine at 1.08 V, outside CI
-enob: layout sequencer
+enob: layout pex sequencer
 	signoff sim scripts/sine.toml sine --corner ss_cold,ss_hot,tt_1v08 -j 2 --out build/enob
 
 # datasheet plots and row table from the output folders of a sign-off run
@@ -78,7 +90,7 @@ bench:
 # Each run's lines carry its configuration's name, and its exit code goes to a file because a pipe would hide it.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: layout sequencer
+signoff: layout pex sequencer
 	@test -n "$(CONFIGS)" || { echo "no configuration under signoff/"; exit 1; }
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
