@@ -33,17 +33,20 @@ doc/encoder_layout.png: layout/picture.py
 	$(MAKE) layout
 	$(KLAYOUT) -r layout/picture.py
 
-# sequencer netlist: the flow's own synthesis, as SPICE of the kit's cells
-# MAKEFLAGS is cleared, because the flow's Makefile must not see this one's command-line variables.
+# sequencer netlist: one flow run through routing, whose final netlist becomes SPICE of the kit's cells
+# MAKEFLAGS is cleared, because the flow's Makefile must not see this one's command-line variables. The
+# sequencer_flow bench judges this same run.
 SEQUENCER := build/sequencer
+SEQUENCER_FLOW := $(SEQUENCER)/flow
+SEQUENCER_RESULTS := $(SEQUENCER_FLOW)/results/ihp-sg13g2/sequencer/base
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 sequencer: $(SEQUENCER)/sequencer.sp
 
-$(SEQUENCER)/sequencer.sp: rtl/sequencer.sv flow/sequencer/config.mk flow/sequencer/sequencer.sdc scripts/sequencer_spice.py
-	rm -rf $(SEQUENCER)/flow && mkdir -p $(SEQUENCER)
+$(SEQUENCER)/sequencer.sp: rtl/sequencer.sv $(wildcard flow/sequencer/*) scripts/sequencer_spice.py
+	rm -rf $(SEQUENCER_FLOW) $@ && mkdir -p $(SEQUENCER)
 	MAKEFLAGS= $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/sequencer/config.mk \
-	  WORK_HOME=$(CURDIR)/$(SEQUENCER)/flow synth > $(SEQUENCER)/synth.log 2>&1 || { tail -20 $(SEQUENCER)/synth.log; exit 1; }
-	python3 scripts/sequencer_spice.py $(SEQUENCER)/flow/results/ihp-sg13g2/sequencer/base/1_2_yosys.v $(STDCELL_SPICE) $@
+	  WORK_HOME=$(CURDIR)/$(SEQUENCER_FLOW) finish > $(SEQUENCER)/flow.log 2>&1 || { tail -20 $(SEQUENCER)/flow.log; exit 1; }
+	python3 scripts/sequencer_spice.py $(SEQUENCER_RESULTS)/6_final.v $(STDCELL_SPICE) $@
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := ff_cold_1v32,ff_hot_1v08,ss_cold_1v32,ss_hot_1v32,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs

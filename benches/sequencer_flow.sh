@@ -4,28 +4,36 @@ set -euo pipefail
 
 root=$(pwd)
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-log=$run/flow.log
-flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/sequencer/config.mk" WORK_HOME="$run/flow")
-results=$run/flow/results/ihp-sg13g2/sequencer/base
-logs=$run/flow/logs/ihp-sg13g2/sequencer/base
+build=$root/build/sequencer
+results=$build/flow/results/ihp-sg13g2/sequencer/base
+logs=$build/flow/logs/ihp-sg13g2/sequencer/base
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
-: > "$log"
 
 fail() {
   echo "sequencer_flow: $1" >&2
   exit 1
 }
 
-# route the block
-TIMEFORMAT="%U %S"
-echo "running the flow from synthesis to the final report (log: $log)"
-cpu=$( { time "${flow[@]}" finish >> "$log" 2>&1; } 2>&1 ) || fail "the flow failed, see $log"
-read -r user system <<< "$cpu"
-echo "the flow took $(awk -v u="$user" -v s="$system" 'BEGIN { printf "%.0f", u + s }') s of processor time"
+# find the flow run of make sequencer, whole and newer than its sources
+# The bench judges that run rather than routing the block again, because the converter benches simulate
+# its netlist.
+echo "judging the flow run in $build/flow"
+[[ -d $build/flow ]] || fail "no flow run in $build/flow, run make sequencer"
+outputs=("$results/6_final.gds" "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.v"
+  "$logs/5_2_route.json" "$logs/6_report.log" "$build/sequencer.sp")
+for output in "${outputs[@]}"; do
+  [[ -s $output ]] || fail "the flow run is incomplete, $output is missing or empty, run make sequencer"
+done
+for source in "$root/rtl/sequencer.sv" "$root"/flow/sequencer/*; do
+  for output in "${outputs[@]}"; do
+    [[ $output -nt $source ]] || fail "$output is not newer than $source, run make sequencer"
+  done
+done
+[[ $build/sequencer.sp -nt $results/6_final.v ]] || fail "$build/sequencer.sp is older than the routed netlist"
 
 # check the layout with the platform's minimal KLayout deck
 # The deck's global density and fill rules are switched off, because they hold for a whole chip after fill.
-echo "checking the layout with the KLayout DRC deck"
+echo "checking $results/6_final.gds with the KLayout DRC deck"
 klayout -zz -rd in_gds="$results/6_final.gds" -rd report_file="$run/drc.lyrdb" -rd densityRules=false \
   -r "$FLOW_HOME/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc" > "$run/drc.log" 2>&1 || fail "DRC failed, see $run/drc.log"
 grep -q "^Number of DRC errors: " "$run/drc.log" || fail "DRC did not finish, see $run/drc.log"

@@ -74,7 +74,11 @@ module sequencer_tb;
     rises++;
     if (delay_ns < earliest_ns) earliest_ns = delay_ns;
     if (delay_ns > latest_ns) latest_ns = delay_ns;
-    $display("%0.3f ns: valid rose %0.3f ns after en", $realtime, delay_ns);
+    $display("%0.3f ns: valid rose %0.3f ns after en, on gated edge %0d", $realtime, delay_ns, edges);
+    if (edges != WAKE_EDGES) begin
+      failures++;
+      $display("%0.3f ns: FAIL valid rose on gated edge %0d, expected %0d", $realtime, edges, WAKE_EDGES);
+    end
     if (delay_ns < EARLIEST_NS || delay_ns > LATEST_NS) begin
       failures++;
       $display("%0.3f ns: FAIL valid rose %0.3f ns after en, outside %0.1f to %0.1f ns",
@@ -98,6 +102,16 @@ module sequencer_tb;
     set_en(start_ns + width_ns, !level);
   endtask
 
+  // flag a flop of the sequencer that the clear has not reached
+  task automatic check_state(input string where);
+    check(where);
+    if ($isunknown({dut.first_stage, dut.released, dut.count})) begin
+      failures++;
+      $display("%0.3f ns: FAIL sequencer state first_stage %b released %b count %b (%s)",
+               $realtime, dut.first_stage, dut.released, dut.count, where);
+    end
+  endtask
+
   function automatic real next_rise(input real at_ns);
     return $ceil(at_ns / PERIOD_NS) * PERIOD_NS;
   endfunction
@@ -106,11 +120,14 @@ module sequencer_tb;
   int expected_rises = 0;
 
   initial begin
-    // test the reset, with en low from the start and the clock stopped by the gate
-    $display("reset test");
-    en = 1'b0;
-    #1 check("reset");
-    #8 check("reset");
+    // power up with en low and the free clock running, its first rise at 5 ns
+    // en falls from unknown after a zero delay, so that every flop already waits on its clear. The RTL
+    // clears on that edge alone, while the kit's flip-flops hold their clear as a level as vdd ramps.
+    $display("power-up and reset test");
+    #0 en = 1'b0;
+    #1 check_state("power-up, before the first clock edge");
+    #5 check_state("power-up, after the first clock edge");
+    #3 check_state("power-up, before the first enable");
 
     // run three frames, the first with en on a clock rise as in the converter benches, the second 20 ns after power-down
     $display("three frames");

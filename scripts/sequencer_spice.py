@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+from collections import Counter
 
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 PORTS = ["clk", "en", "valid"]
@@ -16,16 +17,25 @@ def fail(message):
     sys.exit(f"sequencer_spice: {message}")
 
 
-def cell_ports(spice_path):
-    ports = {}
+def kit_cells(spice_path):
+    cells = {}
+    cell = None
     with open(spice_path) as spice:
         for line in spice:
             words = line.split()
-            if len(words) > 1 and words[0].lower() == ".subckt":
-                ports[words[1]] = words[2:]
-    if not ports:
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt" and len(words) > 1:
+                cell = words[1]
+                cells[cell] = {"ports": words[2:], "devices": 0}
+            elif keyword.startswith(".ends"):
+                cell = None
+            elif cell and words[0][0].isalpha():
+                cells[cell]["devices"] += 1
+    if not cells:
         fail(f"no subcircuits in {spice_path}")
-    return ports
+    return cells
 
 
 def spice_name(net):
@@ -62,17 +72,27 @@ def read_netlist(verilog_path):
     return instances
 
 
-def subcircuit(instances, ports):
+def subcircuit(instances, cells):
     lines = [".subckt sequencer " + " ".join(PORTS) + " vdd vss"]
     nets = set()
+    skipped = Counter()
     for cell, name, pins in instances:
-        if cell not in ports:
+        if cell not in cells:
             fail(f"{cell} is not in the kit's cell netlists")
-        unknown = set(pins) - set(ports[cell])
+
+        # leave out cells with no devices, such as fill
+        # Keep diode-only cells (antenna), because their junctions load and leak on the net they guard. The
+        # kit's diode library, which the benches' model header loads, defines dantenna and dpantenna.
+        if cells[cell]["devices"] == 0:
+            skipped[cell] += 1
+            continue
+
+        ports = cells[cell]["ports"]
+        unknown = set(pins) - set(ports)
         if unknown:
             fail(f"{name} ({cell}) has pins {sorted(unknown)} that the kit's cell lacks")
         nodes = []
-        for pin in ports[cell]:
+        for pin in ports:
             if pin in SUPPLIES:
                 nodes.append(SUPPLIES[pin])
             elif pin in pins:
@@ -91,23 +111,34 @@ def subcircuit(instances, ports):
     for net in sorted(nets - set(PORTS)):
         lines.append(f"cw{net} {net} vss 1f")
     lines.append(".ends sequencer")
-    return lines
+    return lines, skipped
+
+
+def tally(counts):
+    return ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items()))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("verilog", help="netlist of sg13g2 cells from synthesis")
+    parser.add_argument("verilog", help="netlist of sg13g2 cells from the flow")
     parser.add_argument("spice", help="the kit's standard-cell SPICE netlists")
     parser.add_argument("output", help="subcircuit to write")
     args = parser.parse_args()
 
     print(f"reading {args.verilog}")
     instances = read_netlist(args.verilog)
-    lines = subcircuit(instances, cell_ports(args.spice))
+    lines, skipped = subcircuit(instances, kit_cells(args.spice))
     with open(args.output, "w") as output:
         output.write("* Wake-up sequencer, mapped to sg13g2 cells\n\n")
         output.write("\n".join(lines) + "\n")
-    print(f"wrote {args.output}, {len(instances)} cells")
+
+    kept = Counter(cell for cell, _, _ in instances) - skipped
+    print(f"kept {sum(kept.values())} cells: {tally(kept)}")
+    if skipped:
+        print(f"skipped {sum(skipped.values())} cells without devices: {tally(skipped)}")
+    else:
+        print("skipped no cell")
+    print(f"wrote {args.output}")
 
 
 if __name__ == "__main__":
