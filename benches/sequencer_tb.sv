@@ -3,11 +3,14 @@
 
 module sequencer_tb;
 
-  // valid must rise on this gated clock edge after en, and never sooner than 45 ns after en
-  localparam int WAKE_EDGES = 11;
-  localparam real EARLIEST_NS = 45.0;
+  // valid must rise on this gated clock edge after en, and never sooner than 1.25 times the worst wake
+  localparam int WAKE_EDGES = 14;
+  localparam real EARLIEST_NS = 57.4;
   localparam real LATEST_NS = 200.0;
   localparam real PERIOD_NS = 5.0;
+
+  // long enough for valid to rise where the first stage misses an edge that comes with en
+  localparam real WAKE_NS = (WAKE_EDGES + 2) * PERIOD_NS;
 
   logic free_clk = 1'b0;
   logic en;
@@ -139,7 +142,7 @@ module sequencer_tb;
     // sweep the phase of en against the clock, clear of its edges
     $display("phase sweep");
     for (int step = 0; step < 20; step++) begin
-      frame(400.0 + step * 100.0 + step * 0.25 + 0.1, 70.0);
+      frame(400.0 + step * 100.0 + step * 0.25 + 0.1, WAKE_NS);
       expected_rises++;
     end
 
@@ -147,8 +150,8 @@ module sequencer_tb;
     $display("glitches");
     start_ns = next_rise($realtime + 20.0) + 1.3;
     set_en(start_ns, 1'b1);
-    pulse(start_ns + 60.0, 3.0, 1'b0);
-    set_en(start_ns + 140.0, 1'b0);
+    pulse(start_ns + WAKE_NS, 3.0, 1'b0);
+    set_en(start_ns + 2.0 * WAKE_NS + 10.0, 1'b0);
     expected_rises += 2;
 
     // glitch en low for less than a period while counting, first with the clock high, then low
@@ -156,7 +159,7 @@ module sequencer_tb;
     set_en(start_ns, 1'b1);
     pulse(next_rise(start_ns + 20.0) + 0.5, 1.2, 1'b0);
     pulse(next_rise($realtime + 20.0) + 2.8, 0.8, 1'b0);
-    set_en($realtime + 80.0, 1'b0);
+    set_en($realtime + WAKE_NS + 10.0, 1'b0);
     expected_rises++;
 
     // glitch en high in power-down, for 3 ns and for less than a period
@@ -164,7 +167,7 @@ module sequencer_tb;
     pulse($realtime + 20.0, 0.7, 1'b1);
 
     // wake once more after the glitches
-    frame($realtime + 20.3, 70.0);
+    frame($realtime + 20.3, WAKE_NS);
     expected_rises++;
     #20;
 

@@ -6,12 +6,13 @@ module sequencer (
   output logic valid
 );
 
-  // The worst wake-up is 36.0 ns to the first correct code (wakeup bench, ss_cold, clean-clone sign-off run).
-  // valid rises on the 11th clk edge after en, counting the one that sets the first synchroniser stage.
-  // clkgen passes a high clock as soon as en rises, and the next edge can follow half a period later, so
-  // valid comes 47.5 ns or more after en, above 1.25 times 36.0 ns (45 ns). It comes 52.5 ns after en at the
-  // latest, or 57.5 ns where the first stage misses an edge that arrives with en.
-  localparam int WAKE_EDGES = 11;
+  // The worst first wake over mismatch is 45.9 ns to the first correct code (make wakeup-mc, ss_cold, 20 samples,
+  // three codes, two enable phases). valid rises on the 14th clk edge after en, counting the one that sets the
+  // first synchroniser stage. clkgen passes a high clock as soon as en rises, and the next edge can follow half a
+  // period later, so valid comes 62.5 ns or more after en, 1.36 times 45.9 ns. The 13th edge would give 57.5 ns,
+  // 1.25 times that worst with 0.1 ns to spare on a 20-sample study. valid comes 67.5 ns after en at the latest,
+  // or 72.5 ns where the first stage misses an edge that arrives with en.
+  localparam int WAKE_EDGES = 14;
   localparam int LAST_COUNT = WAKE_EDGES - 3;
   localparam int COUNT_WIDTH = $clog2(LAST_COUNT + 1);
 
