@@ -9,11 +9,15 @@ from pathlib import Path
 
 import numpy as np
 
-from hulmux import measure, model
+from hulmux import measure, model, post
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
 THRESHOLDS_DECK = ROOT / "benches" / "model_thresholds.sp"
+AGREEMENT_DECK = ROOT / "benches" / "agreement.sp"
+TOP = ROOT / "cells" / "hulmux.sp"
+BENCH_SOURCES = ROOT / "benches" / "converter.sp"
+KIT_CELLS = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 PARAMETER_FILE = "model_parameters.json"
 DRAWS = 2000
 LSB_V = 0.01875
@@ -44,6 +48,20 @@ PERTURBATION_SIGMAS = 3
 # processor time with the 44 comparators of the sensitivity deck, so the step is no finer.
 SPAN_V = 0.008
 STEPS = 11
+
+# agreement staircase: 8 levels 0.05 LSB apart about each model level, one settling sample ahead of each window
+# The levels sit half a step off the window's centre, so that no input level ties with the model's own level.
+STAIR_STEP_LSB = 0.05
+STAIR_LEVELS = 8
+LEAD_SAMPLES = 2
+
+# the input moves 0.5 ns after each falling clock edge and settles for 1.9 ns, about 9 preamp time constants
+# The latches are in reset by then and their SR stage holds the last decision, so a late decision is not disturbed.
+FIRST_EDGE = 5e-9
+STEP_DELAY = 3e-9
+STEP_EDGE = 100e-12
+EDGE_TOLERANCE = 50e-12
+LEVEL_TOLERANCE = 10e-6
 
 MOS_KINDS = ("threshold", "width", "length")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -293,6 +311,13 @@ def environment():
         raise BlockError(f"{error.args[0]} is not set; the bench runs under signoff") from error
 
 
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise BlockError("SIGNOFF_VDD is not set to a number; the bench runs under signoff") from error
+
+
 # block runs
 def block_figures(folder, header, netlist_file, netlist):
     """Ladder taps, preamp gain, poles and noise at the run's corner."""
@@ -363,30 +388,120 @@ def model_bench():
     model.report(model.read_parameters(folder / PARAMETER_FILE), DRAWS, model.seed())
 
 
+def resolved(path):
+    """A netlist file's text with each relative include made absolute from the project's root."""
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() in (".include", ".inc"):
+            target = Path(words[1].strip("'\""))
+            target = target if target.is_absolute() else ROOT / target
+            if not target.is_file():
+                raise BlockError(f"{path.name} includes {words[1]}, which does not exist")
+            line = f".include {target}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def kit_cells():
+    if "PDK_ROOT" not in os.environ:
+        raise BlockError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
+    path = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+    if not path.is_file():
+        raise BlockError(f"the kit's standard cells are missing at {path}")
+    return path
+
+
+def staircase(centres, lsb):
+    """Input level and window of each sample: a few settling samples, then a window about each centre.
+
+    Window k holds the levels for T(k), rising by STAIR_STEP_LSB; each window opens with a settling
+    sample at its first level, which is marked window 0 and not read.
+    """
+    offsets = (np.arange(STAIR_LEVELS) - (STAIR_LEVELS - 1) / 2) * STAIR_STEP_LSB * lsb
+    levels, windows = [centres[0] + offsets[0]] * LEAD_SAMPLES, [0] * LEAD_SAMPLES
+    for code, centre in enumerate(centres, 1):
+        levels += [centre + offsets[0]] + list(centre + offsets)
+        windows += [0] + [code] * STAIR_LEVELS
+    return np.array(levels), np.array(windows)
+
+
+def staircase_input(levels, period):
+    """Corner times and values of the piecewise-linear source, and the sampling edge of each level."""
+    times, values = [0.0], [levels[0]]
+    for index in range(1, len(levels)):
+        start = FIRST_EDGE + (index - 1) * period + STEP_DELAY
+        times += [start, start + STEP_EDGE]
+        values += [levels[index - 1], levels[index]]
+    return np.array(times), np.array(values), FIRST_EDGE + period * np.arange(len(levels))
+
+
+def pwl_source(name, node, times, values):
+    pairs = [f"+ {time:.9e} {value:.9e}" for time, value in zip(times, values)]
+    return "\n".join([f"{name} {node} 0 pwl("] + pairs + ["+ )"]) + "\n"
+
+
+def converter_samples(folder, vdd, edges, levels):
+    """Input level and code of each scheduled sample of the converter run, checked against the schedule."""
+    table = measure.read_table(folder / "agreement.dat", ["clk", "input"] + post.BITS)
+    taken, read, codes = post.samples(table, vdd)
+    if len(taken) < len(edges):
+        raise BlockError(f"the converter run holds {len(taken)} samples, the staircase {len(edges)}")
+    taken, read, codes = taken[:len(edges)], read[:len(edges)], codes[:len(edges)]
+    if np.max(np.abs(taken - edges)) > EDGE_TOLERANCE:
+        raise BlockError("the converter's sampling edges are not where the staircase expects them")
+    if np.max(np.abs(read - levels)) > LEVEL_TOLERANCE:
+        raise BlockError("the converter's input levels are not those of the staircase")
+    return read, codes
+
+
 def agreement_bench():
     folder, header, netlist_file = environment()
     netlist = netlist_file.read_text()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # model the levels from the nominal taps and the nominal comparator, with no mismatch
+    # take the model's parameters from nominal block runs
     parameters = block_figures(folder, header, netlist_file, netlist)
     parameters["nominal_offset_v"], parameters["offset_terms"] = offset_figures(
         folder, header, netlist_file, netlist, with_terms=False)
     model.write_parameters(folder / PARAMETER_FILE, parameters)
-    levels = model.nominal_levels(model.read_parameters(folder / PARAMETER_FILE))
+    parameters = model.read_parameters(folder / PARAMETER_FILE)
 
-    # search the thresholds of all 15 transistor comparators on their own taps together, by bisection
-    comparators = [(f"tap{tap}", tap, "preamp", "latch") for tap in range(1, 16)]
-    deck = "agreement_thresholds"
-    found = thresholds(run_deck(folder, deck, included(THRESHOLDS_DECK, header, netlist_file,
-                                                        threshold_search(comparators))),
-                       [label for label, *_ in comparators], deck)
-    transistor = np.array([found[label][0] for label, *_ in comparators])
+    # lay a staircase about the model's levels
+    levels, windows = staircase(model.nominal_levels(parameters), LSB_V)
+    period = 1 / parameters["fclk_hz"]
+    times, values, edges = staircase_input(levels, period)
+    stop = FIRST_EDGE + (len(levels) - 1 + post.LATENCY + 0.5) * period
+    print(f"staircase: {len(levels)} samples, {STAIR_LEVELS} levels {STAIR_STEP_LSB:g} LSB apart in each window, "
+          f"{1e9 * stop:.1f} ns")
+
+    # run the converter on the staircase
+    extra = "\n".join([f".include {kit_cells()}", resolved(TOP), resolved(BENCH_SOURCES),
+                       f".param agreement_stop={stop:.9e}", pwl_source("vinput", "input_source", times, values),
+                       ".end"])
+    run_deck(folder, "agreement", included(AGREEMENT_DECK, header, netlist_file, extra))
+    read, codes = converter_samples(folder, supply(), edges, levels)
+    transistor = measure.window_transitions(read, codes, windows)
+
+    # run the model on the same staircase, measured alike
+    mine = measure.window_transitions(levels, model.nominal_codes(parameters, times, values, edges), windows)
 
     # compare level by level
-    for tap, (mine, theirs) in enumerate(zip(levels, transistor), 1):
-        print(f"transition {tap}: model {1e3 * mine:.4f} mV, transistors {1e3 * theirs:.4f} mV, "
-              f"difference {1e3 * (mine - theirs):+.4f} mV")
-    model.show("transition_error_lsb", float(np.max(np.abs(levels - transistor))) / LSB_V)
+    for code, (one, other) in enumerate(zip(mine, transistor), 1):
+        print(f"transition {code}: model {1e3 * one:.4f} mV, transistors {1e3 * other:.4f} mV, "
+              f"difference {1e3 * (one - other):+.4f} mV, {(one - other) / LSB_V:+.3f} LSB")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"processor time of the simulations: {seconds / 60:.2f} min")
+    model.show("transition_error_lsb", transition_error(mine, transistor))
+
+
+def transition_error(mine, theirs):
+    """Largest difference between two sets of transition levels, in LSB."""
+    mine, theirs = np.asarray(mine, float), np.asarray(theirs, float)
+    if len(mine) != measure.CODES - 1 or len(theirs) != measure.CODES - 1:
+        raise BlockError(f"{len(mine)} and {len(theirs)} transition levels, expected {measure.CODES - 1}")
+    return float(np.max(np.abs(mine - theirs))) / LSB_V
 
 
 BENCHES = {"model": model_bench, "agreement": agreement_bench}

@@ -149,6 +149,42 @@ def transition_levels(levels, codes):
     return np.array(result)
 
 
+def window_transitions(levels, codes, windows):
+    """Transition levels T(1) to T(15) of a staircase with one window of rising levels about each.
+
+    windows gives the window of each sample, k for T(k) and 0 for a sample that is not read. Inside
+    window k every code must be k - 1 or k, and T(k) lies half way between the last level below the
+    count of codes under k and the next, as in transition_levels. A transition outside its window fails.
+    """
+    levels = np.asarray(levels, float)
+    codes = np.asarray(codes)
+    windows = np.asarray(windows)
+    if not len(levels) == len(codes) == len(windows):
+        raise MeasureError(f"{len(levels)} levels, {len(codes)} codes and {len(windows)} windows")
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("a level is not a number")
+    if np.any((windows < 0) | (windows >= CODES)):
+        raise MeasureError(f"a window outside 0 to {CODES - 1}")
+    result = []
+    for code in range(1, CODES):
+        inside = windows == code
+        window, found = levels[inside], codes[inside]
+        if len(window) < 2:
+            raise MeasureError(f"window {code} holds {len(window)} samples")
+        if np.any(np.diff(window) <= 0):
+            raise MeasureError(f"the levels of window {code} do not rise")
+        stray = [int(value) for value in found if value not in (code - 1, code)]
+        if stray:
+            raise MeasureError(f"window {code} holds code {stray[0]}, so a neighbouring transition is far off")
+        below = int(np.sum(found < code))
+        if below == 0:
+            raise MeasureError(f"transition {code} lies below its window, {1e3 * window[0]:.3f} mV")
+        if below == len(found):
+            raise MeasureError(f"transition {code} lies above its window, {1e3 * window[-1]:.3f} mV")
+        result.append(0.5 * (window[below - 1] + window[below]))
+    return np.array(result)
+
+
 def dnl(levels):
     """DNL of codes 1 to 14 in LSB, from T(1) to T(15), with the endpoint LSB."""
     levels = np.asarray(levels, float)

@@ -296,6 +296,40 @@ def nominal_levels(parameters):
     return parameters["taps_v"] + parameters["nominal_offset_v"]
 
 
+def pole_response(times, values, when, pole_hz):
+    """A piecewise-linear input through single poles, read at the given times, one column a pole.
+
+    The response starts settled at the first value, and the input holds its last value after the last time.
+    Each linear piece is solved exactly, so the result does not depend on a time step.
+    """
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    when, tau = np.asarray(when, float), 1 / (2 * np.pi * np.asarray(pole_hz, float))
+    if len(times) < 2 or len(times) != len(values) or np.any(np.diff(times) <= 0):
+        raise ModelError("the input needs rising times with one value each")
+    if len(when) == 0 or np.any(np.diff(when) < 0) or when[0] < times[0]:
+        raise ModelError("the read times must rise and start inside the input")
+
+    grid = np.union1d(times, when)
+    inputs = np.interp(grid, times, values)
+    output = np.full(tau.shape, inputs[0])
+    result = np.empty((len(when), len(tau)))
+    reads = np.searchsorted(grid, when)
+    for index in range(len(grid)):
+        if index:
+            span = grid[index] - grid[index - 1]
+            slope = (inputs[index] - inputs[index - 1]) / span
+            lag = slope * tau
+            output = inputs[index] - lag + (output - inputs[index - 1] + lag) * np.exp(-span / tau)
+        result[reads == index] = output
+    return result
+
+
+def nominal_codes(parameters, times, values, when):
+    """Codes of the converter without mismatch or noise for a piecewise-linear input, decided at the given times."""
+    filtered = pole_response(times, values, when, parameters["pole_hz"])
+    return encode(filtered > nominal_levels(parameters)[None, :])
+
+
 def show(name, value):
     print(f"{name} = {value:.6g}")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hulmux import blocks, model
+from hulmux import blocks, measure, model
 
 CASES = Path(__file__).parent / "cases"
 CELLS = Path(__file__).parent.parent / "cells"
@@ -242,3 +242,57 @@ def test_spice_numbers():
     with pytest.raises(blocks.BlockError):
         blocks.spice_number("wide")
 
+
+# nominal codes on a piecewise-linear input
+def test_single_pole_step_reaches_63_percent_after_one_time_constant():
+    tau = 1 / (2 * np.pi * 100e6)
+    response = model.pole_response([0, 1e-9, 1e-9 + 1e-15], [0.0, 0.0, 1.0], [1e-9, 1e-9 + tau, 1e-9 + 2 * tau],
+                                   [100e6, 1e15])
+    assert response.shape == (3, 2)
+    assert response[:, 0] == pytest.approx([0.0, 1 - np.exp(-1), 1 - np.exp(-2)], abs=1e-5)
+    assert response[1:, 1] == pytest.approx([1.0, 1.0])
+
+
+def test_single_pole_ramp_lags_by_its_time_constant():
+    tau = 1 / (2 * np.pi * 100e6)
+    response = model.pole_response([0, 100e-9], [0.0, 1.0], [50e-9], [100e6])
+    assert response[0, 0] == pytest.approx(0.5 - 1e7 * tau, abs=1e-6)
+
+
+@pytest.mark.parametrize("times, when", [([0, 1e-9, 1e-9], [0.5e-9]), ([0, 1e-9], [-1e-9]), ([0, 1e-9], [])])
+def test_pole_response_refuses_a_garbled_input(times, when):
+    with pytest.raises(model.ModelError):
+        model.pole_response(times, np.zeros(len(times)), when, [100e6])
+
+
+def test_slow_pole_holds_back_a_late_step(ideal):
+    times, values, when = [0, 0.9e-9, 0.9e-9 + 1e-15], [0.05, 0.05, 0.35], [1e-9]
+    assert model.nominal_codes(ideal, times, values, when)[0] == 15
+    slow = dict(ideal, pole_hz=np.full(15, 100e6))
+    assert model.nominal_codes(slow, times, values, when)[0] == 0
+
+
+def staircase_levels(ideal, moved):
+    """Transition levels of the ideal model on the agreement staircase, with its taps moved by the given LSB."""
+    levels, windows = blocks.staircase(model.nominal_levels(ideal), LSB)
+    times, values, edges = blocks.staircase_input(levels, 1 / ideal["fclk_hz"])
+    shifted = dict(ideal, taps_v=ideal["taps_v"] + LSB * np.asarray(moved))
+    return measure.window_transitions(levels, model.nominal_codes(shifted, times, values, edges), windows)
+
+
+def test_model_reads_its_own_levels_on_the_staircase(ideal):
+    assert staircase_levels(ideal, np.zeros(15)) == pytest.approx(ideal["taps_v"], abs=1e-12)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_levels_moved_by_a_tenth_of_an_lsb_read_as_such(ideal, sign):
+    moved = np.zeros(15)
+    moved[[0, 8]] = [sign * 0.1, -sign * 0.05]
+    found = staircase_levels(ideal, moved)
+    assert blocks.transition_error(ideal["taps_v"], found) == pytest.approx(0.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_levels_moved_by_0p2_lsb_fail(ideal, sign):
+    with pytest.raises(measure.MeasureError):
+        staircase_levels(ideal, np.full(15, sign * 0.2))

@@ -1,0 +1,304 @@
+"""Block measurements and the agreement bench on stubbed simulator output"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hulmux import blocks, measure, model
+
+CASES = Path(__file__).parent / "cases"
+LSB = 0.01875
+VDD = 1.2
+PERIOD = 5e-9
+TAPS = 0.05 + LSB * np.arange(1, 16)
+
+
+def block_run(**changes):
+    """Figures of the model blocks deck: ideal taps, and the given gains, poles and noise."""
+    figures = {"ladder_bottom_v": 0.05, "ladder_top_v": 0.35,
+               "gain_tap1": 4.0, "gain_tap15": 4.0, "pole_hz_tap1": 700e6, "pole_hz_tap15": 700e6,
+               "output_noise_v_tap1": 1e-3, "output_noise_v_tap15": 1e-3}
+    figures.update({f"tap{index}_v": tap for index, tap in enumerate(TAPS, 1)})
+    figures.update(changes)
+    return figures
+
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    """A run folder with a netlist of the ladder, and the variables that signoff sets."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "model_ladder.sp").read_text() + (CASES / "model_preamp.sp").read_text())
+    (tmp_path / "header.spice").write_text("* header\n")
+    for name, value in (("DIR", tmp_path), ("HEADER", tmp_path / "header.spice"), ("NETLIST", netlist),
+                        ("VDD", VDD), ("VREFN", 0.05), ("VREFP", 0.35), ("FCLK", 1 / PERIOD)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    return tmp_path, tmp_path / "header.spice", netlist
+
+
+def stub_decks(monkeypatch, figures_of):
+    """Replace ngspice: each deck gets the figures that figures_of returns for its name and text."""
+    def run_deck(folder, name, text):
+        (folder / f"{name}.sp").write_text(text)
+        return figures_of(folder, name, text)
+    monkeypatch.setattr(blocks, "run_deck", run_deck)
+
+
+def figures_from_blocks(signoff_run, monkeypatch, figures):
+    folder, header, netlist = signoff_run
+    stub_decks(monkeypatch, lambda *_: dict(figures))
+    return blocks.block_figures(folder, header, netlist, netlist.read_text())
+
+
+# noise, gain and poles of the model blocks deck
+@pytest.mark.parametrize("worse", [1, 15])
+def test_noise_is_the_worse_tap_referred_through_its_own_gain(signoff_run, monkeypatch, worse):
+    other = 16 - worse
+    figures = block_run(**{f"gain_tap{worse}": 3.0, f"output_noise_v_tap{worse}": 1.5e-3,
+                           f"gain_tap{other}": 8.0, f"output_noise_v_tap{other}": 2.0e-3})
+    found = figures_from_blocks(signoff_run, monkeypatch, figures)
+    assert found["noise_v"] == pytest.approx(0.5e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("gains", [(3.5, 5.0), (5.0, 3.5)])
+def test_gain_is_the_worse_of_taps_1_and_15(signoff_run, monkeypatch, gains):
+    figures = block_run(gain_tap1=gains[0], gain_tap15=gains[1])
+    assert figures_from_blocks(signoff_run, monkeypatch, figures)["preamp_gain"] == 3.5
+
+
+def test_poles_run_straight_from_tap_1_to_tap_15(signoff_run, monkeypatch):
+    figures = block_run(pole_hz_tap1=800e6, pole_hz_tap15=660e6)
+    poles = figures_from_blocks(signoff_run, monkeypatch, figures)["pole_hz"]
+    assert poles[0] == pytest.approx(800e6)
+    assert poles[7] == pytest.approx(730e6)
+    assert poles[14] == pytest.approx(660e6)
+
+
+def test_taps_and_references_pass_through(signoff_run, monkeypatch):
+    found = figures_from_blocks(signoff_run, monkeypatch, block_run())
+    assert found["taps_v"] == pytest.approx(TAPS)
+    assert (found["vrefn_v"], found["vrefp_v"], found["fclk_hz"]) == (0.05, 0.35, 1 / PERIOD)
+    assert len(found["segments"]) == 16
+
+
+@pytest.mark.parametrize("name", ["output_noise_v_tap15", "gain_tap1", "tap9_v", "ladder_bottom_v"])
+def test_missing_block_figure_fails(signoff_run, monkeypatch, name):
+    figures = block_run()
+    del figures[name]
+    with pytest.raises(blocks.BlockError):
+        figures_from_blocks(signoff_run, monkeypatch, figures)
+
+
+@pytest.mark.parametrize("name", ["gain_tap15", "pole_hz_tap1"])
+def test_gain_or_pole_that_is_not_positive_fails(signoff_run, monkeypatch, name):
+    with pytest.raises(blocks.BlockError):
+        figures_from_blocks(signoff_run, monkeypatch, block_run(**{name: -1.0}))
+
+
+# threshold search window
+EDGE = blocks.SPAN_V * (1 - 2.0 ** -blocks.STEPS)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.9 * blocks.SPAN_V, -0.9 * blocks.SPAN_V])
+def test_threshold_inside_its_window_passes(offset):
+    found = blocks.thresholds({"threshold_a": 0.075 + offset, "tap_a": 0.075}, ["a"], "deck")
+    assert found["a"] == (pytest.approx(0.075 + offset), 0.075)
+
+
+@pytest.mark.parametrize("offset", [EDGE, -EDGE])
+def test_threshold_at_its_window_edge_fails(offset):
+    with pytest.raises(blocks.BlockError):
+        blocks.thresholds({"threshold_a": 0.075 + offset, "tap_a": 0.075}, ["a"], "deck")
+
+
+@pytest.mark.parametrize("missing", ["threshold_b", "tap_b"])
+def test_missing_threshold_fails(missing):
+    figures = {"threshold_a": 0.075, "tap_a": 0.075, "threshold_b": 0.094, "tap_b": 0.094}
+    del figures[missing]
+    with pytest.raises(blocks.BlockError):
+        blocks.thresholds(figures, ["a", "b"], "deck")
+
+
+# threshold shifts of the perturbed copies
+def test_shift_is_the_perturbed_threshold_less_the_nominal(signoff_run, monkeypatch):
+    folder, header, netlist = signoff_run
+    terms = [{"cell": "preamp", "device": "preamp.xmin1", "name": "xmin1", "type": "pmos", "w_m": 26e-6,
+              "l_m": 0.3e-6, "kind": kind, "perturbation": amount}
+             for kind, amount in (("threshold", 2e-3), ("width", 0.02))]
+    monkeypatch.setattr(blocks, "offset_terms", lambda text: terms)
+    results = {"threshold_nominal": 0.0760, "tap_nominal": 0.0750,
+               "threshold_term1": 0.0772, "tap_term1": 0.0750,
+               "threshold_term2": 0.0755, "tap_term2": 0.0750}
+    stub_decks(monkeypatch, lambda *_: dict(results))
+    offset, shifted = blocks.offset_figures(folder, header, netlist, netlist.read_text())
+    assert offset == pytest.approx(1.0e-3, abs=1e-9)
+    assert [term["shift_v"] for term in shifted] == pytest.approx([1.2e-3, -0.5e-3], abs=1e-9)
+    assert [term["perturbation"] for term in shifted] == [2e-3, 0.02]
+    assert "vshift_xmin1 xmin1_gate inp dc 2.000000000e-03" in (folder / "model_thresholds.sp").read_text()
+
+
+# agreement figure
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_agreement_is_the_largest_difference(sign):
+    differences = np.zeros(15)
+    differences[[2, 6, 11]] = [0.04, sign * 0.12, -sign * 0.07]
+    assert blocks.transition_error(TAPS, TAPS + differences * LSB) == pytest.approx(0.12)
+    assert blocks.transition_error(TAPS + differences * LSB, TAPS) == pytest.approx(0.12)
+
+
+def test_agreement_needs_15_levels():
+    with pytest.raises(blocks.BlockError):
+        blocks.transition_error(TAPS[:-1], TAPS[:-1])
+
+
+# staircase
+def test_staircase_windows_sit_half_a_step_about_each_level():
+    levels, windows = blocks.staircase(TAPS, LSB)
+    assert len(levels) == blocks.LEAD_SAMPLES + 15 * (blocks.STAIR_LEVELS + 1)
+    for code, tap in enumerate(TAPS, 1):
+        offsets = (levels[windows == code] - tap) / LSB
+        assert offsets == pytest.approx([-0.175, -0.125, -0.075, -0.025, 0.025, 0.075, 0.125, 0.175])
+    settling = np.nonzero(windows == 0)[0]
+    assert np.all(levels[settling[blocks.LEAD_SAMPLES:]] == levels[settling[blocks.LEAD_SAMPLES:] + 1])
+
+
+def test_staircase_source_holds_each_level_at_its_edge():
+    levels, _ = blocks.staircase(TAPS, LSB)
+    times, values, edges = blocks.staircase_input(levels, PERIOD)
+    assert edges[:2] == pytest.approx([5e-9, 10e-9])
+    assert np.interp(edges, times, values) == pytest.approx(levels, abs=1e-12)
+    assert np.interp(edges - 1.9e-9, times, values) == pytest.approx(levels, abs=1e-12)
+    assert np.interp(edges[:-1] + 3.1e-9, times, values) == pytest.approx(levels[1:], abs=1e-12)
+    assert np.interp(edges[:-1] + 2.9e-9, times, values) == pytest.approx(levels[:-1], abs=1e-12)
+
+
+def test_relative_includes_become_absolute(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text("* top\n.include benches/converter.sp\nr1 a b 1k\n")
+    lines = blocks.resolved(top).splitlines()
+    assert lines[1] == f".include {blocks.ROOT / 'benches' / 'converter.sp'}"
+    assert lines[2] == "r1 a b 1k"
+    top.write_text("* top\n.include build/absent/sequencer.sp\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.resolved(top)
+
+
+# staircase transitions
+def window_run(thresholds):
+    """Levels, codes and windows of the staircase about TAPS through a converter with the given thresholds."""
+    levels, windows = blocks.staircase(TAPS, LSB)
+    codes = np.sum(levels[:, None] > np.asarray(thresholds)[None, :], axis=1)
+    return levels, codes, windows
+
+
+def test_window_transitions_of_a_known_converter():
+    moved = TAPS + LSB * np.array([0.1, -0.1, 0, 0.05, -0.15] + [0.0] * 10)
+    found = measure.window_transitions(*window_run(moved))
+    assert (found - TAPS)[:5] / LSB == pytest.approx([0.1, -0.1, 0.0, 0.05, -0.15], abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [0.2, -0.2])
+def test_transition_outside_its_window_fails(shift):
+    moved = TAPS.copy()
+    moved[6] += shift * LSB
+    with pytest.raises(measure.MeasureError, match="transition 7"):
+        measure.window_transitions(*window_run(moved))
+
+
+def test_neighbouring_code_in_a_window_fails():
+    levels, codes, windows = window_run(TAPS)
+    codes[np.nonzero(windows == 4)[0][0]] = 1
+    with pytest.raises(measure.MeasureError):
+        measure.window_transitions(levels, codes, windows)
+
+
+@pytest.mark.parametrize("damage", ["short", "missing_window", "not_a_number", "falling", "window_16"])
+def test_garbled_staircase_fails(damage):
+    levels, codes, windows = window_run(TAPS)
+    if damage == "short":
+        codes = codes[:-1]
+    elif damage == "missing_window":
+        windows = np.where(windows == 9, 0, windows)
+    elif damage == "not_a_number":
+        levels[40] = np.nan
+    elif damage == "falling":
+        inside = np.nonzero(windows == 3)[0]
+        levels[inside[[2, 3]]] = levels[inside[[3, 2]]]
+    else:
+        windows[-1] = 16
+    with pytest.raises(measure.MeasureError):
+        measure.window_transitions(levels, codes, windows)
+
+
+# whole agreement bench on a synthetic converter run
+def write_converter_run(folder, levels, thresholds, step=50e-12):
+    """agreement.dat of a converter that compares each staircase level with the given thresholds.
+
+    The clock rises through mid-supply at 5 ns and every period after, and the code of the sample taken
+    on edge k stands at the outputs from 0.6 ns after edge k + 1.
+    """
+    times, values, edges = blocks.staircase_input(levels, PERIOD)
+    count = len(levels) + 2
+    rising = 5e-9 + PERIOD * np.arange(count)
+    corners = np.sort(np.concatenate((rising - 50e-12, rising + 50e-12, rising + 2.45e-9, rising + 2.55e-9)))
+    clock = np.tile([0.0, VDD, VDD, 0.0], count)
+    time = np.arange(0, rising[-1] + PERIOD / 2, step)
+    codes = np.sum(levels[:, None] > np.asarray(thresholds)[None, :], axis=1)
+    columns = [np.interp(time, np.concatenate(([0], corners)), np.concatenate(([0], clock))),
+               np.interp(time, times, values)]
+    for position in range(4):
+        wave = np.zeros_like(time)
+        for index, code in enumerate(codes):
+            wave[time >= edges[index] + PERIOD + 0.6e-9] = VDD * ((code >> (3 - position)) & 1)
+        columns.append(wave)
+    data = np.column_stack([array for column in columns for array in (time, column)])
+    np.savetxt(folder / "agreement.dat", data, fmt="%.9e")
+
+
+def agreement(signoff_run, monkeypatch, capsys, shifts):
+    """Run the agreement bench on stubbed decks whose converter sits shifts LSB off the model's levels."""
+    monkeypatch.setattr(blocks, "kit_cells", lambda: Path("/kit/cells.spice"))
+    monkeypatch.setattr(blocks, "resolved", lambda path: f"* {path.name}\n")
+    offset = 0.4e-3
+
+    def figures_of(folder, name, text):
+        if name == "model_blocks":
+            return block_run()
+        if name == "model_thresholds":
+            return {"threshold_nominal": TAPS[0] + offset, "tap_nominal": TAPS[0]}
+        assert "vinput input_source 0 pwl(" in text and ".param agreement_stop=" in text
+        staircase, _ = blocks.staircase(TAPS + offset, LSB)
+        write_converter_run(folder, staircase, TAPS + offset + LSB * np.asarray(shifts))
+        return {}
+
+    stub_decks(monkeypatch, figures_of)
+    blocks.agreement_bench()
+    output = capsys.readouterr().out
+    figure = [line for line in output.splitlines() if line.startswith("transition_error_lsb = ")]
+    return float(figure[0].split(" = ")[1]), output
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_agreement_bench_reads_the_converter_off_the_model(signoff_run, monkeypatch, capsys, sign):
+    shifts = np.zeros(15)
+    shifts[[3, 10]] = [sign * 0.1, -sign * 0.05]
+    error, output = agreement(signoff_run, monkeypatch, capsys, shifts)
+    assert error == pytest.approx(0.1, abs=1e-6)
+    assert f"transition 4: model {1e3 * (TAPS[3] + 0.4e-3):.4f} mV" in output
+
+
+def test_agreement_bench_fails_on_a_level_0p2_lsb_off(signoff_run, monkeypatch, capsys):
+    shifts = np.zeros(15)
+    shifts[12] = 0.2
+    with pytest.raises(measure.MeasureError, match="transition 13"):
+        agreement(signoff_run, monkeypatch, capsys, shifts)
+
+
+def test_agreement_bench_fails_without_its_waveform(signoff_run, monkeypatch):
+    monkeypatch.setattr(blocks, "kit_cells", lambda: Path("/kit/cells.spice"))
+    monkeypatch.setattr(blocks, "resolved", lambda path: "")
+    stub_decks(monkeypatch, lambda folder, name, text: {
+        "model_blocks": block_run(), "model_thresholds": {"threshold_nominal": TAPS[0], "tap_nominal": TAPS[0]},
+    }.get(name, {}))
+    with pytest.raises(measure.MeasureError):
+        blocks.agreement_bench()
