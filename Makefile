@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= ramp
 RUNS := build/signoff/hulmux.sim
 
-.PHONY: converter test bench signoff check layout pex sequencer crossings offset300 enob datasheet
+.PHONY: converter test bench signoff check layout pex sequencer crossings wakeup-mc offset300 enob datasheet
 
 # whole converter at typical, slow ramp, transfer curve and DNL under build/converter
 # The datasheet's own plots in doc/ come from `make datasheet` alone.
@@ -53,6 +53,10 @@ CROSSINGS := ff_cold_1v32,ff_hot_1v08,ss_cold_1v32,ss_hot_1v32,ss_cold_bcs,ss_ho
 crossings: layout pex sequencer
 	signoff sim scripts/crossings.toml preamp_ac bias_loop latch_hold powerdown_start encoder_delay \
 	  --corner $(CROSSINGS) -j 3 --out build/crossings
+
+# first wake over 20 mismatch samples at ss_cold, three codes and two enable phases, outside CI
+wakeup-mc: layout pex sequencer
+	signoff sim scripts/wakeup_mc.toml wakeup_mc --corner ss_cold -j 3 --out build/wakeup_mc
 
 # offset of taps 1 and 15 over 300 mismatch samples at ss_hot, the worst offset corner, outside CI
 offset300:

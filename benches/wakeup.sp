@@ -1,21 +1,26 @@
-Hulmux wake-up at mid-code, two wakes
+Hulmux wake-up, two wakes at two enable phases and two codes
 
 .include cells/hulmux.sp
 .include benches/converter.sp
 
-* wake at 10 ns, sleep at 260 ns, wake again at 280 ns
-ven enable_source 0 pwl(0 0 10n 0 10.125n {vdd} 260n {vdd} 260.125n 0 280n 0 280.125n {vdd})
+* wake just after the rising clk edge at 10 ns, sleep at 262.25 ns, wake again at 282.25 ns
+* The second enable comes late in the clock-high phase, where clkgen passes a short first pulse.
+ven enable_source 0 pwl(0 0 10n 0 10.125n {vdd} 262.1875n {vdd} 262.3125n 0 282.1875n 0 282.3125n {vdd})
 ren enable_source en 100
 
-* centre of code 8
-vinput input_source 0 {vrefn + 8.5*(vrefp - vrefn)/16}
+* centre of code 8, then of code 10 from the middle of the power-down
+* A code held from the first frame then reads as wrong in the second.
+vinput input_source 0 pwl(0 {vrefn + 8.5*(vrefp - vrefn)/16} 270n {vrefn + 8.5*(vrefp - vrefn)/16} 272n {vrefn + 10.5*(vrefp - vrefn)/16})
 rinput input_source vin 50
 
 .save v(clk) v(en) v(input_source) v(d3) v(d2) v(d1) v(d0) v(valid)
+.save v(vrefn) i(vsupply) i(vrefp_source) i(vrefn_source) v(xdut.vddsw) v(xdut.t8)
 .control
 * default reltol and a 100 ps step cap run the converter 2.7 times faster than 1e-4 and 20 ps
 option reltol=1e-3 klu
-tran 100p 530n
+tran 100p 532.25n
 wrdata wakeup.dat v(clk) v(en) v(input_source) v(d3) v(d2) v(d1) v(d0) v(valid)
+wrdata wakeup_loads.dat v(vrefn) i(vsupply) i(vrefp_source) i(vrefn_source)
+wrdata wakeup_state.dat v(xdut.vddsw) v(xdut.t8)
 .endc
 .end

@@ -254,12 +254,24 @@ def delivered_current(supply, references):
 
 
 # wake-up
-def first_correct_time(enable_edge, sample_edges, codes, output_edges, expected, disable_edge):
+def ideal_code(levels, vrefn, lsb):
+    """Code of an ideal quantiser for input levels that must all fall in one code."""
+    levels = np.asarray(levels, float)
+    if not len(levels):
+        raise MeasureError("no input level to take a code from")
+    codes = np.clip(np.floor((levels - vrefn) / lsb), 0, CODES - 1).astype(int)
+    if np.any(codes != codes[0]):
+        raise MeasureError(f"the input spans codes {codes.min()} to {codes.max()}")
+    return int(codes[0])
+
+
+def first_correct_time(enable_edge, sample_edges, codes, output_edges, expected, disable_edge, settled=1):
     """Time from enable to the output edge of the first sample after which every code is correct.
 
     sample_edges and codes list every sample of one wake, and output_edges the time at which
     each sample's code is at the outputs. A sample whose code would reach the outputs only after
-    disable_edge never shows there, so it does not count.
+    disable_edge never shows there, so it does not count. At least settled correct samples must
+    follow, the first one included, or the run is too short to show the code staying correct.
     """
     sample_edges = np.asarray(sample_edges, float)
     output_edges = np.asarray(output_edges, float)
@@ -272,6 +284,8 @@ def first_correct_time(enable_edge, sample_edges, codes, output_edges, expected,
     if len(wrong) and wrong[-1] == index[-1]:
         raise MeasureError("the code is still wrong at the last sample before power-down")
     first = index[0] if not len(wrong) else wrong[-1] + 1
+    if index[-1] - first + 1 < settled:
+        raise MeasureError(f"{index[-1] - first + 1} correct samples at the end of the wake, fewer than {settled}")
     return output_edges[first] - enable_edge
 
 
@@ -291,6 +305,35 @@ def valid_rise(time, valid, enable_edge, disable_edge, vdd):
     if len(rises) > 1 or len(falls):
         raise MeasureError("valid falls again before power-down")
     return rises[0] - enable_edge
+
+
+def repeated_reads(read_edges, codes, previous, start, stop):
+    """Number of reads between start and stop whose code equals the previous frame's last code.
+
+    A code that the converter merely passes through on its way to the new one counts too, so the
+    figure bounds the reads of a held code from above.
+    """
+    read_edges = np.asarray(read_edges, float)
+    codes = np.asarray(codes)
+    if len(read_edges) != len(codes):
+        raise MeasureError(f"{len(read_edges)} reads for {len(codes)} codes")
+    inside = (read_edges > start) & (read_edges < stop)
+    if not np.any(inside):
+        raise MeasureError(f"no read between {start:g} and {stop:g} s")
+    return int(np.sum(codes[inside] == previous))
+
+
+def window_peak(time, value, windows):
+    """Largest value of a waveform inside any of the windows (start, stop)."""
+    peaks = []
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise MeasureError(f"no waveform point between {start:g} and {stop:g} s")
+        peaks.append(float(np.max(value[inside])))
+    if not peaks:
+        raise MeasureError("no window to take a peak from")
+    return max(peaks)
 
 
 # dynamic

@@ -82,31 +82,103 @@ def output_edges(table, taken, vdd):
     return measure.last_edges(table["time"], bits, rising[launch], until, vdd)
 
 
-def wakeup(folder, vdd):
+# wake-up
+# A wake counts only if the code then stays correct for this many samples.
+SETTLED = 3
+
+
+def wake_windows(table, vdd):
+    """Enable edge and end of each wake: the next fall of en, or the end of the run."""
+    rises = measure.crossings(table["time"], table["en"], vdd / 2, +1)
+    falls = measure.crossings(table["time"], table["en"], vdd / 2, -1)
+    windows = []
+    for rise in rises:
+        after = falls[falls > rise]
+        windows.append((rise, after[0] if len(after) else table["time"][-1]))
+    return windows
+
+
+def wake_times(folder, vdd, wakes):
+    """Print each wake's first correct code and valid, and return the waveforms and the wakes' windows."""
     table = measure.read_table(folder / "wakeup.dat", ["clk", "en", "input"] + BITS + ["valid"])
     taken, levels, codes = samples(table, vdd)
     edges = output_edges(table, taken, vdd)
-    rises = measure.crossings(table["time"], table["en"], vdd / 2, +1)
-    falls = measure.crossings(table["time"], table["en"], vdd / 2, -1)
-    if len(rises) != 2:
-        raise measure.MeasureError(f"expected two wakes, found {len(rises)}")
+    windows = wake_windows(table, vdd)
+    if len(windows) != wakes:
+        raise measure.MeasureError(f"expected {wakes} wakes, found {len(windows)}")
+    vrefn = float(os.environ["SIGNOFF_VREFN"])
+    lsb = (float(os.environ["SIGNOFF_VREFP"]) - vrefn) / measure.CODES
 
-    # expected code from the input level while awake
-    lsb = (float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])) / measure.CODES
-    expected = int((np.median(levels) - float(os.environ["SIGNOFF_VREFN"])) // lsb)
-    show("expected_code", expected)
+    # each wake against the code of its own input level
     times, margins = [], []
-    for wake, rise in enumerate(rises, 1):
-        after = falls[falls > rise]
-        stop = after[0] if len(after) else table["time"][-1]
-        time = measure.first_correct_time(rise, taken, codes, edges, expected, stop)
+    for wake, (rise, stop) in enumerate(windows, 1):
+        expected = measure.ideal_code(levels[(taken > rise) & (taken < stop)], vrefn, lsb)
+        time = measure.first_correct_time(rise, taken, codes, edges, expected, stop, SETTLED)
         valid = measure.valid_rise(table["time"], table["valid"], rise, stop, vdd)
-        show(f"first_code_ns_wake{wake}", 1e9 * time)
-        show(f"valid_ns_wake{wake}", 1e9 * valid)
+        suffix = f"_wake{wake}" if wakes > 1 else ""
+        show(f"expected_code{suffix}", expected)
+        show(f"first_code_ns{suffix}", 1e9 * time)
+        show(f"valid_ns{suffix}", 1e9 * valid)
         times.append(time)
         margins.append(valid - time)
-    show("first_code_ns", 1e9 * max(times))
+    if wakes > 1:
+        show("first_code_ns", 1e9 * max(times))
     show("valid_margin_ns", 1e9 * min(margins))
+    return table, windows
+
+
+def wakeup(folder, vdd):
+    table, windows = wake_times(folder, vdd, 2)
+
+    # loads on the references and supply while awake, for sizing their drivers
+    load = measure.read_table(folder / "wakeup_loads.dat", ["vrefn", "i_vdd", "i_vrefp", "i_vrefn"])
+    vrefn = float(os.environ["SIGNOFF_VREFN"])
+    show("vrefn_lift_mv", 1e3 * (measure.window_peak(load["time"], load["vrefn"], windows) - vrefn))
+    show("vrefn_sink_ma", 1e3 * measure.window_peak(load["time"], load["i_vrefn"], windows))
+    show("vrefp_source_ma", 1e3 * measure.window_peak(load["time"], -load["i_vrefp"], windows))
+    show("supply_peak_ma", 1e3 * measure.window_peak(load["time"], -load["i_vdd"], windows))
+
+    # what the first frame left on the switched rail and in latch 8 at the second enable
+    state = measure.read_table(folder / "wakeup_state.dat", ["vddsw", "t8"])
+    rise = windows[1][0]
+    show("vddsw_at_wake2_mv", 1e3 * float(measure.value_at(state["time"], state["vddsw"], rise)))
+    show("t8_at_wake2_mv", 1e3 * float(measure.value_at(state["time"], state["t8"], rise)))
+
+    # reads of the first frame's last code after the second enable, before valid
+    rising = measure.crossings(table["time"], table["clk"], vdd / 2, +1)
+    codes = measure.codes_at(table["time"], [table[name] for name in BITS], rising, vdd)
+    last = rising[rising < windows[0][1]]
+    if not len(last):
+        raise measure.MeasureError("no read in the first wake")
+    previous = codes[len(last) - 1]
+    valid = rise + measure.valid_rise(table["time"], table["valid"], rise, windows[1][1], vdd)
+    show("held_reads_wake2", measure.repeated_reads(rising, codes, previous, rise, valid))
+    show("op_fallbacks", transient_fallbacks(folder / "run.log"))
+
+
+def wakeup_mc(folder, vdd):
+    wake_times(folder, vdd, 1)
+    show("op_fallbacks", transient_fallbacks(folder / "run.log"))
+
+
+# operating point
+# ngspice writes this line each time its operating point falls back to a transient.
+FALLBACK = "Transient op started"
+
+
+def transient_fallbacks(log):
+    """Number of operating points in an ngspice log that were found only through the transient fallback."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise measure.MeasureError(f"{log}: {error}") from error
+    if "Doing analysis at TEMP" not in text:
+        raise measure.MeasureError(f"{log}: no analysis was run")
+    return text.count(FALLBACK)
+
+
+def powerdown_start(folder, vdd):
+    show("op_fallbacks", transient_fallbacks(folder / "run.log"))
 
 
 # coherent sine
@@ -310,7 +382,8 @@ def register_timing(folder, vdd):
     show("output_latency_ns", 1e9 * float(np.max(settle - taken)))
 
 
-BENCHES = {"ramp": ramp, "wakeup": wakeup, "powerdown": powerdown, "power": power,
+BENCHES = {"ramp": ramp, "wakeup": wakeup, "wakeup_mc": wakeup_mc, "powerdown": powerdown,
+           "powerdown_start": powerdown_start, "power": power,
            "sine": sine, "latch_hold": latch_hold, "encoder_delay": encoder_delay,
            "encoder_alone": encoder_alone, "register_timing": register_timing}
 

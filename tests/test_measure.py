@@ -177,6 +177,54 @@ def test_first_correct_code_refuses_a_wake_that_never_settles():
         measure.first_correct_time(1e-9, edges, np.array([0, 8, 8, 8, 8, 7]), edges + 3e-9, 8, 30e-9)
 
 
+def test_first_correct_code_needs_its_settled_samples():
+    edges = np.arange(10) * 5e-9
+    codes = np.array([0, 0, 0, 0, 0, 0, 8, 8, 8, 8])
+    outputs = edges + 3e-9
+    assert measure.first_correct_time(1e-9, edges, codes, outputs, 8, 60e-9, 4) == pytest.approx(outputs[6] - 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.first_correct_time(1e-9, edges, codes, outputs, 8, 60e-9, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.first_correct_time(1e-9, edges, codes, outputs, 8, 45e-9, 4)
+
+
+def test_ideal_code_of_steady_levels():
+    assert measure.ideal_code([0.2094, 0.2094, 0.2095], 0.05, 0.01875) == 8
+    assert measure.ideal_code([0.0781], 0.05, 0.01875) == 1
+    assert measure.ideal_code([0.3219], 0.05, 0.01875) == 14
+    assert measure.ideal_code([0.4], 0.05, 0.01875) == 15
+    with pytest.raises(measure.MeasureError):
+        measure.ideal_code([0.2094, 0.2469], 0.05, 0.01875)
+    with pytest.raises(measure.MeasureError):
+        measure.ideal_code([], 0.05, 0.01875)
+
+
+def test_repeated_reads_count_the_old_code_inside_the_window():
+    edges = np.arange(10) * 5e-9
+    codes = np.array([8, 8, 8, 0, 8, 8, 0, 0, 10, 8])
+    assert measure.repeated_reads(edges, codes, 8, 12e-9, 42e-9) == 2
+    assert measure.repeated_reads(edges, codes, 8, -1e-9, 42e-9) == 5
+    assert measure.repeated_reads(edges, codes, 10, 12e-9, 42e-9) == 1
+    assert measure.repeated_reads(edges, codes, 5, 12e-9, 42e-9) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.repeated_reads(edges, codes, 8, 12e-9, 14e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.repeated_reads(edges, codes[:-1], 8, 12e-9, 42e-9)
+
+
+def test_window_peak_takes_the_larger_window_in_either_order():
+    time = np.linspace(0, 10, 101)
+    value = np.where((time > 2) & (time < 3), 5.0, 0.0) + np.where((time > 6) & (time < 7), 3.0, 0.0)
+    value[time > 9] = 9.0
+    assert measure.window_peak(time, value, [(1, 4), (5, 8)]) == pytest.approx(5.0)
+    assert measure.window_peak(time, value, [(5, 8), (1, 4)]) == pytest.approx(5.0)
+    assert measure.window_peak(time, value, [(5, 8)]) == pytest.approx(3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_peak(time, value, [])
+    with pytest.raises(measure.MeasureError):
+        measure.window_peak(time, value, [(20, 30)])
+
+
 def test_sample_cut_off_by_power_down_does_not_count():
     edges = np.arange(8) * 5e-9
     codes = np.array([0, 8, 8, 8, 8, 8, 8, 0])

@@ -1,5 +1,7 @@
 """Bench figures from synthetic waveform files"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -9,6 +11,7 @@ VDD = 1.08
 VREFN, VREFP = 0.05, 0.35
 LSB = (VREFP - VREFN) / 16
 PERIOD = 5e-9
+CASES = Path(__file__).parent / "cases"
 
 
 def figures(text):
@@ -91,6 +94,230 @@ def test_sine_refuses_a_short_run(tmp_path, references):
 def test_sine_refuses_a_missing_file(tmp_path, references):
     with pytest.raises(measure.MeasureError):
         post.sine(tmp_path, VDD)
+
+
+# wake-up
+def write_wakeup_run(folder, wakes, end, held=None):
+    """A wakeup.dat as the wake-up benches write it.
+
+    wakes lists (rise, fall, input level, ns after rise from which samples are correct, ns to valid);
+    fall may be None for a wake that runs to the end. Earlier samples give code 0, or the held code for
+    the first two samples of a wake, and the code of the sample on edge k stands at the outputs from
+    0.6 ns after edge k + 1. The isolation gates hold every output at 0 while en is low.
+    """
+    time = np.arange(0, end, 10e-12)
+    clock = VDD * (((time - 5e-9) % PERIOD) < PERIOD / 2) * (time >= 5e-9)
+    enable = np.zeros_like(time)
+    level = np.full_like(time, VREFN)
+    valid = np.zeros_like(time)
+    bits = np.zeros((4, len(time)))
+    for rise, fall, input_level, correct_ns, valid_ns in wakes:
+        stop = end if fall is None else fall
+        awake = (time >= rise) & (time < stop)
+        enable[awake] = VDD
+        level[time >= rise - 10e-9] = input_level
+        valid[(time >= rise + 1e-9 * valid_ns) & (time < stop)] = VDD
+        expected = int((input_level - VREFN) // LSB)
+        taken = 5e-9 + PERIOD * np.arange(int(end / PERIOD) + 1)
+        taken = taken[(taken > rise) & (taken < stop)]
+        for index, edge in enumerate(taken):
+            code = expected if edge - rise >= 1e-9 * correct_ns else (held if held is not None and index < 2 else 0)
+            shown = (time >= edge + PERIOD + 0.6e-9) & (time < stop)
+            for position in range(4):
+                bits[position, shown] = VDD * ((code >> (3 - position)) & 1)
+    columns = [clock, enable, level, *bits, valid]
+    data = np.column_stack([array for column in columns for array in (time, column)])
+    np.savetxt(folder / "wakeup.dat", data, fmt="%.9e")
+    return time, enable
+
+
+def write_wakeup_loads(folder, time, enable):
+    """A wakeup_loads.dat with known peaks while awake and larger ones while en is low.
+
+    The sources' currents are as ngspice gives them, into the positive terminal.
+    """
+    awake = enable > VDD / 2
+    bump = np.exp(-(((time - time[awake][0] - 2e-9) / 1e-9) ** 2))
+    asleep = np.where(awake, 0.0, 1.0)
+    vrefn = VREFN + 0.0355 * bump + 0.1 * asleep
+    i_vdd = -(0.5e-3 + 5.1e-3 * bump) - 9e-3 * asleep
+    i_vrefp = -(0.18e-3 + 0.82e-3 * bump) - 9e-3 * asleep
+    i_vrefn = 0.18e-3 + 1.62e-3 * bump + 9e-3 * asleep
+    columns = [vrefn, i_vdd, i_vrefp, i_vrefn]
+    data = np.column_stack([array for column in columns for array in (time, column)])
+    np.savetxt(folder / "wakeup_loads.dat", data, fmt="%.9e")
+
+
+def write_wakeup_state(folder, time, enable, fall=160e-9):
+    """A wakeup_state.dat whose rail decays with a 10 ns time constant from fall, and t8 holds 0.44 V asleep.
+
+    Both come back 1 ns after en rises, as the header and the latches take time to turn on.
+    """
+    awake = np.interp(time - 1e-9, time, enable) > VDD / 2
+    vddsw = np.where(time < fall, VDD, VDD * np.exp(-(time - fall) / 10e-9))
+    vddsw[awake & (time > fall)] = VDD
+    t8 = np.where(awake, VDD, 0.44)
+    t8[time < 10e-9] = 0.0
+    data = np.column_stack([array for column in (vddsw, t8) for array in (time, column)])
+    np.savetxt(folder / "wakeup_state.dat", data, fmt="%.9e")
+
+
+def write_wakeup_extras(folder, time, enable):
+    write_wakeup_loads(folder, time, enable)
+    write_wakeup_state(folder, time, enable)
+
+
+def code_centre(code):
+    return VREFN + (code + 0.5) * LSB
+
+
+def first_code(rise, correct_ns):
+    """Enable to the outputs of the first correct sample in write_wakeup_run."""
+    edge = 5e-9 + PERIOD * np.ceil((rise + 1e-9 * correct_ns - 5e-9) / PERIOD)
+    return 1e9 * (edge + PERIOD + 0.6e-9 - rise)
+
+
+@pytest.fixture
+def run_log(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "ngspice_clean.log").read_text())
+
+
+def test_two_wakes_give_the_worse_time_and_the_smaller_margin(tmp_path, capsys, references, run_log):
+    wakes = [(10.0625e-9, 160e-9, code_centre(8), 30, 50.4), (182.25e-9, None, code_centre(10), 36, 47.7)]
+    time, enable = write_wakeup_run(tmp_path, wakes, 330e-9, held=8)
+    write_wakeup_extras(tmp_path, time, enable)
+    post.wakeup(tmp_path, VDD)
+    found = figures(capsys.readouterr().out)
+    first, second = first_code(10.0625e-9, 30), first_code(182.25e-9, 36)
+    assert first < second
+    assert found["expected_code_wake1"] == 8 and found["expected_code_wake2"] == 10
+    assert found["first_code_ns_wake1"] == pytest.approx(first, abs=0.02)
+    assert found["first_code_ns_wake2"] == pytest.approx(second, abs=0.02)
+    assert found["first_code_ns"] == pytest.approx(second, abs=0.02)
+    assert found["valid_ns_wake2"] == pytest.approx(47.7, abs=0.02)
+    assert found["valid_margin_ns"] == pytest.approx(min(50.4 - first, 47.7 - second), abs=0.02)
+    assert found["op_fallbacks"] == 0
+
+
+def test_the_first_wake_can_be_the_worse(tmp_path, capsys, references, run_log):
+    wakes = [(10.0625e-9, 160e-9, code_centre(8), 36, 50.4), (182.25e-9, None, code_centre(10), 12, 47.7)]
+    time, enable = write_wakeup_run(tmp_path, wakes, 330e-9)
+    write_wakeup_extras(tmp_path, time, enable)
+    post.wakeup(tmp_path, VDD)
+    found = figures(capsys.readouterr().out)
+    first, second = first_code(10.0625e-9, 36), first_code(182.25e-9, 12)
+    assert first > second
+    assert found["first_code_ns"] == pytest.approx(first, abs=0.02)
+    assert found["valid_margin_ns"] == pytest.approx(min(50.4 - first, 47.7 - second), abs=0.02)
+
+
+def test_wake_loads_are_taken_while_awake_with_their_signs(tmp_path, capsys, references, run_log):
+    wakes = [(10.0625e-9, 160e-9, code_centre(8), 30, 50.4), (182.25e-9, None, code_centre(10), 22, 47.7)]
+    time, enable = write_wakeup_run(tmp_path, wakes, 330e-9)
+    write_wakeup_extras(tmp_path, time, enable)
+    post.wakeup(tmp_path, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["vrefn_lift_mv"] == pytest.approx(35.5, abs=0.1)
+    assert found["vrefn_sink_ma"] == pytest.approx(1.8, abs=0.01)
+    assert found["vrefp_source_ma"] == pytest.approx(1.0, abs=0.01)
+    assert found["supply_peak_ma"] == pytest.approx(5.6, abs=0.01)
+
+
+def test_the_rail_and_latch_are_read_at_the_second_enable(tmp_path, capsys, references, run_log):
+    wakes = [(10.0625e-9, 160e-9, code_centre(8), 30, 50.4), (182.25e-9, None, code_centre(10), 22, 47.7)]
+    time, enable = write_wakeup_run(tmp_path, wakes, 330e-9)
+    write_wakeup_extras(tmp_path, time, enable)
+    post.wakeup(tmp_path, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["vddsw_at_wake2_mv"] == pytest.approx(1e3 * VDD * np.exp(-2.225), rel=0.03)
+    assert found["t8_at_wake2_mv"] == pytest.approx(440, rel=0.01)
+
+
+@pytest.mark.parametrize("held, reads", [(8, 2), (5, 0), (None, 0)])
+def test_reads_of_the_first_frame_code_after_the_second_enable(tmp_path, capsys, references, run_log, held, reads):
+    wakes = [(10.0625e-9, 160e-9, code_centre(8), 30, 50.4), (182.25e-9, None, code_centre(10), 36, 47.7)]
+    time, enable = write_wakeup_run(tmp_path, wakes, 330e-9, held=held)
+    write_wakeup_extras(tmp_path, time, enable)
+    post.wakeup(tmp_path, VDD)
+    assert figures(capsys.readouterr().out)["held_reads_wake2"] == reads
+
+
+def test_a_held_code_at_the_same_input_reads_as_correct(tmp_path, capsys, references, run_log):
+    # why the second wake moves the input: a code held from the last frame is right at the same input
+    wakes = [(182.25e-9, None, code_centre(8), 22, 47.7)]
+    write_wakeup_run(tmp_path, wakes, 330e-9, held=8)
+    post.wakeup_mc(tmp_path, VDD)
+    same = figures(capsys.readouterr().out)["first_code_ns"]
+    wakes = [(182.25e-9, None, code_centre(10), 22, 47.7)]
+    write_wakeup_run(tmp_path, wakes, 330e-9, held=8)
+    post.wakeup_mc(tmp_path, VDD)
+    moved = figures(capsys.readouterr().out)["first_code_ns"]
+    assert moved == pytest.approx(first_code(182.25e-9, 22), abs=0.02)
+    assert same == pytest.approx(moved)
+
+
+def test_one_wake_runs_without_loads(tmp_path, capsys, references, run_log):
+    write_wakeup_run(tmp_path, [(7.25e-9, None, code_centre(1), 38, 47.8)], 80e-9)
+    post.wakeup_mc(tmp_path, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["expected_code"] == 1
+    assert found["first_code_ns"] == pytest.approx(first_code(7.25e-9, 38), abs=0.02)
+    assert found["valid_margin_ns"] == pytest.approx(47.8 - first_code(7.25e-9, 38), abs=0.02)
+
+
+def test_one_wake_too_short_to_show_the_code_settled_fails(tmp_path, references, run_log):
+    write_wakeup_run(tmp_path, [(7.25e-9, None, code_centre(1), 58, 47.8)], 80e-9)
+    with pytest.raises(measure.MeasureError):
+        post.wakeup_mc(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("wakes", [
+    [(10.0625e-9, None, code_centre(8), 30, 50.4)],
+    [(10.0625e-9, 160e-9, code_centre(8), 30, 50.4), (182.25e-9, 250e-9, code_centre(10), 22, 47.7),
+     (280e-9, None, code_centre(10), 22, 47.7)],
+])
+def test_wakeup_refuses_another_number_of_wakes(tmp_path, references, run_log, wakes):
+    time, enable = write_wakeup_run(tmp_path, wakes, 330e-9)
+    write_wakeup_extras(tmp_path, time, enable)
+    with pytest.raises(measure.MeasureError):
+        post.wakeup(tmp_path, VDD)
+
+
+def test_wakeup_refuses_missing_loads_or_log(tmp_path, references):
+    wakes = [(10.0625e-9, 160e-9, code_centre(8), 30, 50.4), (182.25e-9, None, code_centre(10), 22, 47.7)]
+    time, enable = write_wakeup_run(tmp_path, wakes, 330e-9)
+    (tmp_path / "run.log").write_text((CASES / "ngspice_clean.log").read_text())
+    with pytest.raises(measure.MeasureError):
+        post.wakeup(tmp_path, VDD)
+    write_wakeup_loads(tmp_path, time, enable)
+    with pytest.raises(measure.MeasureError):
+        post.wakeup(tmp_path, VDD)
+    write_wakeup_state(tmp_path, time, enable)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.wakeup(tmp_path, VDD)
+
+
+# operating point
+def test_fallbacks_are_counted_from_the_log(tmp_path):
+    fallback = (CASES / "ngspice_fallback.log").read_text()
+    assert post.transient_fallbacks(CASES / "ngspice_clean.log") == 0
+    assert post.transient_fallbacks(CASES / "ngspice_fallback.log") == 1
+    (tmp_path / "run.log").write_text(fallback + fallback)
+    assert post.transient_fallbacks(tmp_path / "run.log") == 2
+
+
+def test_fallbacks_refuse_a_missing_or_empty_log(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.transient_fallbacks(tmp_path / "run.log")
+    with pytest.raises(measure.MeasureError):
+        post.transient_fallbacks(CASES / "ngspice_no_analysis.log")
+
+
+def test_powerdown_start_prints_its_fallbacks(tmp_path, capsys):
+    (tmp_path / "run.log").write_text((CASES / "ngspice_fallback.log").read_text())
+    post.powerdown_start(tmp_path, VDD)
+    assert figures(capsys.readouterr().out) == {"op_fallbacks": 1}
 
 
 def test_sinad_and_enob_agree():
