@@ -102,6 +102,23 @@ def first_edges(time, waves, starts, stops, vdd):
     return np.array(result)
 
 
+def clock_to_output(time, bits, launches, period, vdd):
+    """Earliest change and latest settling of the output bits after each launching clock edge.
+
+    Each window runs one period from its launching edge. A window in which no bit moves counts for
+    neither figure, and a run in which no bit ever moves fails.
+    """
+    launches = np.asarray(launches, float)
+    if not len(launches):
+        raise MeasureError("no launching clock edge")
+    first = first_edges(time, bits, launches, launches + period, vdd)
+    last = last_edges(time, bits, launches, launches + period, vdd)
+    moved = np.isfinite(first)
+    if not np.any(moved):
+        raise MeasureError("no output bit moved after any launching edge")
+    return float(np.min(first[moved] - launches[moved])), float(np.max(last[moved] - launches[moved]))
+
+
 def thermometer_count(levels, vdd):
     """Number of ones in a thermometer code read as levels (t1 first); a bubble fails."""
     ones = [bool(level > vdd / 2) for level in levels]

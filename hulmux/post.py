@@ -381,6 +381,12 @@ def register_timing(folder, vdd):
     settle = output_edges(table, taken, vdd)
     show("output_latency_ns", 1e9 * float(np.max(settle - taken)))
 
+    # register's own clk edge to the outputs, earliest change and latest settling
+    launches = rising[np.searchsorted(rising, taken + 1e-13)]
+    earliest, settled = measure.clock_to_output(time, [table[name] for name in BITS], launches, period, vdd)
+    show("clock_to_output_min_ns", 1e9 * earliest)
+    show("clock_to_output_max_ns", 1e9 * settled)
+
 
 BENCHES = {"ramp": ramp, "wakeup": wakeup, "wakeup_mc": wakeup_mc, "powerdown": powerdown,
            "powerdown_start": powerdown_start, "power": power,

@@ -310,6 +310,27 @@ def test_first_and_last_edges_in_windows():
     assert last == pytest.approx([3e-9, 6e-9], abs=2e-12)
 
 
+@pytest.mark.parametrize("first, third", [(0.6e-9, 0.9e-9), (0.9e-9, 0.6e-9)])
+def test_clock_to_output_takes_the_earliest_change_and_latest_settling(first, third):
+    time = np.linspace(0, 20e-9, 20001)
+    launches = [2e-9, 7e-9, 12e-9]
+    # bit a moves after the first and third edges, bit b 1.4 ns after the third, nothing after the second
+    waves = [edge(time, 2e-9 + first) - edge(time, 12e-9 + third), edge(time, 13.4e-9)]
+    earliest, settled = measure.clock_to_output(time, waves, launches, 5e-9, VDD)
+    assert earliest == pytest.approx(0.6e-9, abs=2e-12)
+    assert settled == pytest.approx(1.4e-9, abs=2e-12)
+
+
+def test_clock_to_output_ignores_a_quiet_window_and_fails_with_no_change():
+    time = np.linspace(0, 20e-9, 20001)
+    waves = [edge(time, 13.4e-9)]
+    assert measure.clock_to_output(time, waves, [2e-9, 12e-9], 5e-9, VDD) == pytest.approx((1.4e-9, 1.4e-9), abs=2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_to_output(time, [np.zeros_like(time)], [2e-9, 12e-9], 5e-9, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_to_output(time, waves, [], 5e-9, VDD)
+
+
 def test_thermometer_count_and_bubble():
     assert measure.thermometer_count([VDD] * 7 + [0.0] * 8, VDD) == 7
     assert measure.thermometer_count([0.0] * 15, VDD) == 0
