@@ -129,8 +129,13 @@ cut with the new bench. The fixes put each node at a rail through a device that 
   three corners ran. The same instant failed with Sparse instead of KLU and with ``itl4=100``. A run that
   saved every node up to 290.6 ns showed only the StrongARM outputs of the latches near the input code rising
   together through 0.53 V, as they do in every evaluation, with the step falling from 6 ps to 0.5 ps. The
-  cause was not found, so the switch was put back, and the figures in the README are from the netlist with
-  it.
+  cause was not found, so the switch was put back.
+- At the third review the switch was tried once more, on the present netlist (replica at the top, encoder
+  extracted in KLayout-PEX, routed sequencer). ``wakeup`` at tt ran through without it, on the present two-phase
+  deck and on the old two-wake deck alike, and then at every corner. The stop at 290.6 ns is not seen any more,
+  and its cause was still not found. An exactly balanced latch start while the preamps are still off fits the
+  symptom. No reason of the circuit keeps the switch, so it is removed, and ``preamp_ac`` at tt gives a gain of
+  4.33 against 4.23, 719 MHz and 170 mV of drain margin (``signoff sim``, ``build/wake/preamp_ac_tt``).
 - The bias loop amplifier's sources and its ground return are pulled to ``vss``, so its input pair is off and
   the old path from its tail through the pair into the held-low output is gone. The return pull-down leaves
   the 2 um driver as the one device off, about 26 nA at ff_hot by the leakage table. A scratch operating point
@@ -146,6 +151,21 @@ cut with the new bench. The fixes put each node at a rail through a device that 
   at ``vdd`` and the same register. The preamps gave code 0 until the sample at 30 ns, because the bias loop now
   starts with its replica output at 0 V. This is within the 100 ns wake-up budget. Without the load switch the
   first wake came one sample earlier (30.9 ns) and the second stayed at 36.0 ns.
+
+A power-down does not clear the latches' SR stages or the register. Once ``vddsw`` has discharged, their nodes
+are held only by leakage and part of the last code stays on them. At ss_cold, 50 ns after ``en`` falls,
+``vddsw`` is at 0.39 mV while a register slave node holds 318 mV, ``t8`` 282 mV and ``tb8`` -95 mV. All 295
+nodes of the switched domain come within 5 mV of ``vss`` 5.6 us (ff_hot), 115 us (ss_hot) and 159 us (tt)
+after ``en`` falls, and at ss_cold they still stand at up to 201 mV after 10 ms (scratch runs of the converter
+with steps up to 2 us). A stronger discharge device cannot shorten this, because the nodes decouple from the
+rail. A clear from the always-on domain would need a port on ``latch`` and ``outreg``. After a shorter
+power-down the first one or two reads after enable can repeat the last frame's code (``held_reads_wake2`` of
+``wakeup``), and ``valid`` is low over them, which the datasheet states.
+
+``powerdown_start`` prints every node it probes as its distance from its own rail, each under a row of 5 mV, and
+the count of operating points that ngspice found only through its transient fallback (the line "Transient op
+started" in the run's log), held to zero. The bias loop's mirror node rests at 5.45 mV at ss_cold, held only by
+a diode-connected NMOS that carries no current, so its row allows 10 mV.
 
 ``powerdown_start`` now holds ``vddsw`` at 0.0004 mV (tt), 0.000007 mV (ss_cold), 0.0017 mV (ss_hot) and
 0.024 mV (ff_hot), with the same levels for inputs of 0, 0.05 and 0.35 V, and no run of it shows a
@@ -170,8 +190,10 @@ any corner. The next decision must not reach the master before it closes. The ho
 600 ps at ff_hot, 851 ps at tt, 1371 ps at ss_hot and 1399 ps at ss_cold, with ``clkr`` 22 to 35 ps ahead of
 ``clkl`` (the clean-clone sign-off run of the README, on the resized extracted encoder), so the clock path needed
 no change. These margins are from +-20 mV latch inputs, and a full-scale
-input would shorten the latch decision. A sample taken on rising edge k now stands at ``d3 ... d0`` one period
-plus 0.45 ns (ff_hot) to 1.03 ns (ss_cold) after that edge, and the receiver reads it on edge k+2. The ramp at
+input would shorten the latch decision. A sample taken on rising edge k now stands at ``d3 ... d0`` on edge k+1, and the
+receiver reads it on edge k+2. ``register_timing`` measures the outputs from the register's own edge: they first
+change 0.40 ns after it at the fastest crossing (ff, -40 C, 1.32 V) and settle 1.03 ns after it at ss_cold
+(``signoff sim`` of ``scripts/crossings.toml``, ``build/lead_reg``), which gives the receiver's hold and setup. The ramp at
 tt with the new latency gave all 16 codes, no falling step and 0.054 LSB of DNL, with its first transition at
 73.7 mV as before.
 
@@ -282,6 +304,27 @@ and wires them in Metal1 and Metal2. The figures below are from ``signoff run si
 - The routes from the encoder to the register are 1.2 fF each at the level above. The register sits above the
   encoder's output edge, about 15 um of 0.2 um Metal2 from the bits, at 80 aF/um from the kit's Magic
   extraction rules (worst case: 19.56 aF/um2 of area and 38.04 aF/um of fringe on each side).
+
+Encoder extraction in KLayout
+-----------------------------
+
+``make pex`` extracts the encoder with KLayout-PEX 0.6.12 (``layout/pex.py``): the kit's KLayout LVS gives the
+connectivity and the 2.5D engine the capacitance, on one thread, and both configurations sign off on that
+netlist. Magic's extraction and netgen's match still run beside it in signoff.
+
+- The kit's LVS reads X calls of its MOS models as empty black boxes, so it is handed an M-card copy of the
+  schematic. With one M card a device it still found no match: the deck extracts each finger of a PCell with
+  ``ng`` fingers as a device of its own and does not combine parallel devices, so the 17 two-finger devices gave
+  125 devices against 108. The copy now writes a device of ``ng`` fingers as ``ng`` devices of ``w/ng`` in
+  parallel, as drawn, and the netlists match.
+- kpex wrote its netlist even where the LVS found no match, so ``layout/pex.py`` accepts it only when the LVS log
+  states a match, and puts the schematic's port order on the ``.subckt`` line, which kpex orders its own way.
+- The extraction holds 541 capacitors, 199.5 fF, of which 27.7 fF lie between ``vdd`` and ``vss``, so 171.8 fF
+  load signals, against Magic's 247 fF. It takes 53 s of one core. ``encoder_alone`` on it gives 431 ps at
+  ss_cold and 426 ps at ss_hot against 600 (``signoff run signoff/encoder.toml``, ``build/lead_encoder``), where
+  Magic's netlist gave 411 and 402 ps.
+- kpex needs Python 3.12 or newer, and pyenv's shims find no interpreter of another version than the selected
+  one, so ``.ci/run`` looks for the interpreter by path and installs kpex in ``build/kpex``.
 
 Crossings of the ranges
 -----------------------
@@ -473,20 +516,33 @@ threshold alike and gives no DNL.
   grows 1.85 times and code 8 is 0.744 LSB too wide, just under the 0.75 LSB of the yield row, where the plan
   expected about 1 LSB. The fault is still caught, because the offsets push about half the draws past the limit
   (59.9 % yield at ss_cold and 53.1 % at ss_hot in the clean-clone sign-off run of 9d684ef).
-- The ``agreement`` bench searches the thresholds of all 15 comparators on the real ladder and bias in one
-  bisection, rather than running a ramp, and compares them with the model's nominal levels. Without samples,
-  signoff loads the models without mismatch, so both sides are nominal. At tt the largest difference was
-  0.00125 LSB (23 uV at tap 2, ``build/sim-agree``), in 58 s of CPU.
+- The ``agreement`` bench first compared a threshold search of the 15 comparators with the same search at tap 1,
+  so it could not fail for an error of the model (0.0012 LSB, three bisection steps). It now takes the model's
+  parameters from the nominal block runs and the tap-1 search, and lays a staircase of eight levels 0.05 LSB
+  apart about each level that the model predicts, with a settling sample ahead of each window. The whole
+  converter runs on that staircase at 200 MS/s, the model's own taps, offset, preamp pole and encoding run on
+  the same one, and both are read into levels by one function, which fails a level more than 0.175 LSB from
+  the model's. At tt the transistor levels sat 0.94 mV below the model's at transitions 1 and 8 to 15, 0.05 LSB
+  (``signoff sim``, ``build/model/agreement``, 10.6 CPU-minutes). At ``reltol=1e-4`` the first version read
+  0.10 LSB, every level one step lower, so read the figure as good to about 0.05 LSB.
+- ngspice finds a relative ``.include`` from the folder of the file that holds it, so the
+  ``build/sequencer/sequencer.sp`` that ``cells/hulmux.sp`` includes was not found from a run folder. The
+  agreement bench writes the top into its own deck with each include made absolute, and includes the kit's
+  standard cells from ``$PDK_ROOT``, because a command bench's netlist holds only the blocks it lists.
+- The first staircase stepped the input 2 ns after the sampling edge, while a decision near a threshold could
+  still run. It now steps 0.5 ns after the falling edge, with the latches in reset, and settles for 1.9 ns,
+  about nine preamp time constants.
 
 Wake-up sequencer
 -----------------
 
 ``en`` low clears every flop of ``rtl/sequencer.sv``. A synchroniser with its first input tied high releases a
-counter, and ``valid`` rises on the 11th rising edge of ``clkr`` after ``en``, counting the edge that sets the
-first stage, and stays high until ``en`` falls. The count comes from the worst wake-up of the last sign-off run,
-36.0 ns at ss_cold, with 25 % margin, so ``valid`` must not rise before 45 ns.
+counter, and ``valid`` rises on the 14th rising edge of ``clkr`` after ``en``, counting the edge that sets the
+first stage, and stays high until ``en`` falls. The count comes from the worst first wake over mismatch at
+ss_cold (the table below) with at least 25 % margin.
 
-- With 10 edges the Icarus bench's phase sweep put ``valid`` 42.65 ns after ``en``. The clock gate passes a high
+- The first count, 11, came from one nominal wake of the sign-off run, 36.0 ns at ss_cold, so ``valid`` had to
+  rise after 45 ns. With 10 edges the Icarus bench's phase sweep put ``valid`` 42.65 ns after ``en``. The clock gate passes a high
   clock as soon as ``en`` rises, so the first edge can come with ``en`` and the second half a period later. The
   count is 11, which gives 47.5 ns at the earliest phase and 57.5 ns at the latest.
 - In the converter benches the clock is high when ``en`` crosses mid-supply, so the first ``clkr`` edge follows
@@ -499,8 +555,17 @@ first stage, and stays high until ``en`` falls. The count comes from the worst w
   ``densityRules=false``. ``en`` reaches only the asynchronous clears and the first stage, whose input is
   constant, so it is timed with a 5 ns maximum delay and no hold check. Without a constraint its paths were
   left untimed and ``check_setup`` said nothing.
-- The converter simulates the netlist of the flow's own synthesis (20 cells). The routed block also holds two
-  port buffers and three clock buffers, which the converter benches do not see.
+- The converter first simulated the netlist of the flow's own synthesis (20 cells), while the sign-off flow
+  routed another run. ``make sequencer`` now runs the flow once through routing and converts its final
+  netlist (26 cells: three clock buffers, a clock-tree dummy inverter and two port buffers more), and
+  ``sequencer_flow`` judges that same run. The final netlist holds no fill cell, and the generator skips any
+  cell with no device in the kit's netlist and keeps the diode-only antenna cell, whose diodes load the net
+  they protect. Power-down current at tt moved from 0.0136 to 0.0140 uA (``powerdown``, ``signoff sim``).
+- ``en`` is the only reset, so ``en`` must be low while ``vdd`` ramps. The Icarus bench first set ``en`` low in
+  its declaration, where the simulator sees no falling edge, so the RTL's flops stayed unknown through every
+  later wake, while the kit's flip-flops hold their clear as a level. The bench now drives ``en`` low after a
+  zero delay at time zero, with the clock running, and fails on any unknown flop before and after the first
+  edge.
 - With the sequencer in the converter, the first scratch runs gave ``valid`` 50.47 ns after both wakes at tt,
   29.86 ns after the first correct code (``wakeup``, ``build/lead-wv``), and 0.826 uA of power-down current at
   ff_hot against 0.62 before (``powerdown``, ``build/lead-pdv``). In the clean-clone sign-off run of 9d684ef ``valid`` rose 50.3 to

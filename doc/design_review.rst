@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked
 concrete cases by hand, and nothing was simulated in the review. A second reading of the plan added two more
 cases. The first cut of the whole converter was then read as a design review reads it, with short simulations of
-its netlists at single corners, and its findings form the second table. Each row gives the failing case, its
+its netlists at single corners, and its findings form the second table. The third table comes from a reading
+of the whole converter once the specification was built. Each row gives the failing case, its
 severity, the fix taken into the design, and the bench or test that covers it. A row whose cover is not built yet
 is listed in ``signoff/pending``.
 
@@ -133,3 +134,103 @@ Review of the first cut
      - The latch keeps its 5 fF on ``t`` and ``tb`` as the route, and the routes from the encoder to the register
        are capacitors at the level above, sized from the floorplan.
      - ``encoder_delay`` on the extracted encoder at ss_cold and ss_hot.
+
+Review of the built converter
+-----------------------------
+
+The built converter was read again as a design review reads it: every cell and binding bench, the model and its
+benches, the sequencer's RTL, bench and flow, and the encoder's layout and extraction, with short probes at
+single corners. No binding row failed. The rows below are what such a review does not accept, with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The agreement figure compared a threshold search with itself (0.0012 LSB, three bisection steps), while
+       the tt ramp differed from the model by up to 0.077 LSB and the model's own code never ran.
+     - Serious
+     - ``agreement`` runs the whole converter at 200 MS/s at tt on a staircase of eight levels 0.05 LSB apart
+       about each level that the model predicts, runs the model's taps, offset, preamp pole and encoding on the
+       same staircase, and reads both into levels with one function, which fails a level outside its window.
+     - ``agreement`` (row ``model_agreement``), and the model tests in which levels moved by 0.2 LSB fail.
+   * - The model's block measurements had no tests: five deliberate mutations of them left all 33 model tests
+       passing.
+     - Serious
+     - Known-answer tests on stubbed simulator output.
+     - ``tests/test_blocks.py``: noise referral, the worse of taps 1 and 15 in both orders, the threshold window
+       and its edge, the threshold shift's sign and size, the agreement's maximum, and a missing figure. Each of
+       the five mutations now fails at least one test.
+   * - The count behind ``valid`` rested on one nominal wake at ss_cold (36.0 ns), while a 3-sigma latch offset
+       gave 41.0 ns and ``en`` late in the clock-high phase moves the wake too, so 1.25 times the worst passed the
+       earliest ``valid`` at 47.5 ns.
+     - Serious by margin
+     - ``make wakeup-mc`` runs the first wake at ss_cold over 20 mismatch samples, at codes 1, 8 and 14, with
+       ``en`` just after a rising clock edge and late in the clock-high phase. ``valid`` now rises on the 14th
+       edge, 62.5 ns or more after ``en``, from the worst of that run.
+     - The ``wakeup_mc`` table in the design notes, ``sequencer_bench`` with its exact edge count, the
+       ``early_valid`` fault, and ``wakeup``, whose two wakes come at both phases.
+   * - A short power-down leaves the last frame's code, and the bench's second wake at the same code read a held
+       code as correct.
+     - Moderate
+     - The switched domain is not cleared in power-down, and its nodes keep part of the last code for
+       microseconds to milliseconds after ``en`` falls, which no discharge device shortens. The datasheet
+       states it, and ``valid`` is low over the reads that repeat the last code.
+     - ``wakeup``, whose second wake moves the input from code 8 to code 10 while ``en`` is low and prints the
+       reads of the held code before ``valid``.
+   * - The power-down rows held only ``vddsw``; removing the isolation input's hold device passed every row, and
+       a transient fallback of the operating point failed nothing.
+     - Moderate
+     - Each node that ``powerdown_start`` prints has a row on its distance from its own rail, and both
+       ``powerdown_start`` and ``wakeup`` count their own transient fallbacks.
+     - The ``powerdown_*`` rows, ``powerdown_fallbacks`` and ``wakeup_fallbacks``, and the planted fault
+       ``isolation_hold``, caught by ``powerdown_q0``.
+   * - The converter simulated the synthesis netlist of the sequencer while the flow bench judged the routed one,
+       which has five ``buf_1`` and one ``inv_1`` more.
+     - Moderate
+     - ``make sequencer`` runs the flow once through routing and converts its final netlist, and
+       ``sequencer_flow`` judges that same run and fails when it is missing or older than its sources.
+     - ``wakeup``, ``powerdown`` and ``power`` on the routed netlist, and the generator's tests.
+   * - ``en`` is the sequencer's only reset, so with ``en`` high from time zero ``valid`` and the count start
+       unknown.
+     - Moderate
+     - ``en`` must be low while ``vdd`` ramps, as the ports table and the datasheet's integration notes state.
+     - ``sequencer_bench``, which powers up with ``en`` low and the clock running and fails on any unknown flop.
+   * - The ``tool:`` row on the KLayout extraction held only in part: KLayout-PEX extracts the encoder, and the
+       kit's KLayout LVS failed only on X-card devices.
+     - Serious for the specification
+     - ``make pex`` extracts the encoder with KLayout-PEX (2.5D, capacitance) against an M-card copy of the
+       schematic, one device a drawn finger, and both configurations sign off on that netlist.
+     - ``signoff/encoder.toml`` (``lvs``, ``pex``, ``encoder_delay``) and ``tests/test_pex.py``.
+   * - The encoder's inputs are scattered inside the block, and their routes from a comparator bank carry no load.
+     - Moderate, once the comparators are drawn
+     - The redrawn encoder takes its inputs at its edge in thermometer order, with the routes as estimated
+       capacitors at the top.
+     - Not built yet. It comes with the drawn comparator.
+   * - The encoder's rails are fed from one end.
+     - Minor
+     - Feed both ends of each rail in the redrawn encoder.
+     - Not built yet. It comes with the drawn comparator.
+   * - The datasheet's output timing contradicted the README and gave no minimum clock-to-output.
+     - Moderate
+     - Both give the timing from the register's clock edge, with the earliest change at the fastest crossing.
+     - ``register_timing`` (``clock_to_output_min_ns`` and ``clock_to_output_max_ns``) at every corner and in
+       ``make crossings``.
+   * - The preamp load switch stayed as a workaround for a stop of ``wakeup`` at tt whose cause was not found.
+     - Minor
+     - The switch is removed. Without it ``wakeup`` runs through at every corner, so the stop is not seen on the
+       present netlist.
+     - ``wakeup`` and ``preamp_ac`` at every corner.
+   * - The bias cell instantiated the preamp as its replica, so a listed parent would hide a drawn preamp.
+     - Serious once the preamp is drawn
+     - The replica is an instance of ``preamp`` at the top level and in each block deck, and ``bias`` holds no
+       other cell. Every instance changed in one commit, and ``bias_loop`` and ``preamp_ac`` printed the same
+       figures at tt before and after.
+     - The netlists that signoff writes, with one ``preamp`` subcircuit. A drawn preamp will show it extracted.
+
+The plan for the drawn core was read once more before that work. One of its points is built already: the
+replica moved out of ``bias`` with every instance in one commit, because an instance left in the old form would
+still parse, put ``tap8`` on the loop's reference and leave every preamp tail off without an error.

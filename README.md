@@ -43,16 +43,20 @@ The latches, encoder and register run from a switched rail behind a PMOS header,
 and clock gate stay on `vdd`. A conversion starts on the rising edge of `clk`, when all 15 latches decide. Each
 latch's NOR SR stage holds its decision until the next one, so the register takes the code on the following
 rising edge, a full period later, and a late decision of a few microvolts still reaches it settled. `d3 ... d0`
-change 0.45 ns (ff_hot) to 1.03 ns (ss_cold) after that edge, and your receiver takes them on the rising edge
-after it. The latency is therefore two periods, 10 ns at 200 MHz, from the sampling edge to the edge that reads
+first change 0.40 ns after that register edge at the fastest crossing (ff, -40 C, 1.32 V) and settle 1.03 ns
+after it at ss_cold, and your receiver takes them on the rising edge after it. The latency is therefore two periods, 10 ns at 200 MHz, from the sampling edge to the edge that reads
 the code.
 
 When `en` is low, the header is off and `vddsw` is discharged, the ladder switch is open, every preamp and the
 bias loop are off with their outputs pulled to `vss`, both internal clocks are held low, the wake-up sequencer is
-cleared, and the isolation gates hold `d3 ... d0` and `valid` low. Every node then rests at a rail, so each wake
-starts from the same state. After `en` rises, the sequencer (`rtl/sequencer.sv`, mapped to the kit's standard
-cells) synchronises it and raises `valid` on the 11th rising edge of the register clock, 47.5 to 57.5 ns after
-enable, which is at least 1.25 times the slowest measured wake-up. Take codes only while `valid` is high.
+cleared, and the isolation gates hold `d3 ... d0` and `valid` low. Every node of the ladder, bias, preamps and
+clock gate then rests at a rail. The latches' SR stages and the register are not cleared, and part of the last
+code stays on their nodes for microseconds to milliseconds after `en` falls, so after a short power-down the
+first one or two reads can repeat the last frame's code. After `en` rises, the sequencer (`rtl/sequencer.sv`,
+routed in the kit's standard cells) synchronises it and raises `valid` on the 14th rising edge of the register
+clock, 62.5 to 72.5 ns after enable, which is at least 1.25 times the slowest wake-up measured over mismatch.
+Take codes only while `valid` is high. Hold `en` low while `vdd` ramps, because it is the sequencer's only
+reset.
 
 The datasheet, `doc/datasheet.rst`, gives every row with its typical and worst figure, power by block, timing
 and integration notes.
@@ -118,8 +122,10 @@ The transfer curve is the tt ramp of that sign-off run, and `make converter` wri
 transition sits at 74.6 mV rather than 68.75 mV, because the bench's 20 ohm reference sources and the ladder
 switch drop about 6 mV at the bottom of the ladder. This moves every tap alike and gives no DNL.
 
-The encoder layout is drawn by `layout/encoder.py` (124.3 by 38.2 um, 108 devices, 247 fF of extracted wiring),
-and `doc/encoder_layout.png` is written from it by `layout/picture.py` (`make doc/encoder_layout.png`).
+The encoder layout is drawn by `layout/encoder.py` (124.3 by 38.2 um, 108 devices). KLayout-PEX extracts
+199.5 fF from it, 171.8 fF without the capacitance between `vdd` and `vss`, against 247 fF in Magic's
+extraction (`make pex`). `doc/encoder_layout.png` is written from it by `layout/picture.py` (`make
+doc/encoder_layout.png`).
 
 ![Encoder layout](doc/encoder_layout.png)
 
@@ -130,7 +136,7 @@ and `doc/encoder_layout.png` is written from it by `layout/picture.py` (`make do
 | `vin` | input | Analog input, 0.05 to 0.35 V |
 | `vrefp`, `vrefn` | input | References, 0.35 V and 0.05 V |
 | `clk` | input | Conversion clock, 200 MHz |
-| `en` | input | Enable, high to convert and low to power down |
+| `en` | input | Enable, high to convert and low to power down. Hold it low while `vdd` ramps, because it is the sequencer's only reset |
 | `d3 ... d0` | output | Output code, `d3` the MSB, held low while `en` is low |
 | `valid` | output | High once the codes are correct after enable, low while `en` is low |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
@@ -139,13 +145,16 @@ and `doc/encoder_layout.png` is written from it by `layout/picture.py` (`make do
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout, Magic and Netgen, Icarus Verilog, Yosys,
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and matplotlib, and the
-`signoff` command. Draw the encoder, which writes `build/gds/encoder.gds`, and synthesise the sequencer, which
-writes `build/sequencer/sequencer.sp` from the flow's own synthesis (the converter benches simulate both):
+`signoff` command. KLayout-PEX (`klayout-pex` 0.6.12, on Python 3.12 or newer) extracts the encoder, and
+`.ci/run` installs it in `build/kpex`. Draw the encoder, which writes `build/gds/encoder.gds`, extract it into
+`build/pex/encoder.spice`, and route the sequencer, which writes `build/sequencer/sequencer.sp` from the flow's
+final netlist (the converter benches simulate both):
 
-    make layout sequencer
+    make layout pex sequencer
 
 Run the whole converter at typical with a slow ramp, which prints the codes and DNL and writes the transfer curve
-and DNL plot to `doc/`. It takes about 13 minutes of one core:
+and DNL plot to `build/converter/` (the datasheet's plots in `doc/` come from `make datasheet` alone). It takes
+about 13 minutes of one core on an idle machine:
 
     make converter
 
@@ -163,9 +172,10 @@ plot titles:
 
     make datasheet RUN_NAME="sign-off run of commit 1234abc"
 
-Three longer runs stay outside CI, and their results are kept in `doc/design_notes.rst`. `make crossings` runs
+Four longer runs stay outside CI, and their results are kept in `doc/design_notes.rst`. `make crossings` runs
 the shortest bench of each block at the corners of the ranges that the sign-off corners do not hold (about an
-hour of one core), `make offset300` runs the offset bench over 300 mismatch samples at ss_hot (about an hour of
+hour of one core), `make wakeup-mc` runs the first wake at ss_cold over 20 mismatch samples, three codes and
+two phases of `en` (about 150 minutes of one core), `make offset300` runs the offset bench over 300 mismatch samples at ss_hot (about an hour of
 one core), and `make enob` runs the whole converter on a coherent 90.625 MHz sine at 1.08 V at three corners
 (about 10 minutes of one core).
 
@@ -174,12 +184,16 @@ one core), and `make enob` runs the whole converter on a coherent 90.625 MHz sin
 The project is signed off by `signoff`, a tool it needs but does not contain. `signoff run signoff/hulmux.toml`
 runs every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds
 each figure to its limit. Its `model` bench simulates the ladder, preamp and comparator sensitivities at its
-corner and runs 2000 draws of the behavioural model (`hulmux/model.py`), its `agreement` bench compares the
-model's transition levels with a threshold search of the 15 transistor comparators at tt, and its sequencer
-benches run the Icarus testbench and the OpenROAD flow. Each planted fault under `tests/faults/` is applied to a
+corner and runs 2000 draws of the behavioural model (`hulmux/model.py`), and its sequencer benches run the
+Icarus testbench and judge the flow run of `make sequencer`. Its `agreement` bench runs the whole converter,
+clocked at 200 MS/s at tt, on a staircase that steps 0.05 LSB at a time through eight levels about each of the
+15 transition levels that the model predicts. The model's own taps, offset, preamp pole and encoding run on the
+same staircase, both sets of codes are read into transition levels by one function, and a level outside its
+window fails the bench. It costs about 11 minutes of one core, nearly all of it the converter's transient. Each planted fault under `tests/faults/` is applied to a
 copy and must fail its row. `signoff run signoff/encoder.toml` checks the drawn encoder alone: DRC in the kit's
 KLayout deck, LVS by Magic's extraction and Netgen, and its delay on a short encoder-alone bench simulated from
-the extraction. Only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that
+the KLayout-PEX extraction, which the kit's KLayout LVS matched against an M-card copy of the schematic. Every
+converter bench simulates that same extraction. Only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, `signoff/pending`, which gives the reason for each open row. A row
 that three recorded attempts showed out of reach keeps its records under `doc/attempts/`.
 
