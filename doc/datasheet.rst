@@ -67,7 +67,7 @@ Ports
      - Conversion clock, 200 MHz, 50 % duty
    * - ``en``
      - input
-     - High to convert, low to power down. Asynchronous.
+     - High to convert, low to power down. Asynchronous. Hold it low while ``vdd`` ramps.
    * - ``d3`` ... ``d0``
      - output
      - Output code, ``d3`` the MSB, held low while ``en`` is low
@@ -225,11 +225,20 @@ Integration
 
 Power-down and wake-up
   Drive ``en`` low to power down. The clock may keep running, because the clock gate holds both internal
-  clocks low. ``d3`` ... ``d0`` and ``valid`` go low with ``en`` and stay low. Every node then rests at a
-  rail, so each wake starts from the same state, also after a power-down of only 20 ns. After ``en`` rises,
+  clocks low. ``d3`` ... ``d0`` and ``valid`` go low with ``en`` and stay low. Every node of the ladder, bias
+  loop, preamplifiers and clock gate then rests at a rail. The latches' SR stages and the register are not
+  cleared: once the switched rail has discharged, their nodes keep part of the last code for 5.6 us (ff_hot)
+  to 159 us (tt), and for more than 10 ms at ss_cold (scratch runs of the converter). After a shorter
+  power-down the first one or two reads after enable can repeat the last frame's code. After ``en`` rises,
   take codes only while ``valid`` is high. The codes before ``valid`` may be wrong by several LSB while the
   bias loop and the switched rail settle. A glitch of ``en`` low clears the sequencer, and ``valid`` then comes
   again a whole wake later.
+
+Power-up
+  Hold ``en`` low while ``vdd`` ramps. The macro has no power-on reset, so with ``en`` high during the ramp the
+  sequencer starts in an arbitrary state, and ``valid`` can be high at once or rise after the wrong number of
+  clock edges, before the codes are correct. Taking ``en`` low once clears it, and the next wake gives
+  ``valid`` after the full count.
 
 References
   The ladder is 16 rppd segments of about 100 ohm and a 20 ohm power-down switch at the ``vrefn`` end, with
@@ -246,7 +255,9 @@ Supply
   Decouple ``vdd`` at the macro as for any 200 MHz logic load of about 2 mW.
 
 Layout
-  Only the encoder is drawn (124.3 by 38.2 um, 108 devices, DRC and LVS clean). The other blocks are
-  schematics, so a drawn comparator array will add wiring that these figures do not hold.
+  Only the encoder is drawn (124.3 by 38.2 um, 108 devices, DRC and LVS clean). Every bench simulates its
+  KLayout-PEX extraction, 199.5 fF of capacitance, of which 171.8 fF load signals and the rest lies between
+  ``vdd`` and ``vss``. The other blocks are schematics, so a drawn comparator array will add wiring that these
+  figures do not hold.
 
 .. image:: encoder_layout.png
