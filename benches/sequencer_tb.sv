@@ -5,7 +5,7 @@ module sequencer_tb;
 
   // valid must rise on this gated clock edge after en, and never sooner than 1.25 times the worst wake
   localparam int WAKE_EDGES = 14;
-  localparam real EARLIEST_NS = 57.4;
+  localparam real EARLIEST_NS = 57.5;
   localparam real LATEST_NS = 200.0;
   localparam real PERIOD_NS = 5.0;
 

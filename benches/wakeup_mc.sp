@@ -16,10 +16,10 @@ rinput input_source vin 50
 
 .save v(clk) v(en) v(input_source) v(d3) v(d2) v(d1) v(d0) v(valid)
 .control
-* stop once a first code 45.7 ns after the later enable has shown three samples, which also holds valid
+* stop once valid has risen on its 14th clock edge, 72.5 ns after en at the latest
 * The 100 ps cap sets the step count, and a 250 ps cap stopped with a time step too small on vdd.
 option reltol=1e-3 klu
-tran 100p 67n
+tran 100p 82n
 wrdata wakeup.dat v(clk) v(en) v(input_source) v(d3) v(d2) v(d1) v(d0) v(valid)
 .endc
 .end

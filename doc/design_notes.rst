@@ -572,6 +572,72 @@ ss_cold (the table below) with at least 25 % margin.
   50.8 ns after enable at the four corners, at least 14.8 ns after the first correct code (ss_cold), and the
   routed block had 2.272 ns of setup slack (slow), 0.129 ns of hold slack (fast) and no violation.
 
+Wake-up over mismatch
+---------------------
+
+``make wakeup-mc`` runs the first wake of ``wakeup`` at ss_cold from the power-down operating point, over 20
+mismatch samples with signoff's fixed seeds, at the centres of codes 1, 8 and 14, with ``en`` rising 0.0625 ns
+after a rising ``clk`` edge and 2.25 ns after it, late in the clock-high phase. The figures below are from
+``signoff sim scripts/wakeup_mc.toml wakeup_mc --corner ss_cold -j 7`` on the netlist of commit 4020a50 with the
+14-edge sequencer (``build/wakeup_mc``, 120 runs of 82 ns, 25 minutes of wall time on 7 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - ``en`` after the edge (ns)
+     - Worst enable to first correct code (ns)
+     - Worst sample
+     - Least ``valid`` margin (ns)
+   * - 1
+     - 0.0625
+     - 45.94
+     - 3
+     - 20.27
+   * - 1
+     - 2.25
+     - 43.76
+     - 3
+     - 25.27
+   * - 8
+     - 0.0625
+     - 40.98
+     - 2
+     - 25.24
+   * - 8
+     - 2.25
+     - 38.82
+     - 20
+     - 25.16
+   * - 14
+     - 0.0625
+     - 36.00
+     - 7
+     - 30.19
+   * - 14
+     - 2.25
+     - 33.81
+     - 7
+     - 30.19
+
+The worst is 45.94 ns, so ``valid`` must not come before 57.43 ns. The 13th edge gives 57.5 ns at the earliest,
+0.07 ns over that on a 20-sample study, so the count is 14, whose earliest ``valid`` is 62.5 ns (1.36 times the
+worst). ``valid`` came 63.96 to 69.03 ns after ``en``, at least 20.27 ns after the first correct code. A first run with the
+preamp load switch still in place, and the 11-edge sequencer, gave 45.90 ns at the same case.
+
+- Sample 20 at code 1 with the early enable stopped with "timestep too small" on ``vdd`` 3.4 ns after ``en`` at
+  the bench's ``reltol=1e-3``, in both runs. Its deck rerun by hand at ``reltol=1e-4`` gave 30.95 ns and a
+  ``valid`` margin of 35.17 ns, so the table's code-1 row holds 19 samples from signoff and that one from the
+  rerun, which is not the worst.
+- The first deck stopped at 67 ns, made for the 11-edge count, so with 14 edges ``valid`` had not risen and the
+  post refused every run. The deck now runs to 82 ns, past the latest ``valid`` at 79.75 ns.
+- A ``make layout`` in another make rewrote ``build/pex/encoder.spice`` while the study ran, and one run read it
+  half written. ``layout/pex.py`` now writes the netlist under another name and renames it.
+- A step cap of 250 or 500 ps stopped at ss_cold with "timestep too small" on ``vdd``, so the deck keeps 100 ps.
+- Whether the synchroniser's first stage catches the short first ``clkr`` pulse when ``en`` rises late in the
+  clock-high phase depends on the sample: ``valid`` came one period apart (63.96 or 69.03 ns) across the
+  samples at that phase. The count is taken from the earliest.
+
 Transistor ENOB
 ---------------
 

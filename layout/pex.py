@@ -155,8 +155,11 @@ def main(argv):
         netlist = run / f"{args.cell}_k25d_pex_netlist.spice"
         if not netlist.exists():
             raise PexError(f"kpex wrote no netlist at {netlist}")
+        # replace the netlist in one step, because benches that start meanwhile read it
         text = reordered(netlist.read_text(), args.cell, ports)
-        out.write_text(text)
+        partial = out.with_name(out.name + ".partial")
+        partial.write_text(text)
+        os.replace(partial, out)
         total, wiring = capacitance_ff(text)
         devices = sum(1 for line in joined_lines(text) if line[:1].lower() == "x")
         print(f"wrote {out}: {devices} devices, {total:.1f} fF extracted, {wiring:.1f} fF without rail-to-rail")
