@@ -14,8 +14,14 @@ xmin1 outn inp tail vdd sg13_lv_pmos w=26u l=0.3u ng=8
 xmin2 outp inn tail vdd sg13_lv_pmos w=26u l=0.3u ng=8
 
 * loads: about 10.6 kOhm, so 28 uA a side makes 0.29 V
-xrl1 outn vss vss rppd w=1u l=41u
-xrl2 outp vss vss rppd w=1u l=41u
+xrl1 outn bottom vss rppd w=1u l=41u
+xrl2 outp bottom vss rppd w=1u l=41u
+
+* load switch, shared so that its drop is common mode
+* 3 um costs about 10 mV of drop. In power-down both of its ends rest at vss, so it carries no current there.
+* Without it the converter benches stop with a time step too small on vdd (wakeup at tt, and later the ramp at
+* ff_hot at 1.025 us), a cause not found yet, so it stays.
+xmsw bottom en vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * power-down: outputs, loads and tail held at vss
 * The latch inputs then rest at the level of their discharged rail, so no gate current lifts the latch nodes.
@@ -33,5 +39,6 @@ cwinn inn vss 3f
 cwtail tail vss 1f
 cwoutp outp vss 1f
 cwoutn outn vss 1f
+cwbottom bottom vss 1f
 cwenb enb vss 1f
 .ends preamp

@@ -32,7 +32,7 @@ PAIRS = {
 
 # devices that serve both sides: a change of one leaves the comparator symmetric, so to first order
 # the threshold does not move
-SHARED = {"preamp": {"xmtail"}, "latch": {"xmckp", "xmckn", "xmtail"}}
+SHARED = {"preamp": {"xmtail", "xmsw"}, "latch": {"xmckp", "xmckn", "xmtail"}}
 
 # power-down pull-downs and the inverter that holds them off: no current flows in them while converting
 OFF = {"preamp": {"xmenp", "xmenn", "xmoffp", "xmoffn", "xmofftail"}, "latch": set()}
