@@ -184,39 +184,93 @@ Timing
 ------
 
 A conversion starts on the rising edge of ``clk``, when all 15 latches decide. The register takes the code on
-the next rising edge, and ``d3`` ... ``d0`` settle 5.45 ns (ff_hot) to 6.03 ns (ss_cold) after that edge. You take the code on the
-rising edge after it, so the latency is two periods, 10 ns at 200 MHz, from the sampling edge to the edge that
-reads the code.
+the next rising edge. ``d3`` ... ``d0`` first change 0.40 ns after that register edge at the fastest crossing
+(ff, -40 C, 1.32 V, ``make crossings``) and settle 1.03 ns after it at ss_cold, so your receiver's hold check
+has 0.40 ns and its setup check the rest of the period. You take the code on the rising edge after it, so the
+latency is two periods, 10 ns at 200 MHz, from the sampling edge to the edge that reads the code.
 
-The sequencer raises ``valid`` on the 11th rising edge of the register clock after ``en``, 47.5 to 57.5 ns after
-enable depending on the phase of ``en`` against ``clk``. The count is 1.25 times the slowest wake-up measured at
-the corners (36.0 ns at ss_cold) rounded up to whole clock edges, so ``valid`` never rises before the codes are
-correct. The ``wakeup`` bench holds the input at the middle of code 8 and wakes twice, the second time after
-20 ns of power-down.
+.. list-table::
+   :header-rows: 1
+
+   * - Register edge to ``d3`` ... ``d0`` (ns)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - First change
+     - 0.60
+     - 0.97
+     - 0.97
+     - 0.43
+   * - Settled
+     - 0.64
+     - 1.03
+     - 1.02
+     - 0.45
+
+The sequencer raises ``valid`` on the 14th rising edge of the register clock after ``en``, 62.5 to 72.5 ns after
+enable depending on the phase of ``en`` against ``clk``. The count is at least 1.25 times the slowest first wake
+measured over 20 mismatch samples at ss_cold (45.94 ns at code 1, ``make wakeup-mc``) rounded up to whole clock
+edges, so ``valid`` never rises before the codes are correct. The ``wakeup`` bench wakes first just after a
+rising ``clk`` edge at the middle of code 8. After 20 ns of power-down, during which the input moves to the
+middle of code 10, it wakes again late in the clock-high phase.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Enable to first correct code, worse wake (ns)
-     - Enable to ``valid`` (ns)
+     - Enable to ``valid``, two wakes (ns)
      - ``valid`` after the first correct code, smaller wake (ns)
    * - tt
      - 20.6
-     - 50.5
-     - 29.9
+     - 65.7, 63.5
+     - 45.1
    * - ss_cold
      - 36.0
-     - 50.8
-     - 14.8
+     - 66.2, 69.0
+     - 30.2
    * - ss_hot
-     - 26.0
-     - 50.8
-     - 24.8
+     - 28.8
+     - 66.1, 64.0
+     - 35.2
    * - ff_hot
      - 15.4
-     - 50.3
-     - 34.9
+     - 65.5, 63.3
+     - 50.1
+
+Each wake asks the references and the supply for a burst of current while the ladder, the bias loop and the
+switched rail charge. The ``wakeup`` bench measures it through its own source impedances (20 ohm on each
+reference, 0.5 ohm on ``vdd``), so size your drivers for these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``vrefn`` lifted above 0.05 V (mV)
+     - Current sunk by ``vrefn`` (mA)
+     - Current from ``vrefp`` (mA)
+     - Supply peak (mA)
+   * - tt
+     - 42.3
+     - 2.11
+     - 0.197
+     - 8.07
+   * - ss_cold
+     - 36.3
+     - 1.82
+     - 0.175
+     - 5.62
+   * - ss_hot
+     - 36.4
+     - 1.82
+     - 0.174
+     - 5.10
+   * - ff_hot
+     - 43.6
+     - 2.18
+     - 0.224
+     - 10.6
 
 .. image:: wakeup_ss_cold.png
 

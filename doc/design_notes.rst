@@ -132,10 +132,13 @@ cut with the new bench. The fixes put each node at a rail through a device that 
   cause was not found, so the switch was put back.
 - At the third review the switch was tried once more, on the present netlist (replica at the top, encoder
   extracted in KLayout-PEX, routed sequencer). ``wakeup`` at tt ran through without it, on the present two-phase
-  deck and on the old two-wake deck alike, and then at every corner. The stop at 290.6 ns is not seen any more,
-  and its cause was still not found. An exactly balanced latch start while the preamps are still off fits the
-  symptom. No reason of the circuit keeps the switch, so it is removed, and ``preamp_ac`` at tt gives a gain of
-  4.33 against 4.23, 719 MHz and 170 mV of drain margin (``signoff sim``, ``build/wake/preamp_ac_tt``).
+  deck and on the old two-wake deck alike, and then at every corner, and ``preamp_ac`` at tt gave a gain of 4.33
+  against 4.23 (``signoff sim``, ``build/wake/preamp_ac_tt``). The switch was removed, and the clean-clone
+  sign-off run of 650acfa then stopped the ramp at ff_hot at 1.025 us with "timestep too small" on ``vdd``,
+  while every other bench ran. The input was then near taps 12 and 13, so a latch that starts almost exactly
+  balanced fits the symptom again, but the cause was not found. The switch is back, so the stop stays a
+  simulator hazard of this netlist whose cause is open, and every figure of the README is from the netlist
+  with the switch.
 - The bias loop amplifier's sources and its ground return are pulled to ``vss``, so its input pair is off and
   the old path from its tail through the pair into the held-low output is gone. The return pull-down leaves
   the 2 um driver as the one device off, about 26 nA at ff_hot by the leakage table. A scratch operating point
@@ -623,7 +626,9 @@ after a rising ``clk`` edge and 2.25 ns after it, late in the clock-high phase. 
 The worst is 45.94 ns, so ``valid`` must not come before 57.43 ns. The 13th edge gives 57.5 ns at the earliest,
 0.07 ns over that on a 20-sample study, so the count is 14, whose earliest ``valid`` is 62.5 ns (1.36 times the
 worst). ``valid`` came 63.96 to 69.03 ns after ``en``, at least 20.27 ns after the first correct code. A first run with the
-preamp load switch still in place, and the 11-edge sequencer, gave 45.90 ns at the same case.
+preamp load switch still in place, and the 11-edge sequencer, gave 45.90 ns at the same case. The switch was
+then removed for this run and put back afterwards (see the preamplifier notes), so the design as it stands has
+the first run's preamp, and both runs give the same worst within 0.04 ns.
 
 - Sample 20 at code 1 with the early enable stopped with "timestep too small" on ``vdd`` 3.4 ns after ``en`` at
   the bench's ``reltol=1e-3``, in both runs. Its deck rerun by hand at ``reltol=1e-4`` gave 30.95 ns and a

@@ -221,9 +221,10 @@ single corners. No binding row failed. The rows below are what such a review doe
        ``make crossings``.
    * - The preamp load switch stayed as a workaround for a stop of ``wakeup`` at tt whose cause was not found.
      - Minor
-     - The switch is removed. Without it ``wakeup`` runs through at every corner, so the stop is not seen on the
-       present netlist.
-     - ``wakeup`` and ``preamp_ac`` at every corner.
+     - One more attempt: without the switch ``wakeup`` ran at every corner, but the clean-clone ramp at ff_hot
+       then stopped with "timestep too small" on ``vdd``. The cause was not found, so the switch stays, with the
+       reason beside it.
+     - The note on the load switch in the design notes, and ``ramp`` and ``wakeup`` at every corner.
    * - The bias cell instantiated the preamp as its replica, so a listed parent would hide a drawn preamp.
      - Serious once the preamp is drawn
      - The replica is an instance of ``preamp`` at the top level and in each block deck, and ``bias`` holds no

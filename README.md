@@ -76,35 +76,39 @@ signoff/hulmux.toml` ends SIGNOFF OPEN, with the preamp gain target recorded as 
 | Missing codes, slow ramp | 0 | 0 | 0 | 0 | 0 |
 | Falling steps on a rising ramp | 0 | 0 | 0 | 0 | 0 |
 | Largest \|DNL\| (LSB) | 0.5 | 0.050 | 0.050 | 0.050 | 0.045 |
-| Encoder delay, 0000 to 1111 and back, in the converter bench (ps) | 600 | | 452 | 441 | |
-| Encoder delay, encoder alone (ps) | 600 | | 411 | 402 | |
-| Encoder skew, every step, in the converter bench (ps), stretch | 100 | | 224 | 199 | |
-| Switched-rail droop in the encoder bench (mV), block target | 54 | | 32.1 | 37.5 | |
+| Encoder delay, 0000 to 1111 and back, in the converter bench (ps) | 600 | | 471 | 466 | |
+| Encoder delay, encoder alone (ps) | 600 | | 431 | 426 | |
+| Encoder skew, every step, in the converter bench (ps), stretch | 100 | | 219 | 214 | |
+| Switched-rail droop in the encoder bench (mV), block target | 54 | | 32.5 | 38.0 | |
 | Offset sigma, tap 1, 50 samples at 1.08 V (mV) | 2.5 | 1.42 | 1.23 | 1.44 | |
 | Offset sigma, tap 15, 50 samples at 1.08 V (mV), block target | 2.5 | 1.81 | 1.53 | 1.88 | |
 | Repeat of the offset search on one sample (uV), block target | 50 | 16 | 16 | 16 | |
 | Model yield, 2000 draws at 1.08 V (%) | 99 min | | 100 | 100 | |
 | Model ENOB, 90.625 MHz at 1.08 V, median of the draws (bits), stretch | 3.7 min | | 3.81 | 3.79 | |
-| Model against transistor transition levels (LSB) | 0.15 | 0.0012 | | | |
-| Power-down current (uA) | 2 | 0.014 | 0.0002 | 0.035 | 0.83 |
+| Model against the clocked converter's transition levels (LSB) | 0.15 | 0.05 | | | |
+| Power-down current (uA) | 2 | 0.014 | 0.0002 | 0.035 | 0.86 |
 | `vddsw` asleep, inputs at 0, 0.05 and 0.35 V (mV), block target | 5 | 0.0004 | 0.00001 | 0.0017 | 0.024 |
-| Enable to first correct code, worse of two wakes (ns) | 200 | 20.6 | 36.0 | 26.0 | 15.4 |
-| `valid` after the first correct code, smaller of two wakes (ns) | 0 min | 29.9 | 14.8 | 24.8 | 34.9 |
+| Farthest other node asleep from its rail, 15 nodes, the bias mirror at each corner (mV), block targets of 5 mV (10 mV for the mirror) | | 0.11 | 5.45 | 0.021 | 0.081 |
+| Operating points found only by the transient fallback, `powerdown_start` and `wakeup` | 0 | 0 | 0 | 0 | 0 |
+| Enable to first correct code, worse of two wakes (ns) | 200 | 20.6 | 36.0 | 28.8 | 15.4 |
+| `valid` after the first correct code, smaller of two wakes (ns) | 0 min | 45.1 | 30.2 | 35.2 | 50.1 |
 | Bias loop phase margin (deg) | 60 min | 73.6 | 77.9 | 79.0 | 70.3 |
-| Active power, 200 MS/s, full-scale 90.6 MHz sine (mW) | 2.6 | 1.60 | | | |
+| Active power, 200 MS/s, full-scale 90.6 MHz sine (mW) | 2.6 | 1.62 | | | |
 | Preamp gain, worse of taps 1 and 15, block target, out of reach | 6 min | 4.23 | 5.05 | 3.91 | 3.63 |
 | Preamp bandwidth into its latch (MHz), block target | 600 min | 719 | 653 | 642 | 802 |
 | Input-pair drain margin (mV), block target | 50 min | 169 | 239 | 148 | 93 |
 | Latch output changes while `clk` is low | 0 | 0 | 0 | 0 | 0 |
 | Far-wrong codes with a control tap's latch at 1 and 20 uV, block target | 0 | 0 | 0 | 0 | 0 |
-| Register hold margin of the next decision (ps) | | 851 | 1399 | 1371 | 600 |
-| Sampling edge to `d3 ... d0` settled (ns) | | 5.64 | 6.03 | 6.02 | 5.45 |
+| Register hold margin of the next decision (ps) | | 875 | 1437 | 1409 | 621 |
+| Register edge to the first change of `d3 ... d0` (ns) | | 0.60 | 0.97 | 0.97 | 0.43 |
+| Register edge to `d3 ... d0` settled (ns) | | 0.64 | 1.03 | 1.02 | 0.45 |
 
-The sequencer rows are one run each: its Icarus bench gives no failure, and its routed block has 2.272 ns of
+The sequencer rows are one run each: its Icarus bench gives no failure, and its routed block has 2.271 ns of
 setup slack at the slow corner, 0.129 ns of hold slack at the fast corner (5 % derate each) and no routing or DRC
-violation. The four planted faults are caught: the ladder switch on the inverted enable draws 195 uA in
+violation. The five planted faults are caught: the ladder switch on the inverted enable draws 194.7 uA in
 power-down at ff_hot, the long ladder segment takes the model yield to 59.9 % at ss_cold and 53.1 % at ss_hot,
-the early `valid` gives 38 failures in the sequencer bench, and the miswired encoder fails LVS.
+the isolation gate without its input hold device leaves `q0` at 135 mV at ss_cold, the early `valid` gives 54
+failures in the sequencer bench, and the miswired encoder fails LVS.
 
 The DNL figures are at the resolution of the ramp, 16.4 samples a code. `make offset300` gave an offset sigma of
 1.71 mV on tap 1 and 1.79 mV on tap 15 over 300 samples at ss_hot, where the 50 samples above give 1.44 and
