@@ -117,7 +117,7 @@ The table below lists every row of the specification and of the design's own blo
 its figure at tt, its worst figure and the corner where that occurs. Each row's words say whether it comes from
 the model, the schematic or the extracted encoder, and the status is the one that ``signoff`` gave. A row
 with mismatch gives the sigma of its samples. The table is written by ``make datasheet`` from the output
-folders of the clean-clone sign-off run of commit 4704e5a (``.ci/run``, which runs ``signoff run`` on
+folders of the clean-clone sign-off run of commit ee22930 (``.ci/run``, which runs ``signoff run`` on
 ``signoff/hulmux.toml`` and ``signoff/encoder.toml``).
 
 .. include:: datasheet_rows.rst
@@ -126,8 +126,8 @@ folders of the clean-clone sign-off run of commit 4704e5a (``.ci/run``, which ru
 although the encoder is extracted in every bench. Two rows are missed. The preamp gain, a block target of the
 design that serves the offset, is 3.63 at ff_hot against 6, and three recorded attempts showed that the input
 pair cannot reach it within the offset, bandwidth, drain margin and power rows, while the offset rows it serves
-are met. The encoder skew, a stretch row, is 224 ps at ss_cold against 100 ps, because the paths through the
-control inputs of the TCMUX gates settle last. Neither limits the codes, whose delay is within 452 of 600 ps.
+are met. The encoder skew, a stretch row, is 219 ps at ss_cold against 100 ps, because the paths through the
+control inputs of the TCMUX gates settle last. Neither limits the codes, whose delay is within 471 of 600 ps.
 
 The model and the transistors at 1.08 V with a 90.625 MHz full-scale sine give these ENOB figures. The
 transistor figures are from ``make enob``, outside CI, with the extracted encoder. An ideal 4-bit quantiser
@@ -139,7 +139,7 @@ reads 3.905 bits on the same 64-sample record.
    * - ENOB at 1.08 V (bits)
      - ss_cold
      - ss_hot
-   * - Model, median of 2000 draws (sign-off run of 4704e5a)
+   * - Model, median of 2000 draws (sign-off run of ee22930)
      - 3.808
      - 3.786
    * - Transistors, whole converter (``make enob`` on commit a638aa3)
@@ -155,7 +155,7 @@ reads 3.905 bits on the same 64-sample record.
 Power
 -----
 
-Active power at tt (1.2 V, 200 MS/s, full-scale 90.625 MHz sine) is 1.60 mW against the 2.6 mW row. The
+Active power at tt (1.2 V, 200 MS/s, full-scale 90.625 MHz sine) is 1.62 mW against the 2.6 mW row. The
 ``power`` bench splits the ``vdd`` pin by the currents of the header, the 15 preamp tails and the bias loop's
 branches, and the rest of ``vdd`` is the clock gate, sequencer, isolation gates and enable inverters.
 
@@ -167,18 +167,18 @@ branches, and the rest of ``vdd`` is the clock gate, sequencer, isolation gates 
    * - Preamplifiers, 15
      - 0.953
    * - Latches, encoder and register (switched rail)
-     - 0.389
+     - 0.393
    * - Clock gate, sequencer and isolation
-     - 0.104
+     - 0.119
    * - Bias loop
      - 0.101
    * - Ladder (``vrefp`` less what returns into ``vrefn``)
      - 0.052
    * - Total
-     - 1.599
+     - 1.617
 
-In power-down only leakage flows. The supply and reference current is 0.83 uA at ff_hot (1.32 V, 85 C), the
-sequencer's cells included, and below 0.04 uA at the other corners.
+In power-down only leakage flows. The supply and reference current is 0.86 uA at ff_hot (1.32 V, 85 C), the
+routed sequencer's cells included, and below 0.04 uA at the other corners.
 
 Timing
 ------

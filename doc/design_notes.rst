@@ -676,7 +676,15 @@ same bench before the change.
   zero start at every operating point, at tt and ss_cold, and the cause was not found. The deck sets
   ``noopiter`` and goes straight to gmin stepping.
 - The ramp runs from ``vrefn`` to ``vrefp`` (50 to 350 mV) in 1.3125 us with no hold at either end, at the same
-  16.4 samples a code, and uses KLU with a 1 ns cap between the clock edges, which are breakpoints. At tt it
+  16.4 samples a code, and uses KLU with a cap between the clock edges, which are breakpoints. The cap was
+  1 ns until the third review: on the netlist of the third review's repairs, the clean-clone runs of 650acfa and
+  914770f stopped the ramp at ff_hot with "timestep too small" on ``vdd`` at the start of a clock edge (at
+  1.025 us without the preamp load switch, at 9.94 ns with it). A 60 ns window of the failing deck stopped at
+  the same instant with the synthesis netlist of the sequencer and with the encoder's schematic, and ran
+  through with ``reltol=1e-4``, ``trtol=1``, ``vntol=1e-5`` or a 0.5 ns cap. Over the whole ramp
+  ``vntol=1e-5`` stopped at 1.165 us and the 0.5 ns cap ran through (19 CPU-minutes on a loaded machine, no
+  missing code, 0.045 LSB of DNL, ``/tmp`` scratch copies of the run folder), so the cap is 0.5 ns. The cause
+  was not found beyond the edge itself. At tt it
   took 524 s against 675 s, and all 15 transition levels moved by -0.29 or +0.86 mV, the shift of the sample
   grid. Codes 0 and 15 still get about 16 samples each.
 - ``power`` uses KLU (137 s against 191 s at tt, 1.555 mW both ways). A 1 ns cap moved the power by 0.47 %, so
@@ -695,3 +703,6 @@ same bench before the change.
   and 129.6 processor minutes against 97.5 to 123.0 before. Each ramp took 12 to 14 minutes of wall time against at most 9.6, and
   each wake-up 5.5 to 6.1 against at most 4.7, so the sequencer adds about a third to the converter benches.
   The model, its fault and the agreement bench took 12 minutes, and the flow 1.2 minutes.
+- The clean-clone sign-off run of ee22930 took 186.5 processor minutes and 29.2 minutes of wall time. Its
+  ramps took 63.1 CPU-minutes over four corners with the 0.5 ns cap, the clocked agreement bench 9.5, and the
+  ``isolation_hold`` fault 12 short runs.

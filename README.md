@@ -63,10 +63,10 @@ and integration notes.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 4704e5a (`make
-check`: `signoff run` on `signoff/hulmux.toml` and `signoff/encoder.toml`). The encoder is drawn, and every bench
-simulates its extraction. The sequencer is simulated from the kit's transistor netlists of its standard cells, and
-every other block from its schematic with estimated wire loads. Corners are tt (1.2 V, 27 C), ss_cold and ss_hot
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit ee22930 with an empty
+HOME (`make check`: `signoff run` on `signoff/hulmux.toml` and `signoff/encoder.toml`). The encoder is drawn, and
+every bench simulates its KLayout-PEX extraction. The routed sequencer is simulated from the kit's transistor
+netlists of its standard cells, and every other block from its schematic with estimated wire loads. Corners are tt (1.2 V, 27 C), ss_cold and ss_hot
 (1.08 V, -40 and 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). The offset rows are taken at
 1.08 V at each of their corners. `signoff run signoff/encoder.toml` ends SIGNOFF PASS, and `signoff run
 signoff/hulmux.toml` ends SIGNOFF OPEN, with the preamp gain target recorded as out of reach.
@@ -205,15 +205,16 @@ that three recorded attempts showed out of reach keeps its records under `doc/at
 
 Each ngspice run uses one core. The times are from the sign-off run above on this project's 8-core machine. CI
 prints the same table after every run (`scripts/bench_times.py`), and the whole run's processor time as the shell
-measures it for `make check`. That run took 129.6 processor minutes and 19.4 minutes of wall time, with both
-configurations side by side, and the run before it on commit 9d684ef, with the same netlists and figures, took
-144.5 and 20.8. The table takes each tool's wall time, which is its processor time for the one-thread ngspice
-runs but not for the sequencer's flow, which runs on two threads. Clean-clone runs of one netlist have varied by
-about a quarter, so at the largest a 2-core machine would need about 90 minutes of its 120.
+measures it for `make check`. That run took 186.5 processor minutes and 29.2 minutes of wall time, with both
+configurations side by side, against about 250 and 40 that the project allows itself. The clocked agreement
+bench, the isolation fault and the 0.5 ns step cap of the ramp added most of the rise from 129.6 minutes on
+commit 4704e5a. The table takes each tool's wall time, which is its processor time for the one-thread ngspice
+runs. The sequencer's flow now runs in `make sequencer`, before sign-off, on two threads (about 1.8 processor
+minutes). Clean-clone runs of one netlist have varied by about a quarter.
 
 | Configuration | Bench | Runs | Longest run (min) | All runs (min, one core each) |
 | --- | --- | --- | --- | --- |
-| encoder | encoder_alone | 2 | 0.7 | 1.3 |
+| encoder | encoder_alone | 2 | 1.0 | 1.8 |
 | encoder | drc/back | 1 | 0.2 | 0.2 |
 | encoder | drc/extra | 1 | 0.2 | 0.2 |
 | encoder | drc/front | 1 | 0.1 | 0.1 |
@@ -222,33 +223,42 @@ about a quarter, so at the largest a 2-core machine would need about 90 minutes 
 | encoder | run/cells/encoder/extract (fault encoder_wiring) | 1 | 0.0 | 0.0 |
 | encoder | cells/encoder/extract | 1 | 0.0 | 0.0 |
 | encoder | cells/encoder/netgen | 1 | 0.0 | 0.0 |
+| encoder | cells/encoder/given/netgen | 1 | 0.0 | 0.0 |
 | encoder | patch (fault encoder_wiring) | 1 | 0.0 | 0.0 |
-| hulmux | ramp | 4 | 12.1 | 45.5 |
-| hulmux | offset | 150 | 0.3 | 25.7 |
-| hulmux | wakeup | 4 | 5.6 | 21.4 |
-| hulmux | model (fault long_segment) | 2 | 3.5 | 6.4 |
-| hulmux | register_timing | 4 | 1.6 | 5.9 |
-| hulmux | model | 2 | 2.8 | 5.3 |
-| hulmux | power | 1 | 4.5 | 4.5 |
-| hulmux | run (fault long_segment) | 1 | 3.5 | 3.5 |
-| hulmux | encoder_delay | 2 | 1.8 | 3.5 |
-| hulmux | powerdown_start | 12 | 0.3 | 2.7 |
-| hulmux | latch_hold | 4 | 0.7 | 2.4 |
-| hulmux | powerdown (fault ladder_switch_polarity) | 4 | 0.5 | 2.0 |
-| hulmux | powerdown | 4 | 0.5 | 1.9 |
-| hulmux | run (fault ladder_switch_polarity) | 1 | 1.1 | 1.1 |
-| hulmux | sequencer_flow | 1 | 1.0 | 1.0 |
-| hulmux | agreement | 1 | 0.8 | 0.8 |
-| hulmux | preamp_ac | 4 | 0.0 | 0.1 |
+| hulmux | ramp | 4 | 16.6 | 63.1 |
+| hulmux | offset | 150 | 0.4 | 34.4 |
+| hulmux | wakeup | 4 | 7.8 | 29.8 |
+| hulmux | agreement | 1 | 9.5 | 9.5 |
+| hulmux | register_timing | 4 | 2.2 | 7.9 |
+| hulmux | model (fault long_segment) | 2 | 4.2 | 7.9 |
+| hulmux | model | 2 | 3.3 | 6.4 |
+| hulmux | power | 1 | 6.1 | 6.1 |
+| hulmux | encoder_delay | 2 | 2.2 | 4.3 |
+| hulmux | run (fault long_segment) | 1 | 4.2 | 4.2 |
+| hulmux | powerdown_start (fault isolation_hold) | 12 | 0.4 | 3.9 |
+| hulmux | powerdown_start | 12 | 0.3 | 3.2 |
+| hulmux | powerdown (fault ladder_switch_polarity) | 4 | 0.8 | 3.1 |
+| hulmux | latch_hold | 4 | 0.8 | 2.9 |
+| hulmux | powerdown | 4 | 0.7 | 2.5 |
+| hulmux | run (fault isolation_hold) | 1 | 2.0 | 2.0 |
+| hulmux | run (fault ladder_switch_polarity) | 1 | 1.6 | 1.6 |
+| hulmux | preamp_ac | 4 | 0.0 | 0.2 |
 | hulmux | bias_loop | 4 | 0.0 | 0.1 |
+| hulmux | sequencer_flow | 1 | 0.1 | 0.1 |
 | hulmux | run (fault early_valid) | 1 | 0.0 | 0.0 |
-| hulmux | cells/encoder/extract | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/extract (fault isolation_hold) | 1 | 0.0 | 0.0 |
 | hulmux | run/cells/encoder/extract (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
+| hulmux | cells/encoder/extract | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/given/netgen (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/netgen (fault isolation_hold) | 1 | 0.0 | 0.0 |
 | hulmux | run/cells/encoder/netgen (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
 | hulmux | cells/encoder/netgen | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/given/netgen (fault isolation_hold) | 1 | 0.0 | 0.0 |
+| hulmux | cells/encoder/given/netgen | 1 | 0.0 | 0.0 |
 | hulmux | sequencer_bench | 1 | 0.0 | 0.0 |
 | hulmux | sequencer_bench (fault early_valid) | 1 | 0.0 | 0.0 |
-| hulmux | patch (fault long_segment) | 1 | 0.0 | 0.0 |
 | hulmux | patch (fault early_valid) | 1 | 0.0 | 0.0 |
+| hulmux | patch (fault isolation_hold) | 1 | 0.0 | 0.0 |
+| hulmux | patch (fault long_segment) | 1 | 0.0 | 0.0 |
 | hulmux | patch (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
-| all | every run | 226 | | 135.9 |
+| all | every run | 246 | | 195.8 |
