@@ -19,8 +19,8 @@ xrl2 outp bottom vss rppd w=1u l=41u
 
 * load switch, shared so that its drop is common mode
 * 3 um costs about 10 mV of drop. In power-down both of its ends rest at vss, so it carries no current there.
-* Without it the converter benches stop with a time step too small on vdd (wakeup at tt, and later the ramp at
-* ff_hot at 1.025 us), a cause not found yet, so it stays.
+* It stays from the run that stopped wakeup at tt without it. Later the ramp at ff_hot stopped on vdd with and
+* without it alike, and a 0.5 ns step cap cured that, so no run has yet shown that the converter needs it.
 xmsw bottom en vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * power-down: outputs, loads and tail held at vss

@@ -222,8 +222,9 @@ single corners. No binding row failed. The rows below are what such a review doe
    * - The preamp load switch stayed as a workaround for a stop of ``wakeup`` at tt whose cause was not found.
      - Minor
      - One more attempt: without the switch ``wakeup`` ran at every corner, but the clean-clone ramp at ff_hot
-       then stopped with "timestep too small" on ``vdd``. The cause was not found, so the switch stays, with the
-       reason beside it.
+       then stopped with "timestep too small" on ``vdd``, and did so again with the switch back, until the ramp's
+       step cap went to 0.5 ns. The cause was not found. The switch stays as it was signed off before, and no run
+       has shown that the converter needs it.
      - The note on the load switch in the design notes, and ``ramp`` and ``wakeup`` at every corner.
    * - The bias cell instantiated the preamp as its replica, so a listed parent would hide a drawn preamp.
      - Serious once the preamp is drawn
