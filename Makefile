@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= ramp
 RUNS := build/signoff/hulmux.sim
 
-.PHONY: converter test bench signoff check layout pex sequencer crossings wakeup-mc offset300 enob datasheet
+.PHONY: converter test bench signoff check layout pex kpex sequencer crossings wakeup-mc offset300 enob datasheet
 
 # whole converter at typical, slow ramp, transfer curve and DNL under build/converter
 # The datasheet's own plots in doc/ come from `make datasheet` alone.
@@ -19,11 +19,18 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	$(KLAYOUT) -r layout/encoder.py
 
-# encoder extraction in KLayout-PEX, which .ci/run installs in build/kpex
-KPEX ?= build/kpex/bin/kpex
+# KLayout-PEX in a venv of its own under build/kpex
+KPEX_VENV := build/kpex
+KPEX ?= $(KPEX_VENV)/bin/kpex
+kpex: $(KPEX_VENV)/bin/kpex
+
+$(KPEX_VENV)/bin/kpex: scripts/install_kpex.sh
+	scripts/install_kpex.sh $(KPEX_VENV)
+
+# encoder extraction in KLayout-PEX
 pex: build/pex/encoder.spice
 
-build/pex/encoder.spice: build/gds/encoder.gds cells/encoder.sp layout/pex.py
+build/pex/encoder.spice: build/gds/encoder.gds cells/encoder.sp layout/pex.py | $(KPEX)
 	python3 layout/pex.py encoder --gds $< --schematic cells/encoder.sp --kpex $(KPEX) --out $@
 
 build/gds/encoder.gds: layout/encoder.py

@@ -131,7 +131,7 @@ def main(argv):
 
         # extract with the LVS connectivity and the 2.5D capacitance engine
         if not Path(args.kpex).exists():
-            raise PexError(f"{args.kpex} is missing; .ci/run installs KLayout-PEX")
+            raise PexError(f"{args.kpex} is missing; `make kpex` installs KLayout-PEX")
         command = [args.kpex, "extract", "--pdk", "ihp-sg13g2", "--gds", args.gds, "--schematic", str(lvs_schematic),
                    "--cell", args.cell, "--2.5D", "--mode", "CC", "--threads", "1", "--cache-lvs", "False",
                    "--out-dir", str(work / "run")]
