@@ -1,5 +1,7 @@
 * Converter under test with its bench sources
 
+.include benches/tolerance.sp
+
 * supply and references through their source impedances
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5

@@ -2,9 +2,10 @@ Encoder delay testbench
 
 .include cells/hulmux.sp
 
-* supply, enable and switched rail
+* supply with the macro's decoupling, enable and switched rail
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
+xdecap vdd 0 decap
 venable enable 0 {vdd}
 renable enable en 100
 xrail en vdd vddsw 0 hulmux_rail
@@ -111,7 +112,7 @@ cpin2 d2 0 20f
 xiso3 q3 en d3 vdd 0 hulmux_isolation
 cpin3 d3 0 20f
 
-.save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(b3) v(b2) v(b1) v(b0) v(clkl) v(vddsw)
+.save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(b3) v(b2) v(b1) v(b0) v(clkl) v(vddsw) v(vdd)
 
 .control
 tran 20p 83n
@@ -125,5 +126,9 @@ meas tran vddsw_settled find v(vddsw) at=2.7n
 meas tran vddsw_lowest min v(vddsw) from=2.7n to=83n
 let droop = (vddsw_settled - vddsw_lowest) * 1000
 echo "vddsw_droop_mv = $&droop"
+meas tran vdd_settled find v(vdd) at=2.7n
+meas tran vdd_lowest min v(vdd) from=2.7n to=83n
+let vdd_droop = (vdd_settled - vdd_lowest) * 1000
+echo "vdd_droop_mv = $&vdd_droop"
 .endc
 .end

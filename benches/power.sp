@@ -17,9 +17,7 @@ rinput input_source vin 50
 .save @n.xdut.xpre1.xmtail.nsg13_lv_pmos[ids] @n.xdut.xpre2.xmtail.nsg13_lv_pmos[ids] @n.xdut.xpre3.xmtail.nsg13_lv_pmos[ids] @n.xdut.xpre4.xmtail.nsg13_lv_pmos[ids] @n.xdut.xpre5.xmtail.nsg13_lv_pmos[ids] @n.xdut.xpre6.xmtail.nsg13_lv_pmos[ids] @n.xdut.xpre7.xmtail.nsg13_lv_pmos[ids] @n.xdut.xpre8.xmtail.nsg13_lv_pmos[ids] @n.xdut.xpre9.xmtail.nsg13_lv_pmos[ids] @n.xdut.xpre10.xmtail.nsg13_lv_pmos[ids] @n.xdut.xpre11.xmtail.nsg13_lv_pmos[ids] @n.xdut.xpre12.xmtail.nsg13_lv_pmos[ids] @n.xdut.xpre13.xmtail.nsg13_lv_pmos[ids] @n.xdut.xpre14.xmtail.nsg13_lv_pmos[ids] @n.xdut.xpre15.xmtail.nsg13_lv_pmos[ids]
 .save @n.xdut.xbias.xmref.nsg13_lv_pmos[ids] @n.xdut.xbias.xmtail1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmtail2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmdiode.nsg13_lv_pmos[ids] @n.xdut.xreplica.xmtail.nsg13_lv_pmos[ids]
 .control
-* default reltol and a 100 ps step cap, with KLU
-* A 1 ns cap between clock edges moves the power by 0.5 %, so the cap stays.
-option reltol=1e-3 klu
+* a 100 ps step cap, because a 1 ns cap between clock edges moved the power by 0.5 %
 tran 100p 345n
 let i_rail = @n.xdut.xrail.xmhead.nsg13_lv_pmos[ids]
 let i_preamps = @n.xdut.xpre1.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xpre2.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xpre3.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xpre4.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xpre5.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xpre6.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xpre7.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xpre8.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xpre9.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xpre10.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xpre11.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xpre12.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xpre13.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xpre14.xmtail.nsg13_lv_pmos[ids] + @n.xdut.xpre15.xmtail.nsg13_lv_pmos[ids]

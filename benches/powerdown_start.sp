@@ -16,7 +16,6 @@ rinput input_source vin 50
 .save v(xdut.sense) v(xdut.xbias.switched) v(xdut.xbias.source1) v(xdut.xbias.mirror)
 .save v(xdut.xclkgen.stack) v(xdut.xlat8.tail) v(xdut.t8) v(xdut.q0) v(xdut.xiso0.mid)
 .control
-option reltol=1e-3 klu
 tran 100p 28n
 
 * levels at the end, in the low phase of the fifth clock period in power-down

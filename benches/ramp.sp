@@ -15,11 +15,8 @@ rinput input_source vin 50
 
 .save v(clk) v(input_source) v(d3) v(d2) v(d1) v(d0)
 .control
-* default reltol, KLU, and a 0.5 ns step cap between clock edges
-* The clock's corners are breakpoints, so every edge still starts with a short step. A 1 ns cap stopped at ff_hot
-* with a time step too small on vdd at the start of a clock edge, and so did vntol=1e-5 with it.
-option reltol=1e-3 klu
-tran 100p 1316n 0 0.5n
+* a 1 ns step cap between clock edges
+tran 100p 1316n 0 1n
 wrdata ramp.dat v(clk) v(input_source) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

@@ -1,10 +1,12 @@
 Register timing with metastable control taps
 
 .include cells/hulmux.sp
+.include benches/tolerance.sp
 
-* supply, enable and switched rail
+* supply with the macro's decoupling, enable and switched rail
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
+xdecap vdd 0 decap
 venable enable 0 {vdd}
 renable enable en 100
 xrail en vdd vddsw 0 hulmux_rail
@@ -220,8 +222,6 @@ cpin3 d3 0 20f
 
 .tran 10p {2.8n + 33.2/fclk} 0 50p
 .control
-* default reltol runs about twice as fast and still resolves 1 uV at the latch inputs
-option reltol=1e-3 klu
 run
 wrdata register_timing.dat v(clk) v(clkl) v(clkr) v(xreg.cp) v(xreg.cn) v(b3) v(b2) v(b1) v(b0) v(d3) v(d2) v(d1) v(d0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 .endc

@@ -15,8 +15,7 @@ rinput input_source vin 50
 
 .save v(clk) v(input_source) v(d3) v(d2) v(d1) v(d0)
 .control
-* default reltol and a 100 ps step cap, with KLU, as in the power bench
-option reltol=1e-3 klu
+* a 100 ps step cap, as in the power bench
 tran 100p 347n
 wrdata sine.dat v(clk) v(input_source) v(d3) v(d2) v(d1) v(d0)
 .endc

@@ -46,6 +46,9 @@ cw3 enb vss 1f
 
 .subckt hulmux vin vrefp vrefn clk en d3 d2 d1 d0 valid vdd vss
 
+* supply decoupling
+xdecap vdd vss decap
+
 * references and bias
 xladder vrefp vrefn en tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
 xbias en tap13 sense vbp vdd vss bias
