@@ -3,9 +3,11 @@ Hulmux wake-up, two wakes at two enable phases and two codes
 .include cells/hulmux.sp
 .include benches/converter.sp
 
-* wake just after the rising clk edge at 10 ns, sleep at 262.25 ns, wake again at 282.25 ns
-* The second enable comes late in the clock-high phase, where clkgen passes a short first pulse.
-ven enable_source 0 pwl(0 0 10n 0 10.125n {vdd} 262.1875n {vdd} 262.3125n 0 282.1875n 0 282.3125n {vdd})
+* wake on a slow edge that crosses half vdd just after the rising clk edge at 10 ns, sleep at 262.25 ns, wake
+* again at 282.25 ns on a sharp edge
+* The first edge takes 10 ns from 10 to 90 %, the slowest for which the count behind valid holds. The second
+* enable comes late in the clock-high phase, where clkgen passes a short first pulse.
+ven enable_source 0 pwl(0 0 3.8125n 0 16.3125n {vdd} 262.1875n {vdd} 262.3125n 0 282.1875n 0 282.3125n {vdd})
 ren enable_source en 100
 
 * centre of code 8, then of code 10 from the middle of the power-down
@@ -16,8 +18,7 @@ rinput input_source vin 50
 .save v(clk) v(en) v(input_source) v(d3) v(d2) v(d1) v(d0) v(valid)
 .save v(vrefn) i(vsupply) i(vrefp_source) i(vrefn_source) v(xdut.vddsw) v(xdut.t8)
 .control
-* default reltol and a 100 ps step cap run the converter 2.7 times faster than 1e-4 and 20 ps
-option reltol=1e-3 klu
+* a 100 ps step cap, which resolves the output edges that time the wakes
 tran 100p 532.25n
 wrdata wakeup.dat v(clk) v(en) v(input_source) v(d3) v(d2) v(d1) v(d0) v(valid)
 wrdata wakeup_loads.dat v(vrefn) i(vsupply) i(vrefp_source) i(vrefn_source)

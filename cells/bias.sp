@@ -25,9 +25,19 @@ xrzero gate zero vss rppd w=0.5u l=27u
 xcc zero vss cap_cmim w=12.5u l=12.5u
 
 * start-up kick
-* This capacitor returns to en, so the enable edge lifts the amplifier output from ground to about a third of
-* vdd once it has shared with xcc, near the driver's operating point, and the amplifier slews only the rest.
-xckick gate en cap_cmim w=9.5u l=9.5u
+* The kick edge lifts the amplifier output from ground to about a third of vdd once it has shared with xcc, near
+* the driver's operating point, and the amplifier slews only the rest.
+* The plate is driven from enb through three inverters, never from the en pin. On a slow en edge the pin moves
+* while xmgateoff still holds gate low, so half of the kick was lost into the held node. The chain switches once
+* enb has fallen past its own threshold, and its last stage gives a sharp edge whatever the edge on en.
+xckick gate kick cap_cmim w=9.5u l=9.5u
+xmkp1 kick1 enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmkn1 kick1 enb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmkp2 kick2 kick1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmkn2 kick2 kick1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* last stage drives the 135 fF plate in about 150 ps at ss_cold
+xmkp3 kick kick2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmkn3 kick kick2 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * vbp driver and diode, a third of one preamp tail
 * The driver's size puts the amplifier output between 0.37 and 0.52 V over the corners.
@@ -67,4 +77,7 @@ cwsense sense vss 1f
 cwtap13 tap13 vss 1f
 cwvbp vbp vss 1f
 cwenb enb vss 1f
+cwkick1 kick1 vss 1f
+cwkick2 kick2 vss 1f
+cwkick kick vss 1f
 .ends bias

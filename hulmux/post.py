@@ -157,7 +157,12 @@ def wakeup(folder, vdd):
 
 
 def wakeup_mc(folder, vdd):
-    wake_times(folder, vdd, 1)
+    table, windows = wake_times(folder, vdd, 1)
+    rise, stop = windows[0]
+    valid = rise + measure.valid_rise(table["time"], table["valid"], rise, stop, vdd)
+    rising = measure.crossings(table["time"], table["clk"], vdd / 2, +1)
+    _, read = measure.read_edges(rising, LATENCY)
+    show("reads_after_valid", int(np.count_nonzero(read > valid)))
     show("op_fallbacks", transient_fallbacks(folder / "run.log"))
 
 
