@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= ramp
 RUNS := build/signoff/hulmux.sim
 
-.PHONY: converter test bench signoff check layout pex kpex sequencer crossings wakeup-mc offset300 enob datasheet
+.PHONY: converter test bench signoff check layout pex kpex sequencer crossings wakeup-mc offset300 enob tolerance datasheet
 
 # whole converter at typical, slow ramp, transfer curve and DNL under build/converter
 # The datasheet's own plots in doc/ come from `make datasheet` alone.
@@ -61,9 +61,13 @@ crossings: layout pex sequencer
 	signoff sim scripts/crossings.toml preamp_ac bias_loop latch_hold powerdown_start encoder_delay register_timing \
 	  --corner $(CROSSINGS) -j 3 --out build/crossings
 
-# first wake over 20 mismatch samples at ss_cold, three codes and two enable phases, outside CI
+# first wake over 20 mismatch samples at ss_cold, three codes, two enable phases and two enable edges, outside CI
 wakeup-mc: layout pex sequencer
-	signoff sim scripts/wakeup_mc.toml wakeup_mc --corner ss_cold -j 3 --out build/wakeup_mc
+	signoff sim scripts/wakeup_mc.toml wakeup_mc --corner ss_cold -j 4 --out build/wakeup_mc
+
+# converter benches at their tolerance and ten times tighter at tt and ss_cold, and the margin runs, outside CI
+tolerance: layout pex sequencer
+	python3 scripts/tolerance.py --out build/tolerance -j 3
 
 # offset of taps 1 and 15 over 300 mismatch samples at ss_hot, the worst offset corner, outside CI
 offset300:
