@@ -4,17 +4,21 @@ CONFIG := signoff/hulmux.toml
 CORNER ?= tt
 BENCH ?= ramp
 RUNS := build/signoff/hulmux.sim
+# drawn, extracted and routed views that the longer runs simulate
+VIEWS := build/gds/encoder.gds pex sequencer
 
 .PHONY: converter test bench signoff check layout pex kpex sequencer crossings wakeup-mc offset300 enob tolerance datasheet
 
 # whole converter at typical, slow ramp, transfer curve and DNL under build/converter
 # The datasheet's own plots in doc/ come from `make datasheet` alone.
-converter: layout pex sequencer
+converter: $(VIEWS)
 	signoff sim $(CONFIG) ramp --corner tt
 	python3 -m hulmux.datasheet --out build/converter ramp $(RUNS).ramp/spec/ramp/tt \
 	  "ramp bench, tt, extracted encoder, $(RUNS).ramp"
 
 # encoder layout and its picture
+# `layout` always redraws, as a planted layout fault needs. The longer runs take the views only when their
+# sources changed, so that one run cannot rewrite the netlist that another simulates.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	$(KLAYOUT) -r layout/encoder.py
@@ -57,16 +61,16 @@ $(SEQUENCER)/sequencer.sp: rtl/sequencer.sv $(wildcard flow/sequencer/*) scripts
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := ff_cold_1v32,ff_hot_1v08,ss_cold_1v32,ss_hot_1v32,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
-crossings: layout pex sequencer
+crossings: $(VIEWS)
 	signoff sim scripts/crossings.toml preamp_ac bias_loop latch_hold powerdown_start encoder_delay register_timing \
 	  --corner $(CROSSINGS) -j 3 --out build/crossings
 
 # first wake over 20 mismatch samples at ss_cold, three codes, two enable phases and two enable edges, outside CI
-wakeup-mc: layout pex sequencer
+wakeup-mc: $(VIEWS)
 	signoff sim scripts/wakeup_mc.toml wakeup_mc --corner ss_cold -j 4 --out build/wakeup_mc
 
 # converter benches at their tolerance and ten times tighter at tt and ss_cold, and the margin runs, outside CI
-tolerance: layout pex sequencer
+tolerance: $(VIEWS)
 	python3 scripts/tolerance.py --out build/tolerance -j 3
 
 # offset of taps 1 and 15 over 300 mismatch samples at ss_hot, the worst offset corner, outside CI
@@ -74,7 +78,7 @@ offset300:
 	signoff sim $(CONFIG) offset --corner ss_hot --samples 300 -j 4 --out build/offset300
 
 # transistor ENOB of a coherent 90.625 MHz sine at 1.08 V, outside CI
-enob: layout pex sequencer
+enob: $(VIEWS)
 	signoff sim scripts/sine.toml sine --corner ss_cold,ss_hot,tt_1v08 -j 2 --out build/enob
 
 # datasheet plots and row table from the output folders of a sign-off run
