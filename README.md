@@ -149,12 +149,15 @@ doc/encoder_layout.png`).
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout, Magic and Netgen, Icarus Verilog, Yosys,
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and matplotlib, and the
-`signoff` command. KLayout-PEX (`klayout-pex` 0.6.12, on Python 3.12 or newer) extracts the encoder, and
-`.ci/run` installs it in `build/kpex`. Draw the encoder, which writes `build/gds/encoder.gds`, extract it into
-`build/pex/encoder.spice`, and route the sequencer, which writes `build/sequencer/sequencer.sp` from the flow's
-final netlist (the converter benches simulate both):
+`signoff` command. KLayout-PEX (`klayout-pex` 0.6.12, on Python 3.12 or newer) extracts the encoder. `make
+kpex` installs it in a venv of its own under `build/kpex`, from the first Python 3.12 or newer that it finds
+(set `KPEX_PYTHON` to choose one), and `make pex` runs that rule first. Draw the encoder, which writes
+`build/gds/encoder.gds`, extract it into `build/pex/encoder.spice`, and route the sequencer, which writes
+`build/sequencer/sequencer.sp` from the flow's final netlist (the converter benches simulate both):
 
     make layout pex sequencer
+
+`make converter` below runs these steps itself, so on a fresh clone it is the first and only command you need.
 
 Run the whole converter at typical with a slow ramp, which prints the codes and DNL and writes the transfer curve
 and DNL plot to `build/converter/` (the datasheet's plots in `doc/` come from `make datasheet` alone). It takes
