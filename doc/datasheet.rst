@@ -127,7 +127,10 @@ although the encoder is extracted in every bench. Two rows are missed. The pream
 design that serves the offset, is 3.63 at ff_hot against 6, and three recorded attempts showed that the input
 pair cannot reach it within the offset, bandwidth, drain margin and power rows, while the offset rows it serves
 are met. The encoder skew, a stretch row, is 219 ps at ss_cold against 100 ps, because the paths through the
-control inputs of the TCMUX gates settle last. Neither limits the codes, whose delay is within 471 of 600 ps.
+control inputs of the TCMUX gates settle last. The row's steps (0000 to 1111 and back) take at most 471 ps, but
+the slowest control steps take up to 689 ps in the converter's bench and 664 ps in the encoder alone at ss_cold,
+beyond the specification's 600 ps. The register takes the code a full period after the decision, so these
+steps do not reach the outputs, and the encoder's redraw is to bring them within 600 ps.
 
 The model and the transistors at 1.08 V with a 90.625 MHz full-scale sine give these ENOB figures. The
 transistor figures are from ``make enob``, outside CI, with the extracted encoder. An ideal 4-bit quantiser

@@ -298,8 +298,12 @@ and wires them in Metal1 and Metal2. The figures below are from ``signoff run si
   still reads high (1081 ps for ``b0`` against about 400 ps simulated), because the time constant taken from a
   fan-out-of-4 chain overstates these stages.
 - The ``t`` lines still carry the most wire (13.9 fF on ``t8``, 11.9 on ``t14``), mostly row-1 tracks and
-  coupling to the stubs they cross. The control steps are slower than the steps that the row covers: 1100 to
-  1011 takes 665 ps in ``encoder_delay``, well within the 5 ns that the rising-edge register allows.
+  coupling to the stubs they cross. The control steps are slower than the steps that the row covers, and they
+  pass 600 ps. In the converter's ``encoder_delay`` bench 1100 to 1011 takes 689 ps at ss_cold and 678 ps at
+  ss_hot, and the worst step of ``encoder_alone``, 0001 to 0010, takes 664 and 652 ps (``signoff sim`` on
+  commit 721a385, extracted, with ``vdd`` decoupled). The register, a period later, allows 5 ns, but the
+  specification's 600 ps is missed on steps that the locked row does not read, so ``encoder_worst_step`` stays
+  on the pending list until the encoder is redrawn at the slice pitch.
 - The skew stays above its 100 ps stretch target (216 and 193 ps alone, 223 and 200 ps in ``encoder_delay``).
   0111 to 1000 brings ``b2`` through the ``dz1_8`` chain at 588 ps while ``b1`` is early at 372 ps, and 1100 to
   1011 brings ``b0`` through the ``cx2_12`` path at 640 ps. The rest comes from the NOR SR stage, whose ``qb``
@@ -327,7 +331,15 @@ netlist. Magic's extraction and netgen's match still run beside it in signoff.
   ss_cold and 426 ps at ss_hot against 600 (``signoff run signoff/encoder.toml``, ``build/lead_encoder``), where
   Magic's netlist gave 411 and 402 ps.
 - kpex needs Python 3.12 or newer, and pyenv's shims find no interpreter of another version than the selected
-  one, so ``.ci/run`` looks for the interpreter by path and installs kpex in ``build/kpex``.
+  one, so ``scripts/install_kpex.sh`` looks for the interpreter by path and installs kpex in ``build/kpex``.
+  ``make kpex`` runs it, ``make pex`` depends on it, and ``.ci/run`` calls it, so a fresh clone extracts
+  without a sign-off run first.
+- The extracted devices keep the kit's ``pre_layout=1``, which adds an estimate of the gate overlap and fringe
+  capacitance to each device. The 2.5D engine extracts the capacitance between the drawn conductors (poly and
+  metal wiring, and both to the substrate), but not the fringe between each gate and its own source and drain
+  contacts, which is what ``pre_layout`` estimates, so keeping it counts that part once. It errs to the slow
+  side. ``encoder_alone`` at ss_cold gives 431 and 664 ps with 1 (the row's step and the worst step) and 384
+  and 587 ps with 0.
 
 Crossings of the ranges
 -----------------------
@@ -455,6 +467,47 @@ Converter benches
   stepping, because the switched rail and everything on it were held only by femtoamp leakage, and ngspice fell
   back to its transient operating point (0.099 V on ``vddsw``). This was a floating-node defect, and the section
   on the power-down state gives its fix.
+
+Stops at clock edges
+--------------------
+
+Until the fourth review the converter benches ran with gear integration at ``reltol=1e-3`` and stopped now and
+then with "timestep too small ... trouble with node vdd" at the start of a rising clock edge, at a step near
+1e-21 s. Each stop had been cured for its own bench (a 0.5 ns ramp cap, a hand rerun of a ``wakeup_mc`` sample
+at ``1e-4``). The figures below are from scratch copies of the ``ramp`` run folder cut to 30 ns at ff_hot with a
+1 ns step cap and no decoupling on ``vdd``, run with ngspice directly.
+
+- The window stopped at 9.9375 ns, the start of the second rising edge, at 1.3200 V, and ran at 13 other
+  supplies from 1.3186 to 1.3212 V in 0.2 mV steps. The stop is therefore rare and chaotic, about one clock
+  edge in a hundred at ff_hot, which is why any change of the circuit or the bench moved it to another edge or
+  removed it from one run. Bisecting the circuit on the failing edge showed exactly that: with the sequencer,
+  the isolation gates, the clock gate or the switched rail replaced by a stand-in, or the supply resistance at
+  1 mOhm, the window ran, and with the encoder's schematic in place of its extraction it stopped at the same
+  instant. No block is the cause.
+- The step that fails is the first one after the clock's breakpoint, where ngspice restarts at first order with
+  a tenth of the edge (12.5 ps). Newton did not converge, and every retry at an eighth of the step failed too,
+  down to the 1e-20 s floor. Each of the 12 tries used the full iteration limit (1212 iterations on the last
+  point by ngspice's ``rusage``, 12012 with ``itl4=1000``), so more iterations change nothing, and neither did
+  ``abstol=1e-9`` or Sparse in place of KLU.
+- One failed step is fatal because the kit's MOS (PSP) and rppd (r3_cmc) models are OSDI devices. ngspice
+  evaluates them at the last Newton iterate, with no predictor from the accepted history, and a rejected step
+  does not restore the accepted solution (read in ngspice's ``niiter.c``, ``dctran.c`` and ``osdiload.c``). A
+  retry therefore starts where the failed solve left off, and no smaller step recovers it.
+- The node named is not the cause. ngspice names the first node in its order that fails the convergence test,
+  and ``vdd`` is the second node of every converter deck, after the supply source's own.
+- The state at the edge sits within the convergence tolerance of failing. Pausing the failing run at the
+  breakpoint with ``stop when`` and resuming it, with nothing else changed, ran through. On the failing window
+  ``method=trap``, ``trtol=1``, ``vntol=1e-4`` and 9.6 pF of cmim on ``vdd`` each ran, while
+  ``chgtol=1e-12`` moved the stop to 5.21 ns. What makes the first restart step fail was not isolated further.
+
+The fix is in the bench, stated once for every converter bench in ``benches/tolerance.sp``: trapezoidal
+integration at ``reltol=1e-3`` with KLU. The fourth review had seen trapezoidal integration run the whole ramp
+at ff_hot, ss_cold and tt with a 1 ns cap at about three quarters of gear's cost, with the same levels within a
+sample step. The margin runs and the tolerance study below show it on the design as it now stands. ``vdd``
+carries 9.6 pF of cmim in the ``decap`` cell for its own reason, the charge of the clock edges and of the wake,
+and it did not cure the stop on its own (the review's whole ramp with it and gear at ``1e-3`` stopped at
+619.9 ns). Trapezoidal integration can ring on stiff nodes, and ``vdd`` behind 0.5 ohm is the stiffest node of
+the converter, so the study compares every figure at ten times tighter.
 
 Behavioural model
 -----------------
