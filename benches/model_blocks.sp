@@ -55,7 +55,6 @@ set num_threads=1
 
 * ladder taps, each input then moved onto its tap
 op
-echo "ladder_bottom_v = $&v(xladder.bottom)"
 echo "ladder_top_v = $&v(vrefp)"
 echo "tap1_v = $&v(tap1)"
 echo "tap2_v = $&v(tap2)"

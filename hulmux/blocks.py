@@ -14,6 +14,7 @@ from hulmux import measure, model, post
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
 THRESHOLDS_DECK = ROOT / "benches" / "model_thresholds.sp"
+CELLS = ROOT / "cells"
 AGREEMENT_DECK = ROOT / "benches" / "agreement.sp"
 TOP = ROOT / "cells" / "hulmux.sp"
 BENCH_SOURCES = ROOT / "benches" / "converter.sp"
@@ -148,12 +149,12 @@ def check_places(cell, body):
     return instances
 
 
-def ladder_segments(netlist):
-    """Width and length of the 16 segments from vrefn's end up, and the node below tap 1."""
-    _, body = subcircuit(netlist, "ladder")
+def ladder_segments(text):
+    """Width and length of the 16 segments from vrefn's end up."""
+    _, body = subcircuit(text, "ladder")
     resistors = [found for found in devices(body).values() if found["model"] == "rppd"]
     ends = [f"tap{index}" for index in range(16)] + ["vrefp"]
-    segments, bottom = [], None
+    segments = []
     for index in range(1, 17):
         upper = ends[index]
         if index == 1:
@@ -162,20 +163,35 @@ def ladder_segments(netlist):
             matches = [r for r in resistors if set(r["nodes"][:2]) == {ends[index - 1], upper}]
         if len(matches) != 1:
             raise BlockError(f"ladder segment {index} is not one rppd ({len(matches)} found)")
-        if index == 1:
-            bottom = next(node for node in matches[0]["nodes"][:2] if node != "tap1")
         segments.append({"w_m": size(matches[0], "w"), "l_m": size(matches[0], "l")})
-    if bottom != "bottom":
-        raise BlockError(f"the ladder's lowest segment ends on {bottom}, and the block deck reads xladder.bottom")
     return segments
 
 
+def ladder_bottom(taps, segments):
+    """Voltage at the foot of the lowest segment, from the drop of the equal segment above it.
+
+    The node lies inside the ladder, and a drawn ladder keeps no name for it, so it is not read.
+    """
+    if segments[0] != segments[1]:
+        raise BlockError("the two lowest ladder segments differ, so the drop below tap 1 cannot be taken from above")
+    return 2 * taps[0] - taps[1]
+
+
+def schematic(cell):
+    """The project's own schematic of a cell, which a drawn cell follows device for device."""
+    path = CELLS / f"{cell}.sp"
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise BlockError(f"the schematic of {cell} cannot be read at {path} ({error.strerror})") from error
+
+
 # offset terms
-def offset_terms(netlist):
+def offset_terms(text):
     """Terms to perturb, one side of each pair, with the kit sigma and the perturbation of each."""
     terms = []
     for cell in ("preamp", "latch"):
-        _, body = subcircuit(netlist, cell)
+        _, body = subcircuit(text, cell)
         instances = check_places(cell, body)
         for name in PAIRS[cell]:
             found = instances[name]
@@ -216,6 +232,12 @@ def perturbed(header, body, new_name, term):
         lines.append(" ".join(words))
     lines.append(f".ends {new_name}")
     return "\n".join(lines)
+
+
+def renamed(header, body, new_name):
+    """An unchanged copy of a cell under another name."""
+    words = header.split()
+    return "\n".join([" ".join([words[0], new_name] + words[2:])] + body + [f".ends {new_name}"])
 
 
 # decks
@@ -319,7 +341,7 @@ def supply():
 
 
 # block runs
-def block_figures(folder, header, netlist_file, netlist):
+def block_figures(folder, header, netlist_file):
     """Ladder taps, preamp gain, poles and noise at the run's corner."""
     figures = run_deck(folder, "model_blocks", included(BLOCKS_DECK, header, netlist_file))
     deck = "model_blocks"
@@ -328,6 +350,7 @@ def block_figures(folder, header, netlist_file, netlist):
     poles = [figure(figures, f"pole_hz_tap{tap}", deck) for tap in (1, 15)]
     if min(gains) <= 0 or min(poles) <= 0:
         raise BlockError(f"{deck}: gain {gains} or pole {poles} missing or not positive")
+    segments = ladder_segments(schematic("ladder"))
 
     # refer the worse tap's output noise to the input through its own gain
     noise = max(figure(figures, f"output_noise_v_tap{tap}", deck) / gain for tap, gain in zip((1, 15), gains))
@@ -338,31 +361,37 @@ def block_figures(folder, header, netlist_file, netlist):
         "vrefn_v": float(os.environ.get("SIGNOFF_VREFN", "nan")),
         "vrefp_v": float(os.environ.get("SIGNOFF_VREFP", "nan")),
         "fclk_hz": float(os.environ.get("SIGNOFF_FCLK", "nan")),
-        "ladder_bottom_v": figure(figures, "ladder_bottom_v", deck),
+        "ladder_bottom_v": ladder_bottom(taps, segments),
         "ladder_top_v": figure(figures, "ladder_top_v", deck),
         "taps_v": taps.tolist(),
-        "segments": ladder_segments(netlist),
+        "segments": segments,
         "preamp_gain": min(gains),
         "pole_hz": pole_hz.tolist(),
         "noise_v": noise,
     }
 
 
-def offset_figures(folder, header, netlist_file, netlist, with_terms=True):
+def offset_figures(folder, header, netlist_file, with_terms=True):
     """Nominal offset at tap 1 and the threshold shift of each perturbed comparator copy.
 
     Every copy sits on tap 1, the common mode at which the offset row is judged, so the model gives
-    every comparator the offset sigma of that common mode.
+    every comparator the offset sigma of that common mode. The copies are made from the schematics and
+    measured against an unchanged copy in the same deck, so that a drawn cell's extraction never enters a shift.
     """
-    terms = offset_terms(netlist) if with_terms else []
+    cells = schematic("preamp") + schematic("latch")
+    terms = offset_terms(cells) if with_terms else []
     copies = []
     comparators = [("nominal", 1, "preamp", "latch")]
+    if terms:
+        for cell in ("preamp", "latch"):
+            copies.append(renamed(*subcircuit(cells, cell), f"{cell}_schematic"))
+        comparators = [("nominal", 1, "preamp_schematic", "latch_schematic")]
     for index, term in enumerate(terms, 1):
-        header_line, body = subcircuit(netlist, term["cell"])
+        header_line, body = subcircuit(cells, term["cell"])
         name = f"{term['cell']}_term{index}"
         copies.append(perturbed(header_line, body, name, term))
-        preamp = name if term["cell"] == "preamp" else "preamp"
-        latch = name if term["cell"] == "latch" else "latch"
+        preamp = name if term["cell"] == "preamp" else "preamp_schematic"
+        latch = name if term["cell"] == "latch" else "latch_schematic"
         comparators.append((f"term{index}", 1, preamp, latch))
     extra = "\n".join(copies) + "\n" + threshold_search(comparators)
     deck = "model_thresholds"
@@ -379,9 +408,8 @@ def offset_figures(folder, header, netlist_file, netlist, with_terms=True):
 
 def model_bench():
     folder, header, netlist_file = environment()
-    netlist = netlist_file.read_text()
-    parameters = block_figures(folder, header, netlist_file, netlist)
-    parameters["nominal_offset_v"], parameters["offset_terms"] = offset_figures(folder, header, netlist_file, netlist)
+    parameters = block_figures(folder, header, netlist_file)
+    parameters["nominal_offset_v"], parameters["offset_terms"] = offset_figures(folder, header, netlist_file)
     model.write_parameters(folder / PARAMETER_FILE, parameters)
 
     # read the figures back from the file, as the model checks them
@@ -457,13 +485,12 @@ def converter_samples(folder, vdd, edges, levels):
 
 def agreement_bench():
     folder, header, netlist_file = environment()
-    netlist = netlist_file.read_text()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # take the model's parameters from nominal block runs
-    parameters = block_figures(folder, header, netlist_file, netlist)
+    parameters = block_figures(folder, header, netlist_file)
     parameters["nominal_offset_v"], parameters["offset_terms"] = offset_figures(
-        folder, header, netlist_file, netlist, with_terms=False)
+        folder, header, netlist_file, with_terms=False)
     model.write_parameters(folder / PARAMETER_FILE, parameters)
     parameters = model.read_parameters(folder / PARAMETER_FILE)
 

@@ -1,5 +1,6 @@
 """Block measurements and the agreement bench on stubbed simulator output"""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,7 @@ TAPS = 0.05 + LSB * np.arange(1, 16)
 
 def block_run(**changes):
     """Figures of the model blocks deck: ideal taps, and the given gains, poles and noise."""
-    figures = {"ladder_bottom_v": 0.05, "ladder_top_v": 0.35,
+    figures = {"ladder_top_v": 0.35,
                "gain_tap1": 4.0, "gain_tap15": 4.0, "pole_hz_tap1": 700e6, "pole_hz_tap15": 700e6,
                "output_noise_v_tap1": 1e-3, "output_noise_v_tap15": 1e-3}
     figures.update({f"tap{index}_v": tap for index, tap in enumerate(TAPS, 1)})
@@ -36,6 +37,20 @@ def signoff_run(tmp_path, monkeypatch):
     return tmp_path, tmp_path / "header.spice", netlist
 
 
+@pytest.fixture
+def schematics(monkeypatch):
+    """Fixed copies of the ladder, preamp and latch schematics in place of the design's."""
+    monkeypatch.setattr(blocks, "schematic", lambda cell: (CASES / f"model_{cell}.sp").read_text())
+
+
+@pytest.fixture
+def extracted(signoff_run):
+    """The run's netlist with a drawn ladder and preamp, named as an extraction names them."""
+    folder, header, netlist = signoff_run
+    netlist.write_text((CASES / "model_extracted.sp").read_text())
+    return signoff_run
+
+
 def stub_decks(monkeypatch, figures_of):
     """Replace ngspice: each deck gets the figures that figures_of returns for its name and text."""
     def run_deck(folder, name, text):
@@ -47,7 +62,7 @@ def stub_decks(monkeypatch, figures_of):
 def figures_from_blocks(signoff_run, monkeypatch, figures):
     folder, header, netlist = signoff_run
     stub_decks(monkeypatch, lambda *_: dict(figures))
-    return blocks.block_figures(folder, header, netlist, netlist.read_text())
+    return blocks.block_figures(folder, header, netlist)
 
 
 # noise, gain and poles of the model blocks deck
@@ -81,7 +96,43 @@ def test_taps_and_references_pass_through(signoff_run, monkeypatch):
     assert len(found["segments"]) == 16
 
 
-@pytest.mark.parametrize("name", ["output_noise_v_tap15", "gain_tap1", "tap9_v", "ladder_bottom_v"])
+def test_ladder_foot_lies_one_drop_below_tap_1(signoff_run, monkeypatch):
+    figures = block_run(tap1_v=0.0700, tap2_v=0.0883)
+    assert figures_from_blocks(signoff_run, monkeypatch, figures)["ladder_bottom_v"] == pytest.approx(0.0517)
+
+
+def test_ladder_foot_needs_equal_lowest_segments():
+    segments = [{"w_m": 4e-6, "l_m": 1.3e-6}] * 16
+    assert blocks.ladder_bottom(TAPS, segments) == pytest.approx(0.05)
+    for longer in (0, 1):
+        uneven = list(segments)
+        uneven[longer] = {"w_m": 4e-6, "l_m": 2.6e-6}
+        with pytest.raises(blocks.BlockError):
+            blocks.ladder_bottom(TAPS, uneven)
+
+
+def test_block_figures_stand_on_the_schematics_and_ports(extracted, schematics, monkeypatch):
+    found = figures_from_blocks(extracted, monkeypatch, block_run())
+    assert [segment["l_m"] for segment in found["segments"]] == pytest.approx([1.3e-6] * 16)
+    deck = (extracted[0] / "model_blocks.sp").read_text()
+    assert "xladder." not in deck and "xpre1." not in deck
+
+
+def test_long_segment_of_the_schematic_reaches_the_model(signoff_run, monkeypatch):
+    text = (CASES / "model_ladder.sp").read_text().replace("xr9 tap8 tap9 vss rppd w=4u l=1.3u",
+                                                           "xr9 tap8 tap9 vss rppd w=4u l=2.6u")
+    monkeypatch.setattr(blocks, "schematic", lambda cell: text)
+    segments = figures_from_blocks(signoff_run, monkeypatch, block_run())["segments"]
+    assert [segment["l_m"] for segment in segments[7:10]] == pytest.approx([1.3e-6, 2.6e-6, 1.3e-6])
+
+
+def test_missing_schematic_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "CELLS", tmp_path)
+    with pytest.raises(blocks.BlockError, match="schematic of ladder"):
+        blocks.schematic("ladder")
+
+
+@pytest.mark.parametrize("name", ["output_noise_v_tap15", "gain_tap1", "tap9_v", "ladder_top_v"])
 def test_missing_block_figure_fails(signoff_run, monkeypatch, name):
     figures = block_run()
     del figures[name]
@@ -120,7 +171,7 @@ def test_missing_threshold_fails(missing):
 
 
 # threshold shifts of the perturbed copies
-def test_shift_is_the_perturbed_threshold_less_the_nominal(signoff_run, monkeypatch):
+def test_shift_is_the_perturbed_threshold_less_the_nominal(signoff_run, schematics, monkeypatch):
     folder, header, netlist = signoff_run
     terms = [{"cell": "preamp", "device": "preamp.xmin1", "name": "xmin1", "type": "pmos", "w_m": 26e-6,
               "l_m": 0.3e-6, "kind": kind, "perturbation": amount}
@@ -130,11 +181,47 @@ def test_shift_is_the_perturbed_threshold_less_the_nominal(signoff_run, monkeypa
                "threshold_term1": 0.0772, "tap_term1": 0.0750,
                "threshold_term2": 0.0755, "tap_term2": 0.0750}
     stub_decks(monkeypatch, lambda *_: dict(results))
-    offset, shifted = blocks.offset_figures(folder, header, netlist, netlist.read_text())
+    offset, shifted = blocks.offset_figures(folder, header, netlist)
     assert offset == pytest.approx(1.0e-3, abs=1e-9)
     assert [term["shift_v"] for term in shifted] == pytest.approx([1.2e-3, -0.5e-3], abs=1e-9)
     assert [term["perturbation"] for term in shifted] == [2e-3, 0.02]
     assert "vshift_xmin1 xmin1_gate inp dc 2.000000000e-03" in (folder / "model_thresholds.sp").read_text()
+
+
+def searched(folder, name, text):
+    """Every comparator of a search deck 1 mV above its tap, and the copies with xmin1 moved 0.5 mV more."""
+    figures = {}
+    for label in re.findall(r"^vinput_(\w+) ", text, re.MULTILINE):
+        cell = re.search(rf"^xpre_{label} .* (\S+)$", text, re.MULTILINE).group(1)
+        copy = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+        moved = copy is not None and "vshift_xmin1" in copy.group(0)
+        figures[f"tap_{label}"] = 0.06875
+        figures[f"threshold_{label}"] = 0.06875 + 1e-3 + 0.5e-3 * moved
+    return figures
+
+
+def test_shifts_come_from_schematic_copies_when_the_cells_are_drawn(extracted, schematics, monkeypatch):
+    folder, header, netlist = extracted
+    stub_decks(monkeypatch, searched)
+    offset, shifted = blocks.offset_figures(folder, header, netlist)
+    assert offset == pytest.approx(1e-3, abs=1e-12)
+    moved = {term["device"]: term["shift_v"] for term in shifted if term["kind"] == "threshold"}
+    assert moved["preamp.xmin1"] == pytest.approx(0.5e-3, abs=1e-12)
+    assert moved["latch.xmcn1"] == pytest.approx(0.0, abs=1e-12)
+    deck = (folder / "model_thresholds.sp").read_text()
+    assert re.search(r"^xpre_nominal .* preamp_schematic$", deck, re.MULTILINE)
+    assert re.search(r"^xlatch_nominal .* latch_schematic$", deck, re.MULTILINE)
+    assert ".subckt preamp_schematic inp inn vbp en outp outn vdd vss\nxmtail tail vbp vdd vdd" in deck
+
+
+def test_unequal_pair_in_the_schematic_stops_the_shifts(extracted, monkeypatch):
+    text = (CASES / "model_preamp.sp").read_text().replace("xrl2 outp bottom vss rppd w=1u l=41u",
+                                                           "xrl2 outp bottom vss rppd w=1u l=40u")
+    cells = {"preamp": text, "latch": (CASES / "model_latch.sp").read_text()}
+    monkeypatch.setattr(blocks, "schematic", lambda cell: cells[cell])
+    stub_decks(monkeypatch, searched)
+    with pytest.raises(blocks.BlockError, match="xrl1 and xrl2 differ"):
+        blocks.offset_figures(*extracted)
 
 
 # agreement figure
