@@ -372,20 +372,27 @@ def block_figures(folder, header, netlist_file):
 
 
 def offset_figures(folder, header, netlist_file, with_terms=True):
-    """Nominal offset at tap 1 and the threshold shift of each perturbed comparator copy.
+    """Nominal offset of a lone comparator at tap 1, and the threshold shift of each perturbed comparator copy.
 
+    The nominal offset comes from one comparator of the run's netlist on the ladder and bias, as in the
+    offset bench, because the shared deck's many comparators load tap 1 and lift every threshold in it
+    alike, by a millivolt or two. That common lift cancels in the shifts, which are taken inside the shared deck.
     Every copy sits on tap 1, the common mode at which the offset row is judged, so the model gives
     every comparator the offset sigma of that common mode. The copies are made from the schematics and
     measured against an unchanged copy in the same deck, so that a drawn cell's extraction never enters a shift.
     """
+    deck = "model_thresholds"
+    search = threshold_search([("nominal", 1, "preamp", "latch")])
+    threshold, tap = thresholds(run_deck(folder, deck, included(THRESHOLDS_DECK, header, netlist_file, search)),
+                                ["nominal"], deck)["nominal"]
+    if not with_terms:
+        return threshold - tap, []
+
+    # perturbed schematic copies beside an unchanged one
     cells = schematic("preamp") + schematic("latch")
-    terms = offset_terms(cells) if with_terms else []
-    copies = []
-    comparators = [("nominal", 1, "preamp", "latch")]
-    if terms:
-        for cell in ("preamp", "latch"):
-            copies.append(renamed(*subcircuit(cells, cell), f"{cell}_schematic"))
-        comparators = [("nominal", 1, "preamp_schematic", "latch_schematic")]
+    terms = offset_terms(cells)
+    copies = [renamed(*subcircuit(cells, cell), f"{cell}_schematic") for cell in ("preamp", "latch")]
+    comparators = [("reference", 1, "preamp_schematic", "latch_schematic")]
     for index, term in enumerate(terms, 1):
         header_line, body = subcircuit(cells, term["cell"])
         name = f"{term['cell']}_term{index}"
@@ -393,17 +400,20 @@ def offset_figures(folder, header, netlist_file, with_terms=True):
         preamp = name if term["cell"] == "preamp" else "preamp_schematic"
         latch = name if term["cell"] == "latch" else "latch_schematic"
         comparators.append((f"term{index}", 1, preamp, latch))
+
+    # search them together and take each shift from the unchanged copy
     extra = "\n".join(copies) + "\n" + threshold_search(comparators)
-    deck = "model_thresholds"
+    deck = "model_shifts"
     found = thresholds(run_deck(folder, deck, included(THRESHOLDS_DECK, header, netlist_file, extra)),
                        [label for label, *_ in comparators], deck)
-    nominal, tap = found["nominal"]
+    reference, reference_tap = found["reference"]
+    model.show("shared_deck_offset_mv", 1e3 * (reference - reference_tap))
     shifted = []
     for index, term in enumerate(terms, 1):
         record = {key: term[key] for key in ("device", "kind", "type", "w_m", "l_m", "perturbation")}
-        record["shift_v"] = found[f"term{index}"][0] - nominal
+        record["shift_v"] = found[f"term{index}"][0] - reference
         shifted.append(record)
-    return nominal - tap, shifted
+    return threshold - tap, shifted
 
 
 def model_bench():

@@ -343,6 +343,7 @@ def report(parameters, draws, random_seed):
     print("noise: an estimate from .noise of the preamp into its latch; ngspice has no periodic noise analysis "
           "and its devices are silent in transient, so the latch's own noise is not included")
     print("ENOB: median over the draws of a 64-sample coherent record, 29 cycles, full scale")
+    show("nominal_offset_mv", 1e3 * parameters["nominal_offset_v"])
     show("offset_sigma_mv", 1e3 * result["sigma_v"])
     show("noise_mv", 1e3 * parameters["noise_v"])
     show("yield_pct", result["yield_pct"])

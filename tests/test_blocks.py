@@ -171,21 +171,42 @@ def test_missing_threshold_fails(missing):
 
 
 # threshold shifts of the perturbed copies
-def test_shift_is_the_perturbed_threshold_less_the_nominal(signoff_run, schematics, monkeypatch):
+def test_shift_is_the_perturbed_threshold_less_the_unchanged_copy(signoff_run, schematics, monkeypatch):
     folder, header, netlist = signoff_run
     terms = [{"cell": "preamp", "device": "preamp.xmin1", "name": "xmin1", "type": "pmos", "w_m": 26e-6,
               "l_m": 0.3e-6, "kind": kind, "perturbation": amount}
              for kind, amount in (("threshold", 2e-3), ("width", 0.02))]
     monkeypatch.setattr(blocks, "offset_terms", lambda text: terms)
-    results = {"threshold_nominal": 0.0760, "tap_nominal": 0.0750,
-               "threshold_term1": 0.0772, "tap_term1": 0.0750,
-               "threshold_term2": 0.0755, "tap_term2": 0.0750}
-    stub_decks(monkeypatch, lambda *_: dict(results))
+    runs = {"model_thresholds": {"threshold_nominal": 0.0752, "tap_nominal": 0.0750},
+            "model_shifts": {"threshold_reference": 0.0760, "tap_reference": 0.0750,
+                             "threshold_term1": 0.0772, "tap_term1": 0.0750,
+                             "threshold_term2": 0.0755, "tap_term2": 0.0750}}
+    stub_decks(monkeypatch, lambda folder, name, text: dict(runs[name]))
     offset, shifted = blocks.offset_figures(folder, header, netlist)
-    assert offset == pytest.approx(1.0e-3, abs=1e-9)
+    assert offset == pytest.approx(0.2e-3, abs=1e-9)
     assert [term["shift_v"] for term in shifted] == pytest.approx([1.2e-3, -0.5e-3], abs=1e-9)
     assert [term["perturbation"] for term in shifted] == [2e-3, 0.02]
-    assert "vshift_xmin1 xmin1_gate inp dc 2.000000000e-03" in (folder / "model_thresholds.sp").read_text()
+    assert "vshift_xmin1 xmin1_gate inp dc 2.000000000e-03" in (folder / "model_shifts.sp").read_text()
+
+
+def test_nominal_offset_is_searched_on_a_lone_comparator_of_the_netlist(signoff_run, schematics, monkeypatch,
+                                                                        capsys):
+    folder, header, netlist = signoff_run
+    stub_decks(monkeypatch, searched)
+    blocks.offset_figures(folder, header, netlist)
+    lone = (folder / "model_thresholds.sp").read_text()
+    assert re.findall(r"^xpre_(\w+) .* (\S+)$", lone, re.MULTILINE) == [("nominal", "preamp")]
+    assert re.findall(r"^xlatch_(\w+) .* (\S+)$", lone, re.MULTILINE) == [("nominal", "latch")]
+    assert len(re.findall(r"^xpre_", (folder / "model_shifts.sp").read_text(), re.MULTILINE)) > 40
+    assert "shared_deck_offset_mv = 1" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("with_terms", [True, False])
+def test_missing_lone_threshold_fails(signoff_run, schematics, monkeypatch, with_terms):
+    folder, header, netlist = signoff_run
+    stub_decks(monkeypatch, lambda folder, name, text: searched(folder, name, text) if name == "model_shifts" else {})
+    with pytest.raises(blocks.BlockError, match="model_thresholds printed no threshold_nominal"):
+        blocks.offset_figures(folder, header, netlist, with_terms=with_terms)
 
 
 def searched(folder, name, text):
@@ -208,9 +229,9 @@ def test_shifts_come_from_schematic_copies_when_the_cells_are_drawn(extracted, s
     moved = {term["device"]: term["shift_v"] for term in shifted if term["kind"] == "threshold"}
     assert moved["preamp.xmin1"] == pytest.approx(0.5e-3, abs=1e-12)
     assert moved["latch.xmcn1"] == pytest.approx(0.0, abs=1e-12)
-    deck = (folder / "model_thresholds.sp").read_text()
-    assert re.search(r"^xpre_nominal .* preamp_schematic$", deck, re.MULTILINE)
-    assert re.search(r"^xlatch_nominal .* latch_schematic$", deck, re.MULTILINE)
+    deck = (folder / "model_shifts.sp").read_text()
+    assert re.search(r"^xpre_reference .* preamp_schematic$", deck, re.MULTILINE)
+    assert re.search(r"^xlatch_reference .* latch_schematic$", deck, re.MULTILINE)
     assert ".subckt preamp_schematic inp inn vbp en outp outn vdd vss\nxmtail tail vbp vdd vdd" in deck
 
 
