@@ -26,9 +26,18 @@ MOS_MISMATCH = {
 # with smm_l / sqrt(W), all in um.
 RPPD_MISMATCH = {"smm_rsh": 1.5, "smm_w": 0.01, "smm_l": 0.01}
 
-# coherent sine record, as in the power bench
-RECORD_SAMPLES = 64
-RECORD_CYCLES = 29
+# long coherent sine record for the ENOB, 1855 cycles in 4096 samples, 90.58 MHz at 200 MS/s
+# The cycles are odd, so prime to the length. On 64 samples the figure moves by a tenth of a bit or more with
+# the sampling instant alone, so the draws use this record.
+RECORD_SAMPLES = 4096
+RECORD_CYCLES = 1855
+
+# short record of the power and sine benches, 29 cycles in 64 samples
+# Its input phases repeat when the first instant moves by 1/29 of a clock period, so 200 steps over one period
+# land on 200 distinct points of that pattern.
+SHORT_SAMPLES = 64
+SHORT_CYCLES = 29
+INSTANT_STEPS = 200
 
 # slow ramp for the static figures
 RAMP_SAMPLES_PER_LSB = 64
@@ -223,32 +232,76 @@ def static_figures(thresholds, levels):
     return missing, measure.dnl(transitions)
 
 
-def sine_record(parameters):
-    """Input of the coherent record at each sample, full scale vrefn to vrefp."""
+def sine_at(parameters, instants, frequency):
+    """Input seen by each comparator's decision at the given instants, after its preamp pole, samples by comparators.
+
+    The sine spans vrefn to vrefp with zero phase at time zero, as the sine bench's source does. A single
+    pole in steady state scales and delays it, and the tap on the other input is DC.
+    """
     middle = 0.5 * (parameters["vrefp_v"] + parameters["vrefn_v"])
     amplitude = 0.5 * (parameters["vrefp_v"] - parameters["vrefn_v"])
-    frequency = RECORD_CYCLES / RECORD_SAMPLES * parameters["fclk_hz"]
-    phase = 2 * np.pi * frequency * np.arange(RECORD_SAMPLES) / parameters["fclk_hz"]
-    return middle, amplitude, frequency, phase
-
-
-def filtered_sine(parameters):
-    """Input seen by each comparator's decision, after its preamp pole, samples by comparators.
-
-    A single pole in steady state scales and delays the sine; the tap on the other input is DC.
-    """
-    middle, amplitude, frequency, phase = sine_record(parameters)
     ratio = frequency / parameters["pole_hz"]
     gain = 1 / np.sqrt(1 + ratio ** 2)
     delay = np.arctan(ratio)
+    phase = 2 * np.pi * frequency * np.asarray(instants, float)
     return middle + amplitude * gain[None, :] * np.sin(phase[:, None] - delay[None, :])
 
 
-def dynamic_enob(thresholds, filtered, noise_v, generator):
-    """ENOB of the coherent record with each decision's own noise."""
+def record(parameters, samples=RECORD_SAMPLES, cycles=RECORD_CYCLES, start=0.0):
+    """Comparator inputs of a coherent record, one sample a clock period from start."""
+    period = 1 / parameters["fclk_hz"]
+    return sine_at(parameters, start + period * np.arange(samples), cycles / samples * parameters["fclk_hz"])
+
+
+def dynamic_enob(thresholds, filtered, noise_v, generator, cycles=RECORD_CYCLES):
+    """ENOB of a coherent record with each decision's own noise."""
     noise = noise_v * generator.standard_normal(filtered.shape)
     codes = encode(filtered + noise > thresholds[None, :])
-    return measure.coherent_enob(codes, RECORD_CYCLES)
+    return measure.coherent_enob(codes, cycles)
+
+
+def nominal_enob(parameters, samples=RECORD_SAMPLES, cycles=RECORD_CYCLES, start=0.0):
+    """ENOB of the model without mismatch or noise on a coherent record."""
+    codes = encode(record(parameters, samples, cycles, start) > nominal_levels(parameters)[None, :])
+    return measure.coherent_enob(codes, cycles)
+
+
+def short_record_spread(parameters, steps=INSTANT_STEPS):
+    """Least and greatest nominal ENOB of the short record, its first instant swept over one clock period."""
+    period = 1 / parameters["fclk_hz"]
+    starts = period * np.arange(steps) / steps
+    enobs = [nominal_enob(parameters, SHORT_SAMPLES, SHORT_CYCLES, start) for start in starts]
+    return min(enobs), max(enobs)
+
+
+def enob_at(parameters, instants, cycles=SHORT_CYCLES):
+    """ENOB of the nominal model, without noise, on the sine bench's input sampled at the given instants.
+
+    The instants are a transistor run's own sampling edges, so that both sides read the same input levels.
+    The input holds the given cycles over the record at the parameters' clock, as in the sine bench.
+    """
+    instants = np.asarray(instants, float)
+    if instants.ndim != 1 or len(instants) < 16 or not np.all(np.isfinite(instants)):
+        raise ModelError("the record needs at least 16 finite sampling instants")
+    steps = np.diff(instants) * parameters["fclk_hz"]
+    if np.any(np.abs(steps - 1) > 0.01):
+        raise ModelError("the sampling instants are not one clock period apart")
+    frequency = cycles / len(instants) * parameters["fclk_hz"]
+    codes = encode(sine_at(parameters, instants, frequency) > nominal_levels(parameters)[None, :])
+    return measure.coherent_enob(codes, cycles)
+
+
+def read_instants(path):
+    """Sampling instants and codes of a sine bench's record (time, input level and code on each line)."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except OSError as error:
+        raise ModelError(f"{path}: cannot be read ({error.strerror})") from error
+    except ValueError as error:
+        raise ModelError(f"{path}: not a record of sampling instants ({error})") from error
+    if table.shape[1] != 3 or len(table) < 16:
+        raise ModelError(f"{path}: expected at least 16 lines of time, input level and code")
+    return table[:, 0], table[:, 2].astype(int)
 
 
 def seed():
@@ -271,7 +324,7 @@ def monte_carlo(parameters, draws, random_seed, sigma_v=None):
     resistances = nominal_resistances(parameters)
     segment_sigmas = np.array([segment_sigma(s["w_m"], s["l_m"]) for s in parameters["segments"]])
     levels = ramp_levels(parameters)
-    filtered = filtered_sine(parameters)
+    filtered = record(parameters)
 
     good, enobs, worst = 0, [], []
     for _ in range(draws):
@@ -342,23 +395,42 @@ def report(parameters, draws, random_seed):
     print(f"seed {random_seed}, {draws} draws")
     print("noise: an estimate from .noise of the preamp into its latch; ngspice has no periodic noise analysis "
           "and its devices are silent in transient, so the latch's own noise is not included")
-    print("ENOB: median over the draws of a 64-sample coherent record, 29 cycles, full scale")
+    print(f"ENOB: median over the draws of a {RECORD_SAMPLES}-sample coherent record, {RECORD_CYCLES} cycles "
+          f"({1e-6 * RECORD_CYCLES / RECORD_SAMPLES * parameters['fclk_hz']:.2f} MHz), full scale; the short record "
+          f"of {SHORT_SAMPLES} samples on the nominal model, its first instant swept over a clock period in "
+          f"{INSTANT_STEPS} steps")
+    shortest, longest = short_record_spread(parameters)
     show("nominal_offset_mv", 1e3 * parameters["nominal_offset_v"])
     show("offset_sigma_mv", 1e3 * result["sigma_v"])
     show("noise_mv", 1e3 * parameters["noise_v"])
     show("yield_pct", result["yield_pct"])
     show("draws", result["draws"])
     show("enob_bits", result["enob_median"])
+    show("enob_nominal_bits", nominal_enob(parameters))
+    show("enob64_min_bits", shortest)
+    show("enob64_max_bits", longest)
     show("dnl_max_lsb_median", result["dnl_median_lsb"])
     return result
 
 
+def compare(parameters, path):
+    """Print the model's ENOB at a transistor record's own instants beside that record's ENOB."""
+    instants, codes = read_instants(path)
+    print(f"{len(instants)} sampling instants from {path}, {SHORT_CYCLES} cycles")
+    show("transistor_enob_bits", measure.coherent_enob(codes, SHORT_CYCLES))
+    show("model_enob_at_instants_bits", enob_at(parameters, instants))
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m hulmux.model PARAMETER_FILE DRAWS", file=sys.stderr)
+    if len(argv) != 2 and not (len(argv) == 3 and argv[1] == "--at"):
+        print("usage: python3 -m hulmux.model PARAMETER_FILE DRAWS\n"
+              "       python3 -m hulmux.model PARAMETER_FILE --at SINE_CODES", file=sys.stderr)
         return 2
     try:
-        report(read_parameters(argv[0]), int(argv[1]), seed())
+        if len(argv) == 3:
+            compare(read_parameters(argv[0]), argv[2])
+        else:
+            report(read_parameters(argv[0]), int(argv[1]), seed())
     except (ModelError, measure.MeasureError, ValueError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1

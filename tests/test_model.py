@@ -148,18 +148,118 @@ def test_offset_of_3p5_mv_loses_yield(ideal):
     assert result["yield_pct"] < 97.5
 
 
-def test_ideal_converter_enob_is_near_four_bits(ideal):
+def ideal_codes(instants, cycles, samples, pole_hz=1e15):
+    """Codes of an ideal 4-bit quantiser, 0.05 to 0.35 V, on the full-scale sine at the given instants.
+
+    The pole's phase lag, 1e-7 rad for the ideal parameters, decides the samples that fall exactly on a tap.
+    """
+    frequency = cycles / samples * 200e6
+    lag = np.arctan(frequency / pole_hz)
+    levels = 0.2 + 0.15 * np.sin(2 * np.pi * frequency * np.asarray(instants) - lag)
+    return np.clip(np.floor((levels - 0.05) / LSB), 0, 15)
+
+
+def enob_of(codes, cycles):
+    """ENOB straight from the FFT of a coherent record, apart from the measure module."""
+    spectrum = np.abs(np.fft.rfft(codes - np.mean(codes))) ** 2
+    return (10 * np.log10(spectrum[cycles] / (np.sum(spectrum[1:]) - spectrum[cycles])) - 1.76) / 6.02
+
+
+def test_long_record_is_coherent_near_90_mhz():
+    assert model.RECORD_SAMPLES >= 4096
+    assert model.RECORD_CYCLES % 2 == 1 and np.gcd(model.RECORD_CYCLES, model.RECORD_SAMPLES) == 1
+    assert 89e6 < model.RECORD_CYCLES / model.RECORD_SAMPLES * 200e6 < 91e6
+
+
+def test_ideal_quantiser_reads_four_bits_on_the_long_record(ideal):
+    # 6.02 N + 1.76 dB gives 4.00 bits; the sine dwelling at its peaks inside codes 0 and 15 costs 0.04
+    enob = model.nominal_enob(ideal)
+    assert enob == pytest.approx(4.0, abs=0.05)
+    assert enob == pytest.approx(3.958, abs=0.002)
+
+
+def test_missing_code_reads_clearly_lower_on_the_long_record(ideal):
+    lost = dict(ideal, taps_v=ideal["taps_v"].copy())
+    lost["taps_v"][6] = lost["taps_v"][7] - 1e-6
+    assert model.nominal_enob(lost) < model.nominal_enob(ideal) - 0.2
+
+
+def test_noise_of_one_lsb_reads_lower(ideal):
     generator = np.random.default_rng(1)
-    enob = model.dynamic_enob(ideal["taps_v"], model.filtered_sine(ideal), 0.0, generator)
-    assert 3.8 < enob < 4.3
-    noisy = model.dynamic_enob(ideal["taps_v"], model.filtered_sine(ideal), LSB, generator)
-    assert noisy < enob - 0.3
+    quiet = model.dynamic_enob(ideal["taps_v"], model.record(ideal), 0.0, generator)
+    noisy = model.dynamic_enob(ideal["taps_v"], model.record(ideal), LSB, generator)
+    assert quiet == pytest.approx(model.nominal_enob(ideal))
+    assert noisy < quiet - 0.3
 
 
 def test_slow_pole_shrinks_the_sine(ideal):
     slow = dict(ideal, pole_hz=np.full(15, 90.625e6))
-    swing = np.ptp(model.filtered_sine(slow), axis=0)
-    assert swing == pytest.approx(np.ptp(model.filtered_sine(ideal), axis=0) / np.sqrt(2), rel=0.02)
+    swing = np.ptp(model.record(slow), axis=0)
+    assert swing == pytest.approx(np.ptp(model.record(ideal), axis=0) / np.sqrt(2), rel=0.02)
+
+
+def test_short_record_spread_over_one_clock_period(ideal):
+    starts = 5e-9 * np.arange(model.INSTANT_STEPS) / model.INSTANT_STEPS
+    expected = [enob_of(ideal_codes(start + 5e-9 * np.arange(64), 29, 64), 29) for start in starts]
+    low, high = model.short_record_spread(ideal)
+    assert (low, high) == (pytest.approx(min(expected), abs=1e-9), pytest.approx(max(expected), abs=1e-9))
+    assert high - low > 0.1
+
+
+def test_short_record_spread_moves_with_the_nominal_offset(ideal):
+    moved = dict(ideal, nominal_offset_v=0.5 * LSB)
+    assert model.short_record_spread(moved)[1] < model.short_record_spread(ideal)[0]
+
+
+@pytest.mark.parametrize("start", [20.05e-9, 21.3e-9, 23.9e-9])
+def test_enob_at_a_transistor_runs_instants(ideal, start):
+    instants = start + 5e-9 * np.arange(64)
+    assert model.enob_at(ideal, instants) == pytest.approx(enob_of(ideal_codes(instants, 29, 64), 29), abs=1e-9)
+    assert model.enob_at(ideal, instants + 5e-9) == pytest.approx(model.enob_at(ideal, instants), abs=1e-9)
+    low, high = model.short_record_spread(ideal)
+    assert low - 1e-9 <= model.enob_at(ideal, instants) <= high + 1e-9
+
+
+def test_pole_delays_the_samples(ideal):
+    instants = 20.05e-9 + 5e-9 * np.arange(64)
+    slow = dict(ideal, pole_hz=np.full(15, 300e6))
+    assert model.enob_at(slow, instants) != pytest.approx(model.enob_at(ideal, instants), abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["few", "not_a_number", "uneven", "falling"])
+def test_garbled_instants_fail(ideal, damage):
+    instants = 20.05e-9 + 5e-9 * np.arange(64)
+    if damage == "few":
+        instants = instants[:12]
+    elif damage == "not_a_number":
+        instants[30] = np.nan
+    elif damage == "uneven":
+        instants[30] += 1e-9
+    else:
+        instants = instants[::-1]
+    with pytest.raises(model.ModelError):
+        model.enob_at(ideal, instants)
+
+
+def test_comparison_reads_the_sine_bench_record(ideal, capsys):
+    model.compare(ideal, CASES / "sine_codes.txt")
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    instants, codes = model.read_instants(CASES / "sine_codes.txt")
+    assert len(instants) == 64 and instants[0] == pytest.approx(20.05e-9)
+    assert float(figures["transistor_enob_bits"]) == pytest.approx(enob_of(codes, 29), abs=1e-5)
+    assert float(figures["model_enob_at_instants_bits"]) == pytest.approx(enob_of(codes, 29), abs=1e-5)
+
+
+@pytest.mark.parametrize("damage", ["absent", "two_columns", "garbled"])
+def test_bad_sine_record_fails(tmp_path, damage):
+    path = tmp_path / "sine_codes.txt"
+    lines = (CASES / "sine_codes.txt").read_text().splitlines()
+    if damage == "two_columns":
+        path.write_text("\n".join(line.rsplit(" ", 1)[0] for line in lines) + "\n")
+    elif damage == "garbled":
+        path.write_text("\n".join(lines[:20] + ["2.0e-07 wide 3"] + lines[21:]) + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_instants(path)
 
 
 def test_seed_follows_the_sample(monkeypatch):
