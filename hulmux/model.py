@@ -40,7 +40,9 @@ SHORT_CYCLES = 29
 INSTANT_STEPS = 200
 
 # slow ramp for the static figures
-RAMP_SAMPLES_PER_LSB = 64
+# 256 samples an LSB read every DNL within 0.004 LSB, so a draw at 0.74 LSB and one at 0.76 fall on their own
+# sides of the yield's limit; at 64 an LSB both can read 0.75.
+RAMP_SAMPLES_PER_LSB = 256
 RAMP_MARGIN_LSB = 2
 
 DEFAULT_SEED = 1729
@@ -315,28 +317,37 @@ def seed():
         raise ModelError(f"SIGNOFF_SEED {text!r} is not an integer") from error
 
 
+def draw(parameters, generator, sigma_v):
+    """Thresholds of one draw of ladder segment resistances and comparator offsets."""
+    sigmas = np.array([segment_sigma(segment["w_m"], segment["l_m"]) for segment in parameters["segments"]])
+    drawn = nominal_resistances(parameters) * (1 + sigmas * generator.standard_normal(SEGMENTS))
+    taps = ladder_taps(parameters["ladder_bottom_v"], parameters["ladder_top_v"], drawn)
+    return taps + parameters["nominal_offset_v"] + sigma_v * generator.standard_normal(COMPARATORS)
+
+
+def judged(thresholds, levels):
+    """Worst |DNL| of a draw, and whether it counts towards the yield."""
+    missing, dnl = static_figures(thresholds, levels)
+    largest = float(np.max(np.abs(dnl)))
+    return largest, missing == 0 and largest <= YIELD_DNL_LSB
+
+
 def monte_carlo(parameters, draws, random_seed, sigma_v=None):
     """Draws of ladder and offset mismatch: yield, median ENOB and the median draw's worst DNL."""
     if draws < 1:
         raise ModelError("the model needs at least one draw")
     generator = np.random.default_rng(random_seed)
     sigma_v = offset_sigma(parameters["offset_terms"]) if sigma_v is None else sigma_v
-    resistances = nominal_resistances(parameters)
-    segment_sigmas = np.array([segment_sigma(s["w_m"], s["l_m"]) for s in parameters["segments"]])
     levels = ramp_levels(parameters)
     filtered = record(parameters)
 
     good, enobs, worst = 0, [], []
     for _ in range(draws):
-        # draw segment resistances and comparator offsets
-        drawn = resistances * (1 + segment_sigmas * generator.standard_normal(SEGMENTS))
-        taps = ladder_taps(parameters["ladder_bottom_v"], parameters["ladder_top_v"], drawn)
-        thresholds = taps + parameters["nominal_offset_v"] + sigma_v * generator.standard_normal(COMPARATORS)
+        thresholds = draw(parameters, generator, sigma_v)
 
         # measure the static and dynamic figures
-        missing, dnl = static_figures(thresholds, levels)
-        largest = float(np.max(np.abs(dnl)))
-        good += missing == 0 and largest <= YIELD_DNL_LSB
+        largest, passed = judged(thresholds, levels)
+        good += passed
         worst.append(largest)
         enobs.append(dynamic_enob(thresholds, filtered, parameters["noise_v"], generator))
 

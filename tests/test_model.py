@@ -132,6 +132,22 @@ def test_width_term_holds_current_factor_and_width():
     assert contributions["d.width.dw"] == pytest.approx(0.1 * 4e-9 / 2e-6)
 
 
+@pytest.mark.parametrize("kind", ["pmos", "nmos"])
+def test_length_term_alone_takes_the_kit_length_sigma(kind):
+    # 3 sigmas of 2 nm move the threshold 0.3 mV, so one sigma is 0.1 mV a side
+    term = {"device": "d", "kind": "length", "type": kind, "w_m": 2e-6, "l_m": 0.3e-6,
+            "perturbation": 6e-9, "shift_v": -0.3e-3}
+    assert model.offset_contributions([term]) == {"d.length": pytest.approx(0.1e-3, rel=1e-9)}
+    assert model.offset_sigma([term]) == pytest.approx(np.sqrt(2) * 0.1e-3, rel=1e-9)
+
+
+def test_length_terms_of_the_schematic_move_three_kit_sigmas():
+    text = cell_text("preamp") + cell_text("latch")
+    lengths = [term for term in blocks.offset_terms(text) if term["kind"] == "length"]
+    assert len(lengths) == 14
+    assert all(term["perturbation"] == pytest.approx(6e-9, rel=1e-9) for term in lengths)
+
+
 def test_no_terms_fail():
     with pytest.raises(model.ModelError):
         model.offset_sigma([])
@@ -146,6 +162,64 @@ def test_small_offset_keeps_the_yield(ideal):
 def test_offset_of_3p5_mv_loses_yield(ideal):
     result = model.monte_carlo(ideal, 400, 1, sigma_v=3.5e-3)
     assert result["yield_pct"] < 97.5
+
+
+def tiny_segments(parameters, side_m):
+    """The parameters with every ladder segment drawn side_m square."""
+    return dict(parameters, segments=[{"w_m": side_m, "l_m": side_m}] * 16)
+
+
+def test_segment_draws_take_the_segment_sigma_alone(ideal):
+    # 0.5 um squares have 5.0 % of resistance sigma: sheet 3.0 %, width and length 2.83 % each
+    parameters = tiny_segments(ideal, 0.5e-6)
+    sigma = np.sqrt(0.03 ** 2 + 2 * (0.01 / np.sqrt(0.5) / 0.5) ** 2)
+    assert model.segment_sigma(0.5e-6, 0.5e-6) == pytest.approx(sigma)
+    generator = np.random.default_rng(5)
+    drops = np.diff([model.draw(parameters, generator, 0.0) for _ in range(3000)], axis=1) / LSB
+    # the ends hold still, so each drop keeps 15/16 of its segment's variance
+    assert np.std(drops, axis=0) == pytest.approx(np.full(14, sigma * np.sqrt(15 / 16)), rel=0.08)
+    assert np.mean(drops) == pytest.approx(1.0, abs=0.003)
+
+
+def test_segment_sigma_sets_the_median_dnl(ideal):
+    # without offsets each DNL has 0.964 of the segment sigma, and the median of the worst of 14 is 1.97 of that
+    result = model.monte_carlo(tiny_segments(ideal, 0.5e-6), 400, 3, sigma_v=0.0)
+    assert result["dnl_median_lsb"] == pytest.approx(1.97 * 0.964 * 0.05, rel=0.12)
+    assert result["yield_pct"] == 100.0
+
+
+def test_offset_draws_take_the_offset_sigma(ideal):
+    parameters = tiny_segments(ideal, 1e-3)
+    generator = np.random.default_rng(9)
+    offsets = np.array([model.draw(parameters, generator, 2e-3) for _ in range(3000)]) - ideal["taps_v"]
+    assert np.std(offsets, axis=0) == pytest.approx(np.full(15, 2e-3), rel=0.08)
+
+
+def with_dnl(parameters, dnl_by_code):
+    """Thresholds of a converter with the given DNL on each code and the opposite on the code above."""
+    dnl = np.zeros(14)
+    for code, value in dnl_by_code.items():
+        dnl[code - 1] += value
+        dnl[code] -= value
+    return parameters["taps_v"][0] + LSB * np.concatenate(([0], np.cumsum(1 + dnl)))
+
+
+@pytest.mark.parametrize("worst, passes", [(0.74, True), (0.76, False), (-0.74, True), (-0.76, False)])
+@pytest.mark.parametrize("codes", [(3, 10), (10, 3)])
+def test_yield_limit_lies_between_0p74_and_0p76_lsb(ideal, worst, passes, codes):
+    thresholds = with_dnl(ideal, {codes[0]: worst, codes[1]: 0.5})
+    largest, passed = model.judged(thresholds, model.ramp_levels(ideal))
+    assert largest == pytest.approx(abs(worst), abs=0.004)
+    assert passed == passes
+
+
+@pytest.mark.parametrize("order", [(0.74, 0.76), (0.76, 0.74)])
+def test_yield_counts_the_draws_on_each_side_of_the_limit(ideal, monkeypatch, order):
+    draws = iter([with_dnl(ideal, {4: order[0]}), with_dnl(ideal, {9: order[1]})] * 2)
+    monkeypatch.setattr(model, "draw", lambda parameters, generator, sigma_v: next(draws))
+    result = model.monte_carlo(ideal, 4, 1)
+    assert result["yield_pct"] == 50.0
+    assert result["dnl_median_lsb"] == pytest.approx(0.75, abs=0.004)
 
 
 def ideal_codes(instants, cycles, samples, pole_hz=1e15):
