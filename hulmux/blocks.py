@@ -376,7 +376,8 @@ def offset_figures(folder, header, netlist_file, with_terms=True):
 
     The nominal offset comes from one comparator of the run's netlist on the ladder and bias, as in the
     offset bench, because the shared deck's many comparators load tap 1 and lift every threshold in it
-    alike, by a millivolt or two. That common lift cancels in the shifts, which are taken inside the shared deck.
+    alike, by 1.0 to 2.5 mV at tt and the slow corners. That common lift cancels in the shifts, which are taken
+    inside the shared deck.
     Every copy sits on tap 1, the common mode at which the offset row is judged, so the model gives
     every comparator the offset sigma of that common mode. The copies are made from the schematics and
     measured against an unchanged copy in the same deck, so that a drawn cell's extraction never enters a shift.
