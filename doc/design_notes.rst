@@ -555,8 +555,21 @@ both and a median ENOB of 3.81 and 3.79 bits. The model reads 11 to 16 % above t
 of the 300-sample sigma at ss_hot. The largest terms at ss_hot, each for one side of its pair, are the preamp
 pair's threshold (0.79 mV), the latch pair's threshold (0.57 mV) and length (0.32 mV), and the latch's NMOS and
 PMOS cross pairs (0.37 and 0.33 mV). The NOR SR stage moves the threshold by exactly zero, because it acts after
-the decision. The nominal comparator sits 2.2 to 2.5 mV above its tap at the slow corners, which moves every
-threshold alike and gives no DNL.
+the decision.
+
+The nominal comparator, searched alone on tap 1 with the real ladder and bias, sits -0.066 mV from its tap at
+tt, 0.020 mV at ss_hot and 0.043 mV at ss_cold (``signoff sim signoff/hulmux.toml model`` on commit 03013b3).
+In the shared sensitivity deck, whose 45 comparators load tap 1, the same comparator sits 1.03, 2.18 and
+2.53 mV above it. That lift is common to every copy in the deck and cancels in the threshold shifts, so the
+model takes the nominal offset from the lone search and the shifts from the shared deck. Earlier versions of
+these notes gave the deck's 2.2 to 2.5 mV as the comparator's own offset at the slow corners.
+
+The offset terms, the pair checks and the perturbed copies are read from ``cells/preamp.sp`` and
+``cells/latch.sp``, and the segment sizes from ``cells/ladder.sp``, so that the model keeps its sensitivities
+when those cells are drawn and their extracted devices are named ``X$N``. The taps, gain, pole and nominal
+offset still come from simulations of the netlist that signoff writes, read at ports only, and the ladder's
+foot is taken as ``2*tap1 - tap2``. Every model figure at tt was the same before and after that move (57 offset
+terms identical, commits 68477c1 and 369561b).
 
 - Every comparator takes the tap-1 sigma. The transistor Monte Carlo gives more at tap 15 (1.88 mV at ss_hot).
   With that sigma on every comparator the model still gives 100 % yield on the ss_hot parameters above, and the
@@ -706,8 +719,15 @@ a corner, against the 3.7-bit stretch target, which ss_cold misses by 0.001 bit.
 sequencer was added, gave 3.711, 3.735 and 3.788. One or two codes of the 64 moving by 1 LSB make that much
 difference on so short a record. An ideal 4-bit quantiser reads only 3.905 bits on the same 64 input levels, because so short a record
 does not spread the quantisation error evenly. A scratch run at ss_cold with 128 samples (57 cycles, 89.06 MHz)
-gave 3.785 bits against 3.948 ideal, so the 64-sample figure reads about 0.07 bits low there. The model uses
-the same 64-sample record. At ss_hot 58 of the 64 codes matched an ideal quantiser at the sampling instant,
+gave 3.785 bits against 3.948 ideal, so the 64-sample figure reads about 0.07 bits low there.
+
+The model's ENOB is the median over its draws on a coherent record of 4096 samples with 1855 input cycles
+(90.58 MHz at 200 MS/s), on which an ideal 4-bit quantiser reads 3.958 bits, because the full-scale sine dwells
+at its peaks inside codes 0 and 15. On 64 samples the figure depends on where the samples fall. Swept over one
+clock period, the nominal model reads 3.771 to 3.901 bits at tt and 3.773 to 3.901 at ss_hot and ss_cold,
+against 3.818, 3.816 and 3.827 on the long record (``signoff sim`` of ``model`` on commit 03013b3). To compare
+with a transistor run at its own sampling edges, run ``python3 -m hulmux.model PARAMETERS --at CODES``, which
+has been run only on a synthetic record so far. At ss_hot 58 of the 64 codes matched an ideal quantiser at the sampling instant,
 which falls 170 to 210 ps after the clock edge, and the six others were 1 LSB off.
 
 Sign-off cost
