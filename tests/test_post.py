@@ -324,3 +324,104 @@ def test_sinad_and_enob_agree():
     phase = 2 * np.pi * 29 * np.arange(64) / 64
     codes = np.clip(np.floor(8 + 8 * np.sin(phase + 0.3)), 0, 15)
     assert measure.coherent_enob(codes, 29) == pytest.approx((measure.coherent_sinad(codes, 29) - 1.76) / 6.02)
+
+
+# encoder delay
+DECISION_NS = 0.3
+
+
+def ramp_wave(events, start, ramp=20e-12):
+    """Breakpoints of a waveform that starts at start and moves to each (time, level) of events by a short ramp."""
+    times, levels, level = [0.0], [start], start
+    for when, new in events:
+        if new != level:
+            times += [when - ramp / 2, when + ramp / 2]
+            levels += [level, new]
+            level = new
+    return times, levels
+
+
+def write_encoder_run(folder, start, steps):
+    """An encoder_delay.dat as the bench writes it.
+
+    Decision k is taken on the rising clkl edge at 5 ns * (k + 1). The first decision keeps the start code,
+    and each later one moves the thermometer lines to the code of its step DECISION_NS after the edge. Each
+    bit that the step changes follows the lines after its own delay in ps, given by bit name.
+    """
+    decisions = 2 + len(steps)
+    edges = PERIOD * (1 + np.arange(decisions))
+    waves = {"clk": ramp_wave(sorted([(edge, VDD) for edge in edges] + [(edge + PERIOD / 2, 0.0) for edge in edges]), 0.0)}
+    lines = {k: [] for k in range(1, 16)}
+    bits = {name: [] for name in ("b3", "b2", "b1", "b0")}
+    code = start
+    for edge, (settled, delays) in zip(edges[1:], steps):
+        moved = edge + DECISION_NS * 1e-9
+        for k in lines:
+            lines[k].append((moved, VDD * (k <= settled)))
+        for position, name in enumerate(bits):
+            weight = 1 << (3 - position)
+            if (code ^ settled) & weight:
+                bits[name].append((moved + 1e-12 * delays[name], VDD * bool(settled & weight)))
+        code = settled
+    for k, events in lines.items():
+        waves[f"t{k}"] = ramp_wave(events, VDD * (k <= start))
+    for position, (name, events) in enumerate(bits.items()):
+        waves[name] = ramp_wave(events, VDD * bool(start & (1 << (3 - position))))
+
+    # one time column for all, at every breakpoint, as the waves are piecewise linear
+    order = [f"t{k}" for k in range(1, 16)] + list(bits) + ["clk"]
+    time = np.unique(np.concatenate([waves[name][0] for name in order] + [[edges[-1] + PERIOD]]))
+    columns = [np.interp(time, *waves[name]) for name in order]
+    data = np.column_stack([array for column in columns for array in (time, column)])
+    np.savetxt(folder / "encoder_delay.dat", data, fmt="%.12e")
+
+
+def bit_delays(*values):
+    return dict(zip(("b3", "b2", "b1", "b0"), values))
+
+
+def encoder_steps(up, down):
+    """Two full-scale steps, a control step slower and more skewed than both, and a faster one-bit step."""
+    return {
+        (0, 15): bit_delays(up - 60, up - 40, up - 20, up),
+        (15, 0): bit_delays(down, down - 10, down - 20, down - 40),
+        (0, 7): bit_delays(0, 500, 450, 400),
+        (7, 8): bit_delays(690, 480, 560, 520),
+        (8, 9): bit_delays(0, 0, 0, 300),
+    }
+
+
+@pytest.mark.parametrize("up, down", [(460, 520), (520, 460)])
+@pytest.mark.parametrize("backwards", [False, True])
+def test_encoder_delay_takes_the_full_scale_steps_and_skew_every_step(tmp_path, capsys, up, down, backwards):
+    steps = encoder_steps(up, down)
+    path = [0, 15, 0, 7, 8, 9]
+    if backwards:
+        path = path[::-1]
+    sequence = [(settled, steps.get((before, settled)) or steps[(settled, before)])
+                for before, settled in zip(path, path[1:])]
+    write_encoder_run(tmp_path, path[0], sequence)
+    post.encoder_delay(tmp_path, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["delay_ps"] == pytest.approx(max(up, down), abs=0.5)
+    assert found["skew_ps"] == pytest.approx(690 - 480, abs=0.5)
+    slowest = "step_1000_0111" if backwards else "step_0111_1000"
+    single = "step_1001_1000" if backwards else "step_1000_1001"
+    assert found[f"{slowest}_delay_ps"] == pytest.approx(690, abs=0.5)
+    assert found[f"{single}_skew_ps"] == pytest.approx(0, abs=0.5)
+    assert len([name for name in found if name.endswith("_delay_ps") and name.startswith("step_")]) == 5
+
+
+def test_encoder_delay_refuses_a_record_without_a_full_scale_step(tmp_path):
+    steps = encoder_steps(460, 520)
+    write_encoder_run(tmp_path, 0, [(7, steps[(0, 7)]), (8, steps[(7, 8)]), (9, steps[(8, 9)])])
+    with pytest.raises(measure.MeasureError):
+        post.encoder_delay(tmp_path, VDD)
+
+
+def test_encoder_delay_refuses_a_missing_or_cut_record(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.encoder_delay(tmp_path, VDD)
+    (tmp_path / "encoder_delay.dat").write_text((CASES / "cut_short.dat").read_text())
+    with pytest.raises(measure.MeasureError):
+        post.encoder_delay(tmp_path, VDD)
