@@ -49,32 +49,42 @@ cw3 enb vss 1f
 * supply decoupling
 xdecap vdd vss decap
 
+* supply feeds by block
+* Zero-volt sources, so that the power bench reads each block's current at its supply port, which an extracted
+* block keeps. The isolation gates and the decoupling draw straight from vdd.
+vfeed_bias vdd vdd_bias 0
+vfeed_replica vdd vdd_replica 0
+vfeed_preamps vdd vdd_preamps 0
+vfeed_clkgen vdd vdd_clkgen 0
+vfeed_rail vdd vdd_rail 0
+vfeed_sequencer vdd vdd_sequencer 0
+
 * references and bias
 xladder vrefp vrefn en tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
-xbias en tap13 sense vbp vdd vss bias
+xbias en tap13 sense vbp vdd_bias vss bias
 * replica preamp with both inputs on tap8; its outputs are shorted, so they sit at the common mode
-xreplica tap8 tap8 vbp en sense sense vdd vss preamp
+xreplica tap8 tap8 vbp en sense sense vdd_replica vss preamp
 
 * clock gate and switched rail
-xclkgen clk en clkl clkr vdd vss clkgen
-xrail en vdd vddsw vss hulmux_rail
+xclkgen clk en clkl clkr vdd_clkgen vss clkgen
+xrail en vdd_rail vddsw vss hulmux_rail
 
 * comparators: q is high when vin is above the tap
-xpre1 vin tap1 vbp en outp1 outn1 vdd vss preamp
-xpre2 vin tap2 vbp en outp2 outn2 vdd vss preamp
-xpre3 vin tap3 vbp en outp3 outn3 vdd vss preamp
-xpre4 vin tap4 vbp en outp4 outn4 vdd vss preamp
-xpre5 vin tap5 vbp en outp5 outn5 vdd vss preamp
-xpre6 vin tap6 vbp en outp6 outn6 vdd vss preamp
-xpre7 vin tap7 vbp en outp7 outn7 vdd vss preamp
-xpre8 vin tap8 vbp en outp8 outn8 vdd vss preamp
-xpre9 vin tap9 vbp en outp9 outn9 vdd vss preamp
-xpre10 vin tap10 vbp en outp10 outn10 vdd vss preamp
-xpre11 vin tap11 vbp en outp11 outn11 vdd vss preamp
-xpre12 vin tap12 vbp en outp12 outn12 vdd vss preamp
-xpre13 vin tap13 vbp en outp13 outn13 vdd vss preamp
-xpre14 vin tap14 vbp en outp14 outn14 vdd vss preamp
-xpre15 vin tap15 vbp en outp15 outn15 vdd vss preamp
+xpre1 vin tap1 vbp en outp1 outn1 vdd_preamps vss preamp
+xpre2 vin tap2 vbp en outp2 outn2 vdd_preamps vss preamp
+xpre3 vin tap3 vbp en outp3 outn3 vdd_preamps vss preamp
+xpre4 vin tap4 vbp en outp4 outn4 vdd_preamps vss preamp
+xpre5 vin tap5 vbp en outp5 outn5 vdd_preamps vss preamp
+xpre6 vin tap6 vbp en outp6 outn6 vdd_preamps vss preamp
+xpre7 vin tap7 vbp en outp7 outn7 vdd_preamps vss preamp
+xpre8 vin tap8 vbp en outp8 outn8 vdd_preamps vss preamp
+xpre9 vin tap9 vbp en outp9 outn9 vdd_preamps vss preamp
+xpre10 vin tap10 vbp en outp10 outn10 vdd_preamps vss preamp
+xpre11 vin tap11 vbp en outp11 outn11 vdd_preamps vss preamp
+xpre12 vin tap12 vbp en outp12 outn12 vdd_preamps vss preamp
+xpre13 vin tap13 vbp en outp13 outn13 vdd_preamps vss preamp
+xpre14 vin tap14 vbp en outp14 outn14 vdd_preamps vss preamp
+xpre15 vin tap15 vbp en outp15 outn15 vdd_preamps vss preamp
 xlat1 outp1 outn1 clkl t1 tb1 vddsw vss latch
 xlat2 outp2 outn2 clkl t2 tb2 vddsw vss latch
 xlat3 outp3 outn3 clkl t3 tb3 vddsw vss latch
@@ -102,7 +112,7 @@ cwb1 b1 vss 1.2f
 cwb0 b0 vss 1.2f
 
 * wake-up sequencer on the always-on rail, clocked by clkr
-xseq clkr en ready vdd vss sequencer
+xseq clkr en ready vdd_sequencer vss sequencer
 * clkr route from the clock buffers to the sequencer, about 25 um of Metal2
 cwclkr clkr vss 2f
 cwready ready vss 1f

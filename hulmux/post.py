@@ -246,8 +246,14 @@ def powerdown(folder, vdd):
     show("current_ua", 1e6 * measure.delivered_current(mean["i_vdd"], [mean["i_vrefp"], mean["i_vrefn"]]))
 
 
+# active power
+# block feeds in power.dat, each a zero-volt source at the top whose current flows into its block
+FEEDS = (("switched_rail", "i_rail"), ("preamps", "i_preamps"), ("bias", "i_bias"), ("clock_gate", "i_clkgen"),
+         ("sequencer", "i_sequencer"))
+
+
 def power(folder, vdd):
-    names = ["clk", "v_vdd", "i_vdd", "v_vrefp", "i_vrefp", "v_vrefn", "i_vrefn", "i_rail", "i_preamps", "i_bias"]
+    names = ["clk", "v_vdd", "i_vdd", "v_vrefp", "i_vrefp", "v_vrefn", "i_vrefn"] + [column for _, column in FEEDS]
     table = measure.read_table(folder / "power.dat", names)
     start, stop = whole_periods(table, vdd, 64)
     total = 0.0
@@ -257,13 +263,21 @@ def power(folder, vdd):
         total += watts
     show("active_mw", 1e3 * total)
 
-    # split the vdd pin by block; the rest is the clock gate, sequencer, isolation and enable inverters
+    # split the vdd pin by block feed
     supply_mw = -1e3 * measure.mean_over(table["time"], table["v_vdd"] * table["i_vdd"], start, stop)
     blocks = {}
-    for name, column in (("switched_rail", "i_rail"), ("preamps", "i_preamps"), ("bias", "i_bias")):
+    for name, column in FEEDS:
         blocks[name] = 1e3 * measure.mean_over(table["time"], table["v_vdd"] * table[column], start, stop)
+        if blocks[name] <= 0:
+            raise measure.MeasureError(f"the {name} feed delivers {blocks[name]:.3g} mW, so it is missing or reversed")
         show(f"{name}_mw", blocks[name])
-    show("clocks_and_logic_mw", supply_mw - sum(blocks.values()))
+
+    # the rest of vdd is the isolation gates, as the decoupling draws no mean current over whole periods
+    rest = supply_mw - sum(blocks.values())
+    if rest < -0.01 * supply_mw:
+        raise measure.MeasureError(f"the block feeds carry {-rest:.3g} mW more than the vdd pin")
+    show("isolation_mw", rest)
+    show("clocks_and_logic_mw", rest + blocks["clock_gate"] + blocks["sequencer"])
 
 
 def latch_hold(folder, vdd):

@@ -425,3 +425,64 @@ def test_encoder_delay_refuses_a_missing_or_cut_record(tmp_path):
     (tmp_path / "encoder_delay.dat").write_text((CASES / "cut_short.dat").read_text())
     with pytest.raises(measure.MeasureError):
         post.encoder_delay(tmp_path, VDD)
+
+
+# active power
+FEED_MA = {"i_rail": 0.33, "i_preamps": 0.8, "i_bias": 0.085, "i_clkgen": 0.06, "i_sequencer": 0.02}
+
+
+def write_power_run(folder, feeds=FEED_MA, supply_ma=1.3, periods=69):
+    """A power.dat as the power bench writes it, at 1.19 V on the pin, with a 180 uA ladder.
+
+    The sources' currents are as ngspice gives them, into the positive terminal, so the supply and vrefp
+    read negative and vrefn and the feeds positive. The rail current swings at the clock rate, and every
+    current is ten times higher in the first 20 ns, which lie outside the last 64 periods.
+    """
+    time = np.arange(0, 5e-9 + periods * PERIOD, 25e-12)
+    clock = VDD * (((time - 5e-9) % PERIOD) < PERIOD / 2) * (time >= 5e-9)
+    early = np.where(time < 20e-9, 10.0, 1.0)
+    columns = {"clk": clock, "v_vdd": np.full_like(time, 1.19), "i_vdd": -1e-3 * supply_ma * early,
+               "v_vrefp": np.full_like(time, VREFP), "i_vrefp": -180e-6 * early,
+               "v_vrefn": np.full_like(time, VREFN), "i_vrefn": 180e-6 * early}
+    for name, milliamps in feeds.items():
+        columns[name] = 1e-3 * milliamps * early
+    columns["i_rail"] = columns["i_rail"] + 0.2e-3 * np.sin(2 * np.pi * (time - 5e-9) / PERIOD)
+    order = ["clk", "v_vdd", "i_vdd", "v_vrefp", "i_vrefp", "v_vrefn", "i_vrefn", *feeds]
+    data = np.column_stack([array for name in order for array in (time, columns[name])])
+    np.savetxt(folder / "power.dat", data, fmt="%.9e")
+
+
+def test_power_is_split_by_block_feed(tmp_path, capsys):
+    write_power_run(tmp_path)
+    post.power(tmp_path, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["vdd_mw"] == pytest.approx(1.19 * 1.3, rel=1e-3)
+    assert found["active_mw"] == pytest.approx(1.19 * 1.3 + (VREFP - VREFN) * 0.18, rel=1e-3)
+    assert found["switched_rail_mw"] == pytest.approx(1.19 * 0.33, rel=1e-3)
+    assert found["preamps_mw"] == pytest.approx(1.19 * 0.8, rel=1e-3)
+    assert found["bias_mw"] == pytest.approx(1.19 * 0.085, rel=1e-3)
+    assert found["clock_gate_mw"] == pytest.approx(1.19 * 0.06, rel=1e-3)
+    assert found["sequencer_mw"] == pytest.approx(1.19 * 0.02, rel=1e-3)
+    assert found["isolation_mw"] == pytest.approx(1.19 * 0.005, rel=1e-2)
+    assert found["clocks_and_logic_mw"] == pytest.approx(1.19 * 0.085, rel=1e-3)
+
+
+@pytest.mark.parametrize("feed", ["i_rail", "i_sequencer"])
+def test_power_refuses_a_reversed_feed(tmp_path, feed):
+    write_power_run(tmp_path, feeds=dict(FEED_MA, **{feed: -FEED_MA[feed]}))
+    with pytest.raises(measure.MeasureError):
+        post.power(tmp_path, VDD)
+
+
+def test_power_refuses_feeds_above_the_pin(tmp_path):
+    write_power_run(tmp_path, supply_ma=1.2)
+    with pytest.raises(measure.MeasureError):
+        post.power(tmp_path, VDD)
+
+
+def test_power_refuses_a_missing_feed_or_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.power(tmp_path, VDD)
+    write_power_run(tmp_path, feeds={name: milliamps for name, milliamps in FEED_MA.items() if name != "i_clkgen"})
+    with pytest.raises(measure.MeasureError):
+        post.power(tmp_path, VDD)
