@@ -23,16 +23,34 @@ xbias en tap13 sense vbp vdd vss bias
 * replica preamp as in the converter
 xreplica tap8 tap8 vbp en sense sense vdd vss preamp
 
-* preamps under test, each with its own input source and latch
+* preamps under test, each with its own input source, supply feed and latch
 vin1 vin1_src 0 dc 0.06875 ac 1
 rin1 vin1_src vin1 50
-xpre1 vin1 tap1 vbp en outp1 outn1 vdd vss preamp
+vfeed1 vdd vdd_pre1 0
+xpre1 vin1 tap1 vbp en outp1 outn1 vdd_pre1 vss preamp
 xlat1 outp1 outn1 clk q1 qb1 vdd vss latch
 
 vin15 vin15_src 0 dc 0.33125 ac 0
 rin15 vin15_src vin15 50
-xpre15 vin15 tap15 vbp en outp15 outn15 vdd vss preamp
+vfeed15 vdd vdd_pre15 0
+xpre15 vin15 tap15 vbp en outp15 outn15 vdd_pre15 vss preamp
 xlat15 outp15 outn15 clk q15 qb15 vdd vss latch
+
+* schematic copies of the two preamps under test, for the input pair's drain margin
+* preamp_schematic is cells/preamp.sp under another name, which hulmux.blocks writes into the run folder, so
+* that the copy stays the schematic when the preamp is simulated from its extraction. Each copy and its latch
+* sit on buffered copies of their instance's nodes, so that they load nothing that the preamp under test sees.
+.include preamp_schematic.sp
+ecopy_vdd copy_vdd 0 vdd 0 1
+ecopy_vbp copy_vbp 0 vbp 0 1
+ecopy_in1 copy_in1 0 vin1 0 1
+ecopy_tap1 copy_tap1 0 tap1 0 1
+xcopy1 copy_in1 copy_tap1 copy_vbp en copy_outp1 copy_outn1 copy_vdd vss preamp_schematic
+xcopy_lat1 copy_outp1 copy_outn1 clk copy_q1 copy_qb1 copy_vdd vss latch
+ecopy_in15 copy_in15 0 vin15 0 1
+ecopy_tap15 copy_tap15 0 tap15 0 1
+xcopy15 copy_in15 copy_tap15 copy_vbp en copy_outp15 copy_outn15 copy_vdd vss preamp_schematic
+xcopy_lat15 copy_outp15 copy_outn15 clk copy_q15 copy_qb15 copy_vdd vss latch
 
 * the other thirteen tails on vbp; their outputs need no latch because only vbp matters here
 vmid mid_src 0 {(vrefp+vrefn)/2}
@@ -52,12 +70,12 @@ xpre13 mid tap13 vbp en outp13 outn13 vdd vss preamp
 xpre14 mid tap14 vbp en outp14 outn14 vdd vss preamp
 
 * start the latches in a held state rather than at their metastable point
-.nodeset v(q1)=0 v(q15)=0
+.nodeset v(q1)=0 v(q15)=0 v(copy_q1)=0 v(copy_q15)=0
 
 .save v(tap1) v(tap15) v(vin1) v(vin15) v(outp1) v(outn1) v(outp15) v(outn15) v(vbp)
-.save @n.xpre1.xmin1.nsg13_lv_pmos[vsat] @n.xpre1.xmin2.nsg13_lv_pmos[vsat]
-.save @n.xpre15.xmin1.nsg13_lv_pmos[vsat] @n.xpre15.xmin2.nsg13_lv_pmos[vsat]
-.save @n.xpre1.xmtail.nsg13_lv_pmos[ids] @n.xpre15.xmtail.nsg13_lv_pmos[ids]
+.save @n.xcopy1.xmin1.nsg13_lv_pmos[vsat] @n.xcopy1.xmin2.nsg13_lv_pmos[vsat]
+.save @n.xcopy15.xmin1.nsg13_lv_pmos[vsat] @n.xcopy15.xmin2.nsg13_lv_pmos[vsat]
+.save i(vfeed1) i(vfeed15)
 
 .control
 * move each input onto its tap
@@ -67,13 +85,13 @@ let tap15_v = v(tap15)
 alter vin1 dc = $&tap1_v
 alter vin15 dc = $&tap15_v
 
-* drain margin: source-drain voltage above saturation, from the model's own vdss
+* drain margin: source-drain voltage above saturation, from the model's own vdss in the schematic copies
 op
 set dc_plot = $curplot
-let margin1 = 1e3*min(@n.xpre1.xmin1.nsg13_lv_pmos[vsat], @n.xpre1.xmin2.nsg13_lv_pmos[vsat])
-let margin15 = 1e3*min(@n.xpre15.xmin1.nsg13_lv_pmos[vsat], @n.xpre15.xmin2.nsg13_lv_pmos[vsat])
-let current1 = 1e6*@n.xpre1.xmtail.nsg13_lv_pmos[ids]
-let current15 = 1e6*@n.xpre15.xmtail.nsg13_lv_pmos[ids]
+let margin1 = 1e3*min(@n.xcopy1.xmin1.nsg13_lv_pmos[vsat], @n.xcopy1.xmin2.nsg13_lv_pmos[vsat])
+let margin15 = 1e3*min(@n.xcopy15.xmin1.nsg13_lv_pmos[vsat], @n.xcopy15.xmin2.nsg13_lv_pmos[vsat])
+let current1 = 1e6*i(vfeed1)
+let current15 = 1e6*i(vfeed15)
 let load1 = 1e3*(v(outp1)+v(outn1))/2
 let load15 = 1e3*(v(outp15)+v(outn15))/2
 let vbp_v = v(vbp)

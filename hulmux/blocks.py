@@ -1,4 +1,4 @@
-"""Hulmux model and agreement benches"""
+"""Hulmux model, agreement and preamplifier benches"""
 
 import os
 import re
@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
 THRESHOLDS_DECK = ROOT / "benches" / "model_thresholds.sp"
 AGREEMENT_DECK = ROOT / "benches" / "agreement.sp"
+PREAMP_AC_DECK = ROOT / "benches" / "preamp_ac.sp"
+PREAMP_SCHEMATIC = ROOT / "cells" / "preamp.sp"
 TOP = ROOT / "cells" / "hulmux.sp"
 BENCH_SOURCES = ROOT / "benches" / "converter.sp"
 KIT_CELLS = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
@@ -504,7 +506,30 @@ def transition_error(mine, theirs):
     return float(np.max(np.abs(mine - theirs))) / LSB_V
 
 
-BENCHES = {"model": model_bench, "agreement": agreement_bench}
+# preamplifier gain, bandwidth and drain margin
+PREAMP_AC_FIGURES = ("gain_min", "bandwidth_mhz_min", "drain_margin_mv_min")
+
+
+def renamed(text, cell, new_name):
+    """A subcircuit of a netlist under another name, with its ports and body as they stand."""
+    header, body = subcircuit(text, cell)
+    words = header.split()
+    return "\n".join([" ".join([words[0], new_name] + words[2:])] + body + [f".ends {new_name}"]) + "\n"
+
+
+def preamp_ac_bench():
+    folder, header, netlist_file = environment()
+
+    # the input pair is read in a copy of the schematic, which the extraction would rename
+    (folder / "preamp_schematic.sp").write_text(renamed(PREAMP_SCHEMATIC.read_text(), "preamp", "preamp_schematic"))
+    figures = run_deck(folder, "preamp_ac", included(PREAMP_AC_DECK, header, netlist_file))
+    for name in PREAMP_AC_FIGURES:
+        figure(figures, name, "preamp_ac")
+    for name, value in figures.items():
+        print(f"{name} = {value:.10g}")
+
+
+BENCHES = {"model": model_bench, "agreement": agreement_bench, "preamp_ac": preamp_ac_bench}
 
 
 def main(argv):

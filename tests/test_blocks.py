@@ -1,5 +1,6 @@
 """Block measurements and the agreement bench on stubbed simulator output"""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -302,3 +303,49 @@ def test_agreement_bench_fails_without_its_waveform(signoff_run, monkeypatch):
     }.get(name, {}))
     with pytest.raises(measure.MeasureError):
         blocks.agreement_bench()
+
+
+# preamplifier bench
+PREAMP_AC_RUN = {"gain_tap1": 4.4, "gain_min": 4.2, "bandwidth_mhz_min": 690.0, "drain_margin_mv_min": 81.0}
+
+
+def printed(output):
+    return {name: float(value) for name, _, value in (line.partition(" = ") for line in output.splitlines())}
+
+
+def test_preamp_ac_reads_the_input_pair_in_a_schematic_copy(signoff_run, monkeypatch, capsys):
+    folder, _, netlist = signoff_run
+    stub_decks(monkeypatch, lambda *_: dict(PREAMP_AC_RUN))
+    blocks.preamp_ac_bench()
+    assert printed(capsys.readouterr().out) == PREAMP_AC_RUN
+
+    # the copy is the schematic under its own name
+    copy = (folder / "preamp_schematic.sp").read_text()
+    header, body = blocks.subcircuit(copy, "preamp_schematic")
+    schematic_header, schematic_body = blocks.subcircuit(blocks.PREAMP_SCHEMATIC.read_text(), "preamp")
+    assert header.split()[2:] == schematic_header.split()[2:]
+    assert body == schematic_body
+    with pytest.raises(blocks.BlockError):
+        blocks.subcircuit(copy, "preamp")
+
+    # every device that the deck reads sits in a copy
+    deck = (folder / "preamp_ac.sp").read_text()
+    assert f".include {netlist}" in deck and ".include preamp_schematic.sp" in deck
+    copies = {line.split()[0] for line in deck.splitlines() if line.split()[-1:] == ["preamp_schematic"]}
+    reads = set(re.findall(r"@n\.(\w+)\.", deck))
+    assert copies == {"xcopy1", "xcopy15"}
+    assert reads == copies
+
+
+@pytest.mark.parametrize("missing", ["gain_min", "bandwidth_mhz_min", "drain_margin_mv_min"])
+def test_preamp_ac_without_a_row_figure_fails(signoff_run, monkeypatch, missing):
+    run = {name: value for name, value in PREAMP_AC_RUN.items() if name != missing}
+    stub_decks(monkeypatch, lambda *_: dict(run))
+    with pytest.raises(blocks.BlockError):
+        blocks.preamp_ac_bench()
+
+
+def test_preamp_ac_with_a_figure_that_is_not_a_number_fails(signoff_run, monkeypatch):
+    stub_decks(monkeypatch, lambda *_: dict(PREAMP_AC_RUN, drain_margin_mv_min=float("nan")))
+    with pytest.raises(blocks.BlockError):
+        blocks.preamp_ac_bench()
