@@ -12,6 +12,8 @@ ren enable_source en 100
 vinput input_source 0 {vin_level}
 rinput input_source vin 50
 
+* The nets inside preamp, bias, clkgen, latch and the isolation gate must carry labels on metal once their
+* cells are drawn, because an extraction names an unlabelled net by number and these reads then stop.
 .save v(vdd) v(xdut.vddsw) v(xdut.outp1) v(xdut.outn1) v(xdut.xpre1.tail) v(xdut.outp15) v(xdut.outn15) v(xdut.xpre15.tail)
 .save v(xdut.sense) v(xdut.xbias.switched) v(xdut.xbias.source1) v(xdut.xbias.mirror)
 .save v(xdut.xclkgen.stack) v(xdut.xlat8.tail) v(xdut.t8) v(xdut.q0) v(xdut.xiso0.mid)

@@ -217,6 +217,9 @@ cpin2 d2 0 20f
 xiso3 q3 en d3 vdd 0 hulmux_isolation
 cpin3 d3 0 20f
 
+* cp and cn are the register's buffered clock phases, which close its masters about 120 ps after its clk port
+* at tt. They stay inner nets, labelled on metal once outreg is drawn, because a hold margin taken from the
+* port would read that much too high.
 .save v(clk) v(clkl) v(clkr) v(xreg.cp) v(xreg.cn) v(b3) v(b2) v(b1) v(b0) v(d3) v(d2) v(d1) v(d0)
 .save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 
