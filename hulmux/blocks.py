@@ -548,18 +548,12 @@ def transition_error(mine, theirs):
 PREAMP_AC_FIGURES = ("gain_min", "bandwidth_mhz_min", "drain_margin_mv_min")
 
 
-def renamed(text, cell, new_name):
-    """A subcircuit of a netlist under another name, with its ports and body as they stand."""
-    header, body = subcircuit(text, cell)
-    words = header.split()
-    return "\n".join([" ".join([words[0], new_name] + words[2:])] + body + [f".ends {new_name}"]) + "\n"
-
-
 def preamp_ac_bench():
     folder, header, netlist_file = environment()
 
     # the input pair is read in a copy of the schematic, which the extraction would rename
-    (folder / "preamp_schematic.sp").write_text(renamed(PREAMP_SCHEMATIC.read_text(), "preamp", "preamp_schematic"))
+    copy = renamed(*subcircuit(PREAMP_SCHEMATIC.read_text(), "preamp"), "preamp_schematic")
+    (folder / "preamp_schematic.sp").write_text(copy + "\n")
     figures = run_deck(folder, "preamp_ac", included(PREAMP_AC_DECK, header, netlist_file))
     for name in PREAMP_AC_FIGURES:
         figure(figures, name, "preamp_ac")
