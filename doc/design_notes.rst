@@ -509,6 +509,65 @@ and it did not cure the stop on its own (the review's whole ramp with it and gea
 619.9 ns). Trapezoidal integration can ring on stiff nodes, and ``vdd`` behind 0.5 ohm is the stiffest node of
 the converter, so the study compares every figure at ten times tighter.
 
+Benches for drawn cells
+-----------------------
+
+An extracted netlist names its devices ``X$N`` and its unlabelled inner nets ``\$N``, so a figure read from a
+device or inner net of a drawn cell would stop its bench. Before the preamp and latch are drawn, the benches
+read what an extraction keeps. The figures below are from ``signoff sim`` at tt, one bench a run, before and
+after each move (``build/mine_*`` folders of the runs).
+
+- ``power`` reads each block's current at its own supply feed, a zero-volt source at the top level
+  (``vfeed_bias``, ``vfeed_replica``, ``vfeed_preamps``, ``vfeed_clkgen``, ``vfeed_rail``,
+  ``vfeed_sequencer``), and the isolation gates and the decoupling draw the rest of ``vdd``. ``active_mw`` is
+  1.61655 mW before and after. The preamps read 0.952663 against 0.952679 mW from their tail devices, and the
+  switched rail 0.392164 against 0.39305 mW from its header. The enable inverters and pull-downs add at most
+  1.3 nW. The rest of the rail's change is the header's terminal charge current, which its feed carries and its
+  channel current does not (0.74 uA on average over the 64 periods, in a run that saved both), and it was not
+  checked at a tighter tolerance. The split now adds up to the pin exactly.
+- ``preamp_ac`` is a command bench (``python3 -m hulmux.blocks preamp_ac``) that writes ``cells/preamp.sp`` into
+  its run folder as ``preamp_schematic`` and reads the drain margin from that copy, which sits on buffered
+  copies of its instance's nodes and loads nothing that the real preamps see. A plain deck cannot hold the
+  copy, because signoff drops the lines of every listed cell's subcircuit from the deck. Gain, bandwidth and
+  current are read at the real instances' ports and feeds. Every figure is the same before and after to the six
+  digits printed (gain 4.23405, 719.226 MHz, 168.936 mV).
+- ``register_timing`` keeps reading ``cp`` and ``cn`` inside ``outreg``, because the register's clock port
+  leads the master's closing by the 121 ps of the register's own clock buffers, and a hold margin from the port
+  would read 993.7 against 872.8 ps. ``outreg`` must label both nets on metal when it is drawn.
+- The model's block runs read ports only (see Behavioural model).
+
+These inner nets are read by rows of ``signoff/hulmux.toml`` and must be labelled on metal in the drawn cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Net
+     - Cell
+   * - ``powerdown_tail1``, ``powerdown_tail15``
+     - ``tail``
+     - ``preamp``
+   * - ``powerdown_bias_return``, ``powerdown_bias_source``, ``powerdown_bias_mirror``
+     - ``switched``, ``source1``, ``mirror``
+     - ``bias``
+   * - ``powerdown_clock_stack``
+     - ``stack``
+     - ``clkgen``
+   * - ``powerdown_latch8_tail``
+     - ``tail``
+     - ``latch``
+   * - ``powerdown_isolation_stack``
+     - ``mid``
+     - ``hulmux_isolation``, drawn with the core
+   * - ``register_sparkle`` and the register figures of ``register_timing``
+     - ``cp``, ``cn``
+     - ``outreg``
+
+The other nets of these rows (``vddsw``, ``outp1``, ``outn1``, ``outp15``, ``outn15``, ``sense``, ``t8``,
+``q0``) are nets of the top level, which leaf extraction keeps, and they need labels once the macro is
+extracted flat. ``latch_hold`` loads its latch with a copy of the latch's clock-pin devices, which will not
+follow a drawn latch. The macro's LVS netlist must join each ``vfeed_*`` source's two nets into ``vdd``.
+
 Behavioural model
 -----------------
 
