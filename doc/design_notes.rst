@@ -536,7 +536,8 @@ after each move (``build/mine_*`` folders of the runs).
   would read 993.7 against 872.8 ps. ``outreg`` must label both nets on metal when it is drawn.
 - The model's block runs read ports only (see Behavioural model).
 
-These inner nets are read by rows of ``signoff/hulmux.toml`` and must be labelled on metal in the drawn cells:
+These inner nets are read by benches of ``signoff/hulmux.toml`` and must be labelled on metal in the drawn
+cells:
 
 .. list-table::
    :header-rows: 1
@@ -559,7 +560,7 @@ These inner nets are read by rows of ``signoff/hulmux.toml`` and must be labelle
    * - ``powerdown_isolation_stack``
      - ``mid``
      - ``hulmux_isolation``, drawn with the core
-   * - ``register_sparkle`` and the register figures of ``register_timing``
+   * - The hold margin and clock-to-output figures of ``register_timing``, which no row holds
      - ``cp``, ``cn``
      - ``outreg``
 
