@@ -500,14 +500,34 @@ at ``1e-4``). The figures below are from scratch copies of the ``ramp`` run fold
   ``method=trap``, ``trtol=1``, ``vntol=1e-4`` and 9.6 pF of cmim on ``vdd`` each ran, while
   ``chgtol=1e-12`` moved the stop to 5.21 ns. What makes the first restart step fail was not isolated further.
 
-The fix is in the bench, stated once for every converter bench in ``benches/tolerance.sp``: trapezoidal
-integration at ``reltol=1e-3`` with KLU. The fourth review had seen trapezoidal integration run the whole ramp
-at ff_hot, ss_cold and tt with a 1 ns cap at about three quarters of gear's cost, with the same levels within a
-sample step. The margin runs and the tolerance study below show it on the design as it now stands. ``vdd``
-carries 9.6 pF of cmim in the ``decap`` cell for its own reason, the charge of the clock edges and of the wake,
-and it did not cure the stop on its own (the review's whole ramp with it and gear at ``1e-3`` stopped at
-619.9 ns). Trapezoidal integration can ring on stiff nodes, and ``vdd`` behind 0.5 ohm is the stiffest node of
-the converter, so the study compares every figure at ten times tighter.
+The fix is in the bench, stated once for every converter bench in ``benches/tolerance.sp``: damped
+trapezoidal integration (``method=trap xmu=0.3``) at ``reltol=1e-3`` with KLU.
+
+- The fourth review had seen plain trapezoidal integration (``xmu=0.5``) run the whole ramp at ff_hot, ss_cold
+  and tt with a 1 ns cap at about three quarters of gear's cost. It was tried first here. Its 30 ns windows at
+  ff_hot ran at 1.319, 1.320 and 1.321 V, but the slow-edge ``wakeup_mc`` study on it (commit 91efeb9 and
+  after, ``build/wakeup_mc_undamped``) stopped 4 of its first 117 runs with the same cascade, all at code 8
+  (sample 15 on both edges, samples 16 and 17 on the 100 ps edge), at 23.6, 40.4 and 80.4 ns. Two of them fell
+  0.48 ns after a rising clock edge, in the latches' decision, and one 3.6 ns after ``en``, while ``vddsw``
+  charged. A run of the third that saved every node showed ``clkl`` alternating in sign from one 100 ps step to
+  the next (+46, -15, +16, -1, +8 mV) while the clock was low. That is the trapezoidal rule ringing on a stiff
+  node, whose time constant is a small part of the step, and it left the next Newton solve far from its
+  answer.
+- ``xmu`` below 0.5 blends backward Euler into the trapezoidal rule, so such a node's error shrinks at every
+  step instead of alternating (to about 0.4 of itself a step at 0.3). With ``xmu=0.3`` the three stopped decks
+  of the 100 ps edge and gear's failing ramp window at 1.3200 V ran through (single runs of the same decks,
+  ``/tmp`` copies). The study was then restarted from the beginning on the damped setting.
+- ``vdd`` carries 9.6 pF of cmim in the ``decap`` cell for its own reason, the charge that the macro draws at
+  the clock edges and the wake, and it did not cure the stop (the review's whole ramp with it and gear at
+  ``1e-3`` stopped at 619.9 ns). With the bench's 0.5 ohm and no inductance, the supply droop at the clock
+  edges is resistive: ``encoder_delay`` gives 1.56 mV of ``vdd`` droop at ff and -40 C, 1.32 V, with the plates
+  and 1.56 mV without, and 0.54 mV at ss_cold. The switched rail, behind its header, droops 64.3, 54.9 and
+  67.0 mV at the three 1.32 V crossings with the plates against 63.6, 54.4 and 66.3 mV in the earlier crossing
+  run, so the rail-droop target stays missed there (``signoff sim scripts/crossings.toml encoder_delay``,
+  ``build/lead_crossing_droop`` and a copy without the plates).
+- The step caps are chosen for what each bench resolves: 1 ns between the ramp's clock edges (it was 0.5 ns
+  to get the ramp past a stop), 100 ps in the wake-up, power and power-down benches, whose output edges and
+  supply currents they time. None is set to get past a stop.
 
 Benches for drawn cells
 -----------------------
