@@ -522,8 +522,8 @@ trapezoidal integration (``method=trap xmu=0.3``) at ``reltol=1e-3`` with KLU.
   ``1e-3`` stopped at 619.9 ns). With the bench's 0.5 ohm and no inductance, the supply droop at the clock
   edges is resistive: ``encoder_delay`` gives 1.56 mV of ``vdd`` droop at ff and -40 C, 1.32 V, with the plates
   and 1.56 mV without, and 0.54 mV at ss_cold. The switched rail, behind its header, droops 64.3, 54.9 and
-  67.0 mV at the three 1.32 V crossings with the plates against 63.6, 54.4 and 66.3 mV in the earlier crossing
-  run, so the rail-droop target stays missed there (``signoff sim scripts/crossings.toml encoder_delay``,
+  67.0 mV at the three 1.32 V crossings with the plates, and 64.3 and 66.9 mV at two of them without, so the
+  rail-droop target stays missed there (``signoff sim scripts/crossings.toml encoder_delay``,
   ``build/lead_crossing_droop`` and a copy without the plates).
 - The step caps are chosen for what each bench resolves: 1 ns between the ramp's clock edges (it was 0.5 ns
   to get the ramp past a stop), 100 ps in the wake-up, power and power-down benches, whose output edges and
