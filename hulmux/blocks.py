@@ -49,10 +49,12 @@ PERTURBATION_SIGMAS = 3
 SPAN_V = 0.008
 STEPS = 11
 
-# agreement staircase: 8 levels 0.05 LSB apart about each model level, one settling sample ahead of each window
+# agreement staircase: 12 levels 0.05 LSB apart about each model level, one settling sample ahead of each window
 # The levels sit half a step off the window's centre, so that no input level ties with the model's own level.
+# They reach 0.275 LSB either side, more than two steps past the 0.15 LSB row, so that a level past the row
+# prints as a figure above it rather than failing as outside its window.
 STAIR_STEP_LSB = 0.05
-STAIR_LEVELS = 8
+STAIR_LEVELS = 12
 LEAD_SAMPLES = 2
 
 # the input moves 0.5 ns after each falling clock edge and settles for 1.9 ns, about 9 preamp time constants
@@ -481,15 +483,17 @@ def agreement_bench():
                        ".end"])
     run_deck(folder, "agreement", included(AGREEMENT_DECK, header, netlist_file, extra))
     read, codes = converter_samples(folder, supply(), edges, levels)
-    transistor = measure.window_transitions(read, codes, windows)
 
-    # run the model on the same staircase, measured alike
+    # run the model on the same staircase
     mine = measure.window_transitions(levels, model.nominal_codes(parameters, times, values, edges), windows)
+
+    # read each transistor level at the edge of its bracket farther from the model's
+    transistor = measure.window_transitions(read, codes, windows, reference=mine)
 
     # compare level by level
     for code, (one, other) in enumerate(zip(mine, transistor), 1):
-        print(f"transition {code}: model {1e3 * one:.4f} mV, transistors {1e3 * other:.4f} mV, "
-              f"difference {1e3 * (one - other):+.4f} mV, {(one - other) / LSB_V:+.3f} LSB")
+        print(f"transition {code}: model {1e3 * one:.4f} mV, transistors {1e3 * other:.4f} mV at the far edge, "
+              f"difference {1e3 * (other - one):+.4f} mV, {(other - one) / LSB_V:+.3f} LSB")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"processor time of the simulations: {seconds / 60:.2f} min")

@@ -166,12 +166,15 @@ def transition_levels(levels, codes):
     return np.array(result)
 
 
-def window_transitions(levels, codes, windows):
+def window_transitions(levels, codes, windows, reference=None):
     """Transition levels T(1) to T(15) of a staircase with one window of rising levels about each.
 
     windows gives the window of each sample, k for T(k) and 0 for a sample that is not read. Inside
-    window k every code must be k - 1 or k, and T(k) lies half way between the last level below the
-    count of codes under k and the next, as in transition_levels. A transition outside its window fails.
+    window k every code must be k - 1 or k, and T(k) is bracketed by the level just below its first k
+    and the level just above its last k - 1, which are neighbours when the codes rise once. Without a
+    reference T(k) is the middle of its bracket. With reference levels it is the bracket's edge farther
+    from the reference, so that a difference taken against the reference never reads below the true one.
+    A transition outside its window fails.
     """
     levels = np.asarray(levels, float)
     codes = np.asarray(codes)
@@ -182,6 +185,10 @@ def window_transitions(levels, codes, windows):
         raise MeasureError("a level is not a number")
     if np.any((windows < 0) | (windows >= CODES)):
         raise MeasureError(f"a window outside 0 to {CODES - 1}")
+    if reference is not None:
+        reference = np.asarray(reference, float)
+        if reference.shape != (CODES - 1,) or not np.all(np.isfinite(reference)):
+            raise MeasureError(f"the reference needs {CODES - 1} levels that are numbers")
     result = []
     for code in range(1, CODES):
         inside = windows == code
@@ -193,12 +200,18 @@ def window_transitions(levels, codes, windows):
         stray = [int(value) for value in found if value not in (code - 1, code)]
         if stray:
             raise MeasureError(f"window {code} holds code {stray[0]}, so a neighbouring transition is far off")
-        below = int(np.sum(found < code))
-        if below == 0:
-            raise MeasureError(f"transition {code} lies below its window, {1e3 * window[0]:.3f} mV")
-        if below == len(found):
+
+        # bracket from the first code k to the last code k - 1
+        above, below = np.nonzero(found == code)[0], np.nonzero(found == code - 1)[0]
+        if len(above) == 0 or (len(below) and below[-1] == len(found) - 1):
             raise MeasureError(f"transition {code} lies above its window, {1e3 * window[-1]:.3f} mV")
-        result.append(0.5 * (window[below - 1] + window[below]))
+        if len(below) == 0 or above[0] == 0:
+            raise MeasureError(f"transition {code} lies below its window, {1e3 * window[0]:.3f} mV")
+        low, high = window[above[0] - 1], window[below[-1] + 1]
+        if reference is None:
+            result.append(0.5 * (low + high))
+        else:
+            result.append(low if abs(low - reference[code - 1]) > abs(high - reference[code - 1]) else high)
     return np.array(result)
 
 

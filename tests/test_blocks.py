@@ -157,9 +157,17 @@ def test_staircase_windows_sit_half_a_step_about_each_level():
     assert len(levels) == blocks.LEAD_SAMPLES + 15 * (blocks.STAIR_LEVELS + 1)
     for code, tap in enumerate(TAPS, 1):
         offsets = (levels[windows == code] - tap) / LSB
-        assert offsets == pytest.approx([-0.175, -0.125, -0.075, -0.025, 0.025, 0.075, 0.125, 0.175])
+        assert offsets == pytest.approx(np.arange(-0.275, 0.3, 0.05))
     settling = np.nonzero(windows == 0)[0]
     assert np.all(levels[settling[blocks.LEAD_SAMPLES:]] == levels[settling[blocks.LEAD_SAMPLES:] + 1])
+
+
+def test_staircase_reaches_two_steps_past_the_row_on_both_sides():
+    levels, windows = blocks.staircase(TAPS, LSB)
+    for code, tap in enumerate(TAPS, 1):
+        offsets = (levels[windows == code] - tap) / LSB
+        assert offsets[0] <= -(0.15 + 2 * blocks.STAIR_STEP_LSB) and offsets[-1] >= 0.15 + 2 * blocks.STAIR_STEP_LSB
+        assert np.diff(offsets) == pytest.approx(np.full(len(offsets) - 1, 0.05))
 
 
 def test_staircase_source_holds_each_level_at_its_edge():
@@ -197,7 +205,35 @@ def test_window_transitions_of_a_known_converter():
     assert (found - TAPS)[:5] / LSB == pytest.approx([0.1, -0.1, 0.0, 0.05, -0.15], abs=1e-9)
 
 
-@pytest.mark.parametrize("shift", [0.2, -0.2])
+@pytest.mark.parametrize("shift, far", [(0.16, 0.175), (0.174, 0.175), (-0.16, -0.175), (-0.174, -0.175),
+                                        (0.126, 0.175), (0.1, 0.125), (-0.1, -0.125), (0.05, 0.075),
+                                        (0.24, 0.275), (-0.24, -0.275)])
+def test_window_transitions_read_the_far_edge_of_each_bracket(shift, far):
+    moved = TAPS + LSB * np.where(np.arange(15) == 6, shift, 0.0)
+    found = measure.window_transitions(*window_run(moved), reference=TAPS)
+    assert (found[6] - TAPS[6]) / LSB == pytest.approx(far, abs=1e-9)
+    assert np.abs(found[np.arange(15) != 6] - TAPS[np.arange(15) != 6]) / LSB == pytest.approx(np.full(14, 0.025))
+
+
+def test_codes_that_go_back_and_forth_read_the_whole_stretch():
+    levels, codes, windows = window_run(TAPS)
+    inside = np.nonzero(windows == 5)[0]
+    codes[inside] = [4, 4, 4, 5, 4, 4, 5, 5, 5, 5, 5, 5]
+    found = measure.window_transitions(levels, codes, windows)
+    assert (found[4] - TAPS[4]) / LSB == pytest.approx(-0.075, abs=1e-9)
+    assert (measure.window_transitions(levels, codes, windows, reference=TAPS)[4] - TAPS[4]) / LSB == pytest.approx(
+        -0.175, abs=1e-9)
+    assert (measure.window_transitions(levels, codes, windows, reference=TAPS - 0.5 * LSB)[4] - TAPS[4]) / LSB == (
+        pytest.approx(0.025, abs=1e-9))
+
+
+@pytest.mark.parametrize("reference", [TAPS[:-1], np.where(np.arange(15) == 3, np.nan, TAPS)])
+def test_garbled_reference_fails(reference):
+    with pytest.raises(measure.MeasureError):
+        measure.window_transitions(*window_run(TAPS), reference=reference)
+
+
+@pytest.mark.parametrize("shift", [0.3, -0.3])
 def test_transition_outside_its_window_fails(shift):
     moved = TAPS.copy()
     moved[6] += shift * LSB
@@ -231,15 +267,17 @@ def test_garbled_staircase_fails(damage):
 
 
 # whole agreement bench on a synthetic converter run
-def write_converter_run(folder, levels, thresholds, step=50e-12):
+def write_converter_run(folder, levels, thresholds, step=50e-12, clock_delay=0.0, input_offset=0.0):
     """agreement.dat of a converter that compares each staircase level with the given thresholds.
 
-    The clock rises through mid-supply at 5 ns and every period after, and the code of the sample taken
-    on edge k stands at the outputs from 0.6 ns after edge k + 1.
+    The clock rises through mid-supply at 5 ns plus clock_delay and every period after, the recorded input
+    sits input_offset above the staircase, and the code of the sample taken on edge k stands at the outputs
+    from 0.6 ns after edge k + 1.
     """
     times, values, edges = blocks.staircase_input(levels, PERIOD)
+    values = values + input_offset
     count = len(levels) + 2
-    rising = 5e-9 + PERIOD * np.arange(count)
+    rising = 5e-9 + clock_delay + PERIOD * np.arange(count)
     corners = np.sort(np.concatenate((rising - 50e-12, rising + 50e-12, rising + 2.45e-9, rising + 2.55e-9)))
     clock = np.tile([0.0, VDD, VDD, 0.0], count)
     time = np.arange(0, rising[-1] + PERIOD / 2, step)
@@ -279,19 +317,92 @@ def agreement(signoff_run, monkeypatch, capsys, shifts):
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
-def test_agreement_bench_reads_the_converter_off_the_model(signoff_run, monkeypatch, capsys, sign):
+def test_agreement_bench_reads_the_converter_at_the_far_edge(signoff_run, monkeypatch, capsys, sign):
     shifts = np.zeros(15)
     shifts[[3, 10]] = [sign * 0.1, -sign * 0.05]
     error, output = agreement(signoff_run, monkeypatch, capsys, shifts)
-    assert error == pytest.approx(0.1, abs=1e-6)
+    assert error == pytest.approx(0.125, abs=1e-6)
     assert f"transition 4: model {1e3 * (TAPS[3] + 0.4e-3):.4f} mV" in output
+    line = next(line for line in output.splitlines() if line.startswith("transition 4:"))
+    assert line.endswith(f"{sign * 0.125:+.3f} LSB")
 
 
-def test_agreement_bench_fails_on_a_level_0p2_lsb_off(signoff_run, monkeypatch, capsys):
+@pytest.mark.parametrize("shift", [0.16, 0.174, -0.16, -0.174])
+def test_agreement_bench_fails_the_row_past_0p15_lsb(signoff_run, monkeypatch, capsys, shift):
     shifts = np.zeros(15)
-    shifts[12] = 0.2
+    shifts[12] = shift
+    error, _ = agreement(signoff_run, monkeypatch, capsys, shifts)
+    assert error == pytest.approx(0.175, abs=1e-6)
+    assert error > 0.15
+
+
+@pytest.mark.parametrize("shift", [0.1, -0.1])
+def test_agreement_bench_passes_the_row_at_0p1_lsb(signoff_run, monkeypatch, capsys, shift):
+    shifts = np.zeros(15)
+    shifts[7] = shift
+    error, _ = agreement(signoff_run, monkeypatch, capsys, shifts)
+    assert error == pytest.approx(0.125, abs=1e-6)
+    assert error <= 0.15
+
+
+@pytest.mark.parametrize("worst", [0, 14])
+def test_agreement_bench_takes_the_worst_level_first_or_last(signoff_run, monkeypatch, capsys, worst):
+    shifts = np.full(15, 0.06)
+    shifts[worst] = -0.174
+    shifts[14 - worst] = 0.11
+    error, _ = agreement(signoff_run, monkeypatch, capsys, shifts)
+    assert error == pytest.approx(0.175, abs=1e-6)
+
+
+def test_agreement_bench_prints_a_level_past_the_row_as_a_figure(signoff_run, monkeypatch, capsys):
+    shifts = np.zeros(15)
+    shifts[12] = 0.24
+    error, _ = agreement(signoff_run, monkeypatch, capsys, shifts)
+    assert error == pytest.approx(0.275, abs=1e-6)
+
+
+@pytest.mark.parametrize("shift", [0.3, -0.3])
+def test_agreement_bench_fails_on_a_level_outside_its_window(signoff_run, monkeypatch, capsys, shift):
+    shifts = np.zeros(15)
+    shifts[12] = shift
     with pytest.raises(measure.MeasureError, match="transition 13"):
         agreement(signoff_run, monkeypatch, capsys, shifts)
+
+
+# converter samples against the staircase's schedule
+def converter_record(folder, **damage):
+    levels, _ = blocks.staircase(TAPS, LSB)
+    _, _, edges = blocks.staircase_input(levels, PERIOD)
+    write_converter_run(folder, levels, TAPS + 0.1 * LSB, **damage)
+    return edges, levels
+
+
+def test_converter_samples_read_a_clean_record(tmp_path):
+    edges, levels = converter_record(tmp_path)
+    read, codes = blocks.converter_samples(tmp_path, VDD, edges, levels)
+    assert read == pytest.approx(levels, abs=1e-9)
+    assert np.array_equal(codes, np.sum(levels[:, None] > TAPS[None, :] + 0.1 * LSB, axis=1))
+
+
+@pytest.mark.parametrize("delay", [100e-12, -100e-12])
+def test_converter_samples_refuse_a_clock_100_ps_off(tmp_path, delay):
+    edges, levels = converter_record(tmp_path, clock_delay=delay)
+    with pytest.raises(blocks.BlockError, match="sampling edges"):
+        blocks.converter_samples(tmp_path, VDD, edges, levels)
+
+
+@pytest.mark.parametrize("offset", [1e-3, -1e-3])
+def test_converter_samples_refuse_an_input_1_mv_off(tmp_path, offset):
+    edges, levels = converter_record(tmp_path, input_offset=offset)
+    with pytest.raises(blocks.BlockError, match="input levels"):
+        blocks.converter_samples(tmp_path, VDD, edges, levels)
+
+
+def test_converter_samples_refuse_a_short_record(tmp_path):
+    edges, levels = converter_record(tmp_path)
+    with pytest.raises(blocks.BlockError, match="samples"):
+        blocks.converter_samples(tmp_path, VDD, np.append(edges, edges[-1] + np.arange(1, 5) * PERIOD),
+                                 np.append(levels, np.full(4, levels[-1])))
 
 
 def test_agreement_bench_fails_without_its_waveform(signoff_run, monkeypatch):

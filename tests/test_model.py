@@ -272,12 +272,16 @@ def test_slow_pole_holds_back_a_late_step(ideal):
     assert model.nominal_codes(slow, times, values, when)[0] == 0
 
 
-def staircase_levels(ideal, moved):
-    """Transition levels of the ideal model on the agreement staircase, with its taps moved by the given LSB."""
+def staircase_levels(ideal, moved, far=False):
+    """Transition levels of the ideal model on the agreement staircase, with its taps moved by the given LSB.
+
+    With far set, each level is read at the edge of its bracket farther from the unmoved model's level.
+    """
     levels, windows = blocks.staircase(model.nominal_levels(ideal), LSB)
     times, values, edges = blocks.staircase_input(levels, 1 / ideal["fclk_hz"])
     shifted = dict(ideal, taps_v=ideal["taps_v"] + LSB * np.asarray(moved))
-    return measure.window_transitions(levels, model.nominal_codes(shifted, times, values, edges), windows)
+    reference = model.nominal_levels(ideal) if far else None
+    return measure.window_transitions(levels, model.nominal_codes(shifted, times, values, edges), windows, reference)
 
 
 def test_model_reads_its_own_levels_on_the_staircase(ideal):
@@ -293,6 +297,20 @@ def test_levels_moved_by_a_tenth_of_an_lsb_read_as_such(ideal, sign):
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
-def test_levels_moved_by_0p2_lsb_fail(ideal, sign):
+def test_levels_moved_by_a_tenth_of_an_lsb_pass_at_the_far_edge(ideal, sign):
+    moved = np.zeros(15)
+    moved[[0, 8]] = [sign * 0.1, -sign * 0.05]
+    found = staircase_levels(ideal, moved, far=True)
+    assert blocks.transition_error(ideal["taps_v"], found) == pytest.approx(0.125, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_levels_moved_by_0p2_lsb_fail_the_row(ideal, sign):
+    found = staircase_levels(ideal, np.full(15, sign * 0.2), far=True)
+    assert blocks.transition_error(ideal["taps_v"], found) == pytest.approx(0.225, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_levels_moved_by_0p3_lsb_fail_their_windows(ideal, sign):
     with pytest.raises(measure.MeasureError):
-        staircase_levels(ideal, np.full(15, sign * 0.2))
+        staircase_levels(ideal, np.full(15, sign * 0.3))
