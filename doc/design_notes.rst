@@ -500,23 +500,30 @@ at ``1e-4``). The figures below are from scratch copies of the ``ramp`` run fold
   ``method=trap``, ``trtol=1``, ``vntol=1e-4`` and 9.6 pF of cmim on ``vdd`` each ran, while
   ``chgtol=1e-12`` moved the stop to 5.21 ns. What makes the first restart step fail was not isolated further.
 
-The fix is in the bench, stated once for every converter bench in ``benches/tolerance.sp``: damped
-trapezoidal integration (``method=trap xmu=0.3``) at ``reltol=1e-3`` with KLU.
+The fix is in the bench, stated once for every converter bench in ``benches/tolerance.sp``: trapezoidal
+integration at ``reltol=1e-4`` with KLU. Three settings at ``1e-3`` were tried first on the whole slow-edge
+``wakeup_mc`` study, which wakes the converter 240 times at ss_cold, each run through about 18 clock decisions.
 
-- The fourth review had seen plain trapezoidal integration (``xmu=0.5``) run the whole ramp at ff_hot, ss_cold
-  and tt with a 1 ns cap at about three quarters of gear's cost. It was tried first here. Its 30 ns windows at
-  ff_hot ran at 1.319, 1.320 and 1.321 V, but the slow-edge ``wakeup_mc`` study on it (commit 91efeb9 and
-  after, ``build/wakeup_mc_undamped``) stopped 4 of its first 117 runs with the same cascade, all at code 8
-  (sample 15 on both edges, samples 16 and 17 on the 100 ps edge), at 23.6, 40.4 and 80.4 ns. Two of them fell
-  0.48 ns after a rising clock edge, in the latches' decision, and one 3.6 ns after ``en``, while ``vddsw``
-  charged. A run of the third that saved every node showed ``clkl`` alternating in sign from one 100 ps step to
-  the next (+46, -15, +16, -1, +8 mV) while the clock was low. That is the trapezoidal rule ringing on a stiff
-  node, whose time constant is a small part of the step, and it left the next Newton solve far from its
-  answer.
-- ``xmu`` below 0.5 blends backward Euler into the trapezoidal rule, so such a node's error shrinks at every
-  step instead of alternating (to about 0.4 of itself a step at 0.3). With ``xmu=0.3`` the three stopped decks
-  of the 100 ps edge and gear's failing ramp window at 1.3200 V ran through (single runs of the same decks,
-  ``/tmp`` copies). The study was then restarted from the beginning on the damped setting.
+- Gear at ``1e-3`` stopped at the clock breakpoints, as above.
+- Plain trapezoidal integration (``xmu=0.5``), which the fourth review had seen run the whole ramp at three
+  corners with a 1 ns cap, ran the 30 ns ramp windows at ff_hot at 1.319, 1.320 and 1.321 V and every converter
+  bench at tt and ss_cold (``make tolerance``'s first pass, ``build/tolerance_undamped``). The study on it
+  (commit 399a2b1, ``build/wakeup_mc_undamped``) stopped 4 of its first 117 runs with the same cascade,
+  all at code 8, at 23.6, 40.4 and 80.4 ns. Two of them fell 0.48 ns after a rising clock edge, in the latches'
+  decision, and one 3.6 ns after ``en``, while ``vddsw`` charged. A run of the third that saved every node
+  showed ``clkl`` alternating in sign from one 100 ps step to the next (+46, -15, +16, -1, +8 mV) while the
+  clock was low, the trapezoidal rule ringing on a node whose time constant is a small part of the step.
+- Damped trapezoidal integration (``xmu=0.3``) ran those four decks and gear's failing window, but the study
+  on it (commit e700feb, ``build/wakeup_mc_damped``) stopped 9 of its first 35 runs, at code 1, each 0.4 to
+  0.5 ns after a rising clock edge, in the latches' decision.
+
+At ``1e-4`` the step follows the latches' regeneration closely, and the block benches (``offset``, with its
+thousands of latch decisions a sign-off run, ``latch_hold``, ``encoder_delay``) have run there, under gear,
+without a stop. On a wake-up deck trapezoidal integration at ``1e-4`` took 1.7 times as long as at ``1e-3``,
+and gear at ``1e-4`` 2.4 times, and both ran the stopped decks that were tried (samples 15 and 16 of code 8)
+and gear's failing window. The whole ``wakeup_mc`` study at ``1e-4`` is the test of the choice, and its table
+is below.
+
 - ``vdd`` carries 9.6 pF of cmim in the ``decap`` cell for its own reason, the charge that the macro draws at
   the clock edges and the wake, and it did not cure the stop (the review's whole ramp with it and gear at
   ``1e-3`` stopped at 619.9 ns). With the bench's 0.5 ohm and no inductance, the supply droop at the clock
