@@ -291,6 +291,12 @@ Power-down and wake-up
   bias loop and the switched rail settle. A glitch of ``en`` low clears the sequencer, and ``valid`` then comes
   again a whole wake later.
 
+  ``en`` presents 0.13 pF in power-down and 0.20 pF when enabled (``en_capacitance``, small-signal at 10 MHz,
+  schematic, tt and ff_hot of the sign-off run). The count behind ``valid`` holds for ``en`` edges of up to
+  10 ns from 10 to 90 %, the slowest that the wake-up study ran. The bias loop's start-up kick is driven from a
+  buffered copy of ``en`` inside the macro, so a slower edge delays the wake only by the time ``en`` takes to
+  reach the threshold of the enable inverters.
+
 Power-up
   Hold ``en`` low while ``vdd`` ramps. The macro has no power-on reset, so with ``en`` high during the ramp the
   sequencer starts in an arbitrary state, and ``valid`` can be high at once or rise after the wrong number of
@@ -299,9 +305,14 @@ Power-up
 
 References
   The ladder is 16 rppd segments of about 100 ohm and a 20 ohm power-down switch at the ``vrefn`` end, with
-  0.5 pF on each tap. Source resistance on ``vrefp`` and ``vrefn`` shifts every tap alike, so it gives a
-  gain and offset error but no DNL. With the 20 ohm sources of the benches the first transition sits about
-  6 mV above its ideal 68.75 mV. Decouple both references at the macro.
+  0.5 pF on each tap. It draws 178 uA at tt. Source resistance on ``vrefp`` and ``vrefn`` shifts every tap
+  alike, so it gives a gain and offset error but no DNL. Each ohm on ``vrefp`` moves the mid-scale transition
+  down by 0.089 mV (0.0047 LSB), and each ohm on ``vrefn`` moves it up by 0.088 mV, so equal resistances on
+  the two pins leave it in place. Each ohm on either pin shortens the span from the first to the last
+  transition by 0.15 mV (0.008 LSB), so the 20 ohm of the benches on each pin gives 6.2 mV (0.33 LSB) of gain
+  error against ideal references (a DC run of the ladder alone at tt with 0 to 40 ohm on each pin, schematic).
+  With those sources the first transition sits about 6 mV above its ideal 68.75 mV. Decouple both references
+  at the macro.
 
 Input
   The input drives 15 PMOS pair gates and their wiring. The benches drive it through 50 ohm, and the ENOB
@@ -309,7 +320,10 @@ Input
 
 Supply
   ``vddsw`` carries its own 9.6 pF, which holds its droop to the block target of 54 mV at the slow corners.
-  Decouple ``vdd`` at the macro as for any 200 MHz logic load of about 2 mW.
+  ``vdd`` carries 9.6 pF of cmim inside the macro, which takes the charge of each clock edge and of the wake
+  within a few picoseconds. Through the benches' 0.5 ohm the droop of ``vdd`` at the clock edges is about
+  1.6 mV at the fastest corner, and it is resistive, so decouple ``vdd`` at the package as for any 200 MHz
+  logic load of about 2 mW.
 
 Layout
   Only the encoder is drawn (124.3 by 38.2 um, 108 devices, DRC and LVS clean). Every bench simulates its
