@@ -57,6 +57,14 @@ Preamplifier and bias loop
   the enable edge, and the split-tail amplifier keeps its full tail current for slewing.
 - With that capacitor on the zero node, the loop gain had a flat shelf near 0 dB (about 9 dB of gain margin).
   Moving it to the amplifier output removed the shelf.
+- The kick capacitor returned to the ``en`` pin, while ``xmgateoff`` held the amplifier output low until
+  ``enb`` flipped, so a slow ``en`` edge spent half the kick on a held node and the amplifier slewed the rest.
+  At ss_cold, code 1, ``en`` just after a rising clock edge, a 10 ns edge (10 to 90 %) took the first correct
+  code from 30.9 to 50.9 ns. The plate is now driven from ``enb`` through three inverters, whose first stage has
+  a strong NMOS, so it switches only once ``enb`` has fallen below the threshold of ``xmgateoff``, and whose last
+  stage drives the 135 fF plate in about 150 ps. The same case gives 30.9 ns on both edges (``signoff sim`` of
+  ``wakeup_mc`` without mismatch, before and after, commits 6be6459 and 91efeb9). The 135 fF also left the
+  ``en`` pin, which now presents 0.13 to 0.21 pF.
 - The pull-up on the reference gate leaked 8 uA at ff_hot through the shared ground return, backwards through
   the amplifier pair and into the held-low output. The reference now has its own ground switch.
 - An 8 um load switch in the preamp leaked 17 nA a preamp at ff_hot. At 3 um it leaked 7 nA and cost 1.5 % of
