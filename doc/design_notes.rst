@@ -63,7 +63,7 @@ Preamplifier and bias loop
   code from 30.9 to 50.9 ns. The plate is now driven from ``enb`` through three inverters, whose first stage has
   a strong NMOS, so it switches only once ``enb`` has fallen below the threshold of ``xmgateoff``, and whose last
   stage drives the 135 fF plate in about 150 ps. The same case gives 30.9 ns on both edges (``signoff sim`` of
-  ``wakeup_mc`` without mismatch, before and after, commits 6be6459 and 91efeb9). The 135 fF also left the
+  ``wakeup_mc`` without mismatch, the bias cell of commits 6be6459 and 91efeb9 in the same benches). The 135 fF also left the
   ``en`` pin, which now presents 0.13 to 0.21 pF.
 - The pull-up on the reference gate leaked 8 uA at ff_hot through the shared ground return, backwards through
   the amplifier pair and into the held-low output. The reference now has its own ground switch.
