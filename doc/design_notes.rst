@@ -460,7 +460,9 @@ Converter benches
 - A whole-converter ramp of 1.44 us at ``reltol=1e-4`` with a 20 ps step cap would have taken about 50 CPU
   minutes a corner (218 s for the first 100 ns). ngspice's default ``reltol=1e-3`` with a 100 ps cap took 80 s
   for the same 100 ns. KLU instead of Sparse made no difference, because the time goes into the PSP devices. The
-  converter benches set ``reltol=1e-3`` for themselves, and the block benches keep ``1e-4``. These times are
+  converter benches set ``reltol=1e-3`` for themselves until the fourth review, and the block benches keep
+  ``1e-4``. Since then every converter bench takes trapezoidal integration at ``1e-4`` from
+  ``benches/tolerance.sp`` (see Stops at clock edges). These times are
   from the ``ramp`` deck at tt on the schematic, cut to 100 ns and run by hand. The whole ramp at tt was also run
   both ways, the ``1e-4`` case by hand with a 100 ps cap (more than 37 CPU minutes, against about 20 for
   ``1e-3`` through ``signoff sim``): 13 of the 15 transition levels agree exactly, and two differ by one ramp
@@ -851,8 +853,8 @@ same bench before the change.
   the same instant with the synthesis netlist of the sequencer and with the encoder's schematic, and ran
   through with ``reltol=1e-4``, ``trtol=1``, ``vntol=1e-5`` or a 0.5 ns cap. Over the whole ramp
   ``vntol=1e-5`` stopped at 1.165 us and the 0.5 ns cap ran through (19 CPU-minutes on a loaded machine, no
-  missing code, 0.045 LSB of DNL, ``/tmp`` scratch copies of the run folder), so the cap is 0.5 ns. The cause
-  was not found beyond the edge itself. At tt it
+  missing code, 0.045 LSB of DNL, ``/tmp`` scratch copies of the run folder), so the cap was 0.5 ns. The cause
+  was not found beyond the edge itself then. It is now (Stops at clock edges), and the cap is 1 ns again. At tt it
   took 524 s against 675 s, and all 15 transition levels moved by -0.29 or +0.86 mV, the shift of the sample
   grid. Codes 0 and 15 still get about 16 samples each.
 - ``power`` uses KLU (137 s against 191 s at tt, 1.555 mW both ways). A 1 ns cap moved the power by 0.47 %, so
