@@ -179,11 +179,14 @@ plot titles:
 
     make datasheet RUN_NAME="sign-off run of commit 1234abc"
 
-Four longer runs stay outside CI, and their results are kept in `doc/design_notes.rst`. `make crossings` runs
+Five longer runs stay outside CI, and their results are kept in `doc/design_notes.rst`. `make crossings` runs
 the shortest bench of each block at the corners of the ranges that the sign-off corners do not hold (about an
-hour of one core), `make wakeup-mc` runs the first wake at ss_cold over 20 mismatch samples, three codes and
-two phases of `en` (about 150 minutes of one core), `make offset300` runs the offset bench over 300 mismatch samples at ss_hot (about an hour of
-one core), and `make enob` runs the whole converter on a coherent 90.625 MHz sine at 1.08 V at three corners
+hour of one core). `make wakeup-mc` runs the first wake at ss_cold over 20 mismatch samples, three codes, two
+phases of `en` and a 100 ps and a 10 ns `en` edge, 240 runs that set the count behind `valid` (about 9 hours of
+one core). `make tolerance` runs every converter bench at tt and ss_cold at its tolerance and ten times tighter,
+the whole ramp about ff_hot's supply and the first 30 ns of the ramp about every corner's supply (about
+8 hours of one core). `make offset300` runs the offset bench over 300 mismatch samples at ss_hot (about an hour
+of one core), and `make enob` runs the whole converter on a coherent 90.625 MHz sine at 1.08 V at three corners
 (about 10 minutes of one core).
 
 ## Sign-off
@@ -193,10 +196,12 @@ runs every bench at the corners of the specification, with fixed-seed mismatch w
 each figure to its limit. Its `model` bench simulates the ladder, preamp and comparator sensitivities at its
 corner and runs 2000 draws of the behavioural model (`hulmux/model.py`), and its sequencer benches run the
 Icarus testbench and judge the flow run of `make sequencer`. Its `agreement` bench runs the whole converter,
-clocked at 200 MS/s at tt, on a staircase that steps 0.05 LSB at a time through eight levels about each of the
-15 transition levels that the model predicts. The model's own taps, offset, preamp pole and encoding run on the
-same staircase, both sets of codes are read into transition levels by one function, and a level outside its
-window fails the bench. It costs about 11 minutes of one core, nearly all of it the converter's transient. Each planted fault under `tests/faults/` is applied to a
+clocked at 200 MS/s at tt, on a staircase that steps 0.05 LSB at a time through twelve levels about each of the
+15 transition levels that the model predicts, reaching 0.275 LSB either side. The model's own taps, offset,
+preamp pole and encoding run on the same staircase. Each transistor level is read at the edge of its bracket
+farther from the model's level, so the figure is never below the true difference and can be up to 0.05 LSB
+above it, and a level outside its window fails the bench. Like every converter bench it runs at reltol 1e-4,
+where its levels read the same as at 1e-5, and it costs about 23 minutes of one core. Each planted fault under `tests/faults/` is applied to a
 copy and must fail its row. `signoff run signoff/encoder.toml` checks the drawn encoder alone: DRC in the kit's
 KLayout deck, LVS by Magic's extraction and Netgen, and its delay on a short encoder-alone bench simulated from
 the KLayout-PEX extraction, which the kit's KLayout LVS matched against an M-card copy of the schematic. Every
