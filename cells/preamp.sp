@@ -19,8 +19,8 @@ xrl2 outp bottom vss rppd w=1u l=41u
 
 * load switch, shared so that its drop is common mode
 * 3 um costs about 10 mV of drop. In power-down both of its ends rest at vss, so it carries no current there.
-* It stays from the run that stopped wakeup at tt without it. Later the ramp at ff_hot stopped on vdd with and
-* without it alike, and a 0.5 ns step cap cured that, so no run has yet shown that the converter needs it.
+* It stays from the run that stopped wakeup at tt without it. Those stops came from the simulator's tolerance,
+* not from the circuit, so no run has shown that the converter needs it.
 xmsw bottom en vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * power-down: outputs, loads and tail held at vss
