@@ -63,67 +63,75 @@ and integration notes.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit ee22930 with an empty
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 722412c with an empty
 HOME (`make check`: `signoff run` on `signoff/hulmux.toml` and `signoff/encoder.toml`). The encoder is drawn, and
 every bench simulates its KLayout-PEX extraction. The routed sequencer is simulated from the kit's transistor
-netlists of its standard cells, and every other block from its schematic with estimated wire loads. Corners are tt (1.2 V, 27 C), ss_cold and ss_hot
-(1.08 V, -40 and 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). The offset rows are taken at
-1.08 V at each of their corners. `signoff run signoff/encoder.toml` ends SIGNOFF PASS, and `signoff run
-signoff/hulmux.toml` ends SIGNOFF OPEN, with the preamp gain target recorded as out of reach.
+netlists of its standard cells, and every other block from its schematic with estimated wire loads. Corners are
+tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast
+passives). The offset rows are taken at 1.08 V at each of their corners. The converter benches run trapezoidal
+integration at reltol 1e-4 (`benches/tolerance.sp`), the block benches gear at 1e-4. `signoff run
+signoff/encoder.toml` ends SIGNOFF PASS, and `signoff run signoff/hulmux.toml` ends SIGNOFF OPEN, with the preamp
+gain target recorded as out of reach.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | Missing codes, slow ramp | 0 | 0 | 0 | 0 | 0 |
 | Falling steps on a rising ramp | 0 | 0 | 0 | 0 | 0 |
-| Largest \|DNL\| (LSB) | 0.5 | 0.050 | 0.050 | 0.050 | 0.045 |
+| Largest \|DNL\| (LSB) | 0.5 | 0.054 | 0.050 | 0.050 | 0.045 |
 | Encoder delay, 0000 to 1111 and back, in the converter bench (ps) | 600 | | 471 | 466 | |
 | Encoder delay, encoder alone (ps) | 600 | | 431 | 426 | |
+| Encoder, slowest step alone, 0001 to 0010 (ps), not held by a row | | | 664 | 652 | |
 | Encoder skew, every step, in the converter bench (ps), stretch | 100 | | 219 | 214 | |
 | Switched-rail droop in the encoder bench (mV), block target | 54 | | 32.5 | 38.0 | |
-| Offset sigma, tap 1, 50 samples at 1.08 V (mV) | 2.5 | 1.42 | 1.23 | 1.44 | |
-| Offset sigma, tap 15, 50 samples at 1.08 V (mV), block target | 2.5 | 1.81 | 1.53 | 1.88 | |
+| `vdd` droop in the encoder bench (mV) | | | 0.54 | 0.53 | |
+| Offset sigma, tap 1, 50 samples at 1.08 V (mV) | 2.5 | 2.10 | 1.75 | 2.15 | |
+| Offset sigma, tap 15, 50 samples at 1.08 V (mV), block target | 2.5 | 1.82 | 1.49 | 1.85 | |
 | Repeat of the offset search on one sample (uV), block target | 50 | 16 | 16 | 16 | |
 | Model yield, 2000 draws at 1.08 V (%) | 99 min | | 100 | 100 | |
-| Model ENOB, 90.625 MHz at 1.08 V, median of the draws (bits), stretch | 3.7 min | | 3.81 | 3.79 | |
-| Model against the clocked converter's transition levels (LSB) | 0.15 | 0.05 | | | |
-| Power-down current (uA) | 2 | 0.014 | 0.0002 | 0.035 | 0.86 |
+| Model ENOB, 90.6 MHz at 1.08 V, median of the draws on 4096 samples (bits), stretch | 3.7 min | | 3.80 | 3.78 | |
+| Model against the clocked converter's transition levels, far edge of each bracket (LSB) | 0.15 | 0.125 | | | |
+| Power-down current (uA) | 2 | 0.017 | 0.0007 | 0.044 | 0.86 |
 | `vddsw` asleep, inputs at 0, 0.05 and 0.35 V (mV), block target | 5 | 0.0004 | 0.00001 | 0.0017 | 0.024 |
-| Farthest other node asleep from its rail, 15 nodes, the bias mirror at each corner (mV), block targets of 5 mV (10 mV for the mirror) | | 0.11 | 5.45 | 0.021 | 0.081 |
+| Bias mirror node asleep, the farthest of 15 nodes from its rail (mV), block target | 10 | 0.11 | 5.45 | 0.021 | 0.082 |
 | Operating points found only by the transient fallback, `powerdown_start` and `wakeup` | 0 | 0 | 0 | 0 | 0 |
-| Enable to first correct code, worse of two wakes (ns) | 200 | 20.6 | 36.0 | 28.8 | 15.4 |
-| `valid` after the first correct code, smaller of two wakes (ns) | 0 min | 45.1 | 30.2 | 35.2 | 50.1 |
-| Bias loop phase margin (deg) | 60 min | 73.6 | 77.9 | 79.0 | 70.3 |
-| Active power, 200 MS/s, full-scale 90.6 MHz sine (mW) | 2.6 | 1.62 | | | |
+| Enable to first correct code, worse of two wakes, the first on a 10 ns edge (ns) | 200 | 20.5 | 30.9 | 25.9 | 15.4 |
+| `valid` after the first correct code, smaller of two wakes (ns) | 0 min | 45.1 | 35.2 | 40.2 | 50.1 |
+| Bias loop phase margin (deg) | 60 min | 74.0 | 78.5 | 79.3 | 70.6 |
+| Active power, 200 MS/s, full-scale 90.6 MHz sine (mW) | 2.6 | 1.61 | | | |
 | Preamp gain, worse of taps 1 and 15, block target, out of reach | 6 min | 4.23 | 5.05 | 3.91 | 3.63 |
 | Preamp bandwidth into its latch (MHz), block target | 600 min | 719 | 653 | 642 | 802 |
 | Input-pair drain margin (mV), block target | 50 min | 169 | 239 | 148 | 93 |
 | Latch output changes while `clk` is low | 0 | 0 | 0 | 0 | 0 |
 | Far-wrong codes with a control tap's latch at 1 and 20 uV, block target | 0 | 0 | 0 | 0 | 0 |
-| Register hold margin of the next decision (ps) | | 875 | 1437 | 1409 | 621 |
-| Register edge to the first change of `d3 ... d0` (ns) | | 0.60 | 0.97 | 0.97 | 0.43 |
-| Register edge to `d3 ... d0` settled (ns) | | 0.64 | 1.03 | 1.02 | 0.45 |
+| Register hold margin of the next decision (ps) | | 883 | 1435 | 1403 | 630 |
+| Register edge to the first change of `d3 ... d0` (ns) | | 0.59 | 0.95 | 0.94 | 0.42 |
+| Register edge to `d3 ... d0` settled (ns) | | 0.63 | 1.01 | 1.00 | 0.44 |
 
 The sequencer rows are one run each: its Icarus bench gives no failure, and its routed block has 2.271 ns of
 setup slack at the slow corner, 0.129 ns of hold slack at the fast corner (5 % derate each) and no routing or DRC
 violation. The five planted faults are caught: the ladder switch on the inverted enable draws 194.7 uA in
-power-down at ff_hot, the long ladder segment takes the model yield to 59.9 % at ss_cold and 53.1 % at ss_hot,
+power-down at ff_hot, the long ladder segment takes the model yield to 58.1 % at ss_cold and 51.6 % at ss_hot,
 the isolation gate without its input hold device leaves `q0` at 135 mV at ss_cold, the early `valid` gives 54
 failures in the sequencer bench, and the miswired encoder fails LVS.
 
-The DNL figures are at the resolution of the ramp, 16.4 samples a code. `make offset300` gave an offset sigma of
-1.71 mV on tap 1 and 1.79 mV on tap 15 over 300 samples at ss_hot, where the 50 samples above give 1.44 and
-1.88 mV. The preamp gain misses its block target at every corner, and three recorded attempts showed it out of
+The DNL figures are at the resolution of the ramp, 16.4 samples a code. The tap-1 offset sigma rose from 1.44 to
+2.15 mV at ss_hot against the previous sign-off run, while tap 15 stayed at 1.85 mV. The six devices added to the
+bias cell moved every later device's mismatch draw, and sample 47's tap-1 comparator now sits at -5.95 mV at tt,
+3.3 times the model's sigma there, where the same sample with the earlier bias cell gives -0.61 mV (a scratch rerun of its
+deck). `make offset300` on the earlier bias cell gave 1.71 mV on tap 1 and 1.79 mV on tap 15 over 300 samples at
+ss_hot. The preamp gain misses its block target at every corner, and three recorded attempts showed it out of
 reach within the offset, bandwidth and power rows, while the offset rows it serves are met. The encoder skew
-misses its stretch target at both slow corners. Both are on the pending list with their causes, and so is the
-crossing of the ranges where the rail droop target is missed. `make enob` on commit a638aa3 gives a
-transistor-level ENOB of 3.70 bits at ss_cold (0.001 bit under the stretch target, listed as pending) and 3.78 at
-ss_hot on the model's 64-sample record, on which an ideal 4-bit quantiser reads 3.90. The crossings, the 300-sample run and the
-ENOB runs are tabulated in `doc/design_notes.rst`.
+misses its stretch target at both slow corners, and the encoder's slowest steps pass 600 ps on steps that the row
+does not read. These, the crossing of the ranges where the rail droop target is missed, and the parts of the
+tolerance study that were not run are on the pending list with their causes. `make enob` on commit a638aa3 gives
+a transistor-level ENOB of 3.70 bits at ss_cold (0.001 bit under the stretch target, listed as pending) and 3.78
+at ss_hot on a 64-sample record, on which an ideal 4-bit quantiser reads 3.90. The crossings, the 300-sample run,
+the ENOB runs, the tolerance runs and the wake-up study are tabulated in `doc/design_notes.rst`.
 
 ![Transfer curve](doc/transfer_tt.png)
 
 The transfer curve is the tt ramp of that sign-off run, and `make converter` writes the same plot. Its first
-transition sits at 74.6 mV rather than 68.75 mV, because the bench's 20 ohm reference sources and the ladder
+transition sits at 73.4 mV rather than 68.75 mV, because the bench's 20 ohm reference sources and the ladder
 switch drop about 6 mV at the bottom of the ladder. This moves every tap alike and gives no DNL.
 
 The encoder layout is drawn by `layout/encoder.py` (124.3 by 38.2 um, 108 devices). KLayout-PEX extracts
@@ -211,62 +219,64 @@ that three recorded attempts showed out of reach keeps its records under `doc/at
 
 ## CPU time
 
-Each ngspice run uses one core. The times are from the sign-off run above on this project's 8-core machine. CI
-prints the same table after every run (`scripts/bench_times.py`), and the whole run's processor time as the shell
-measures it for `make check`. That run took 186.5 processor minutes and 29.2 minutes of wall time, with both
-configurations side by side, against about 250 and 40 that the project allows itself. The clocked agreement
-bench, the isolation fault and the 0.5 ns step cap of the ramp added most of the rise from 129.6 minutes on
-commit 4704e5a. The table takes each tool's wall time, which is its processor time for the one-thread ngspice
-runs. The sequencer's flow now runs in `make sequencer`, before sign-off, on two threads (about 1.8 processor
-minutes). Clean-clone runs of one netlist have varied by about a quarter.
+Each ngspice run uses one core. CI prints the table below after every run (`scripts/bench_times.py`), and the
+whole run's processor time as the shell measures it for `make check`. On the sign-off run above that was
+294.7 processor minutes and 69 minutes of wall time, with both configurations side by side, against about 250 and
+45 that the project allows itself. The wall time is not that of an idle machine: for its first 50 minutes the
+run shared the 8 cores with the wake-up study at the same priority. The rise from 186.5 processor minutes on
+commit ee22930 is the converter benches' tolerance, reltol 1e-4 where it was 1e-3, which costs about 1.7 times as
+much in the ramps and wakes (each ramp about 32 processor minutes, extrapolated from the processes' own times read 47 minutes into the run) and which the stops at 1e-3 made
+necessary (see the design notes). The table takes each tool's wall time, which on that shared machine is up to
+1.7 times its processor time, so its total of 484 minutes overstates the processor time and its ramp rows show
+the 54 minutes of wall time that the critical path took there.
 
 | Configuration | Bench | Runs | Longest run (min) | All runs (min, one core each) |
 | --- | --- | --- | --- | --- |
-| encoder | encoder_alone | 2 | 1.0 | 1.8 |
-| encoder | drc/back | 1 | 0.2 | 0.2 |
-| encoder | drc/extra | 1 | 0.2 | 0.2 |
-| encoder | drc/front | 1 | 0.1 | 0.1 |
+| encoder | encoder_alone | 2 | 1.8 | 3.7 |
+| encoder | drc/back | 1 | 0.4 | 0.4 |
+| encoder | drc/extra | 1 | 0.3 | 0.3 |
+| encoder | drc/front | 1 | 0.2 | 0.2 |
 | encoder | build (fault encoder_wiring) | 1 | 0.1 | 0.1 |
-| encoder | run (fault encoder_wiring) | 1 | 0.0 | 0.0 |
-| encoder | run/cells/encoder/extract (fault encoder_wiring) | 1 | 0.0 | 0.0 |
+| encoder | run (fault encoder_wiring) | 1 | 0.1 | 0.1 |
 | encoder | cells/encoder/extract | 1 | 0.0 | 0.0 |
+| encoder | run/cells/encoder/extract (fault encoder_wiring) | 1 | 0.0 | 0.0 |
 | encoder | cells/encoder/netgen | 1 | 0.0 | 0.0 |
 | encoder | cells/encoder/given/netgen | 1 | 0.0 | 0.0 |
 | encoder | patch (fault encoder_wiring) | 1 | 0.0 | 0.0 |
-| hulmux | ramp | 4 | 16.6 | 63.1 |
-| hulmux | offset | 150 | 0.4 | 34.4 |
-| hulmux | wakeup | 4 | 7.8 | 29.8 |
-| hulmux | agreement | 1 | 9.5 | 9.5 |
-| hulmux | register_timing | 4 | 2.2 | 7.9 |
-| hulmux | model (fault long_segment) | 2 | 4.2 | 7.9 |
-| hulmux | model | 2 | 3.3 | 6.4 |
-| hulmux | power | 1 | 6.1 | 6.1 |
-| hulmux | encoder_delay | 2 | 2.2 | 4.3 |
-| hulmux | run (fault long_segment) | 1 | 4.2 | 4.2 |
-| hulmux | powerdown_start (fault isolation_hold) | 12 | 0.4 | 3.9 |
-| hulmux | powerdown_start | 12 | 0.3 | 3.2 |
-| hulmux | powerdown (fault ladder_switch_polarity) | 4 | 0.8 | 3.1 |
-| hulmux | latch_hold | 4 | 0.8 | 2.9 |
-| hulmux | powerdown | 4 | 0.7 | 2.5 |
-| hulmux | run (fault isolation_hold) | 1 | 2.0 | 2.0 |
-| hulmux | run (fault ladder_switch_polarity) | 1 | 1.6 | 1.6 |
-| hulmux | preamp_ac | 4 | 0.0 | 0.2 |
+| hulmux | ramp | 4 | 54.0 | 210.6 |
+| hulmux | wakeup | 4 | 23.5 | 81.4 |
+| hulmux | offset | 150 | 0.7 | 75.1 |
+| hulmux | agreement | 1 | 34.8 | 34.8 |
+| hulmux | model | 2 | 6.8 | 13.0 |
+| hulmux | register_timing | 4 | 3.1 | 11.2 |
+| hulmux | encoder_delay | 2 | 5.3 | 10.4 |
+| hulmux | power | 1 | 9.5 | 9.5 |
+| hulmux | model (fault long_segment) | 2 | 4.0 | 7.2 |
+| hulmux | powerdown | 4 | 1.5 | 5.3 |
+| hulmux | run (fault long_segment) | 1 | 4.1 | 4.1 |
+| hulmux | powerdown_start | 12 | 0.4 | 3.9 |
+| hulmux | powerdown_start (fault isolation_hold) | 12 | 0.3 | 3.2 |
+| hulmux | powerdown (fault ladder_switch_polarity) | 4 | 0.8 | 2.9 |
+| hulmux | latch_hold | 4 | 0.7 | 2.7 |
+| hulmux | run (fault isolation_hold) | 1 | 1.7 | 1.7 |
+| hulmux | run (fault ladder_switch_polarity) | 1 | 1.5 | 1.5 |
+| hulmux | preamp_ac | 4 | 0.1 | 0.3 |
 | hulmux | bias_loop | 4 | 0.0 | 0.1 |
 | hulmux | sequencer_flow | 1 | 0.1 | 0.1 |
-| hulmux | run (fault early_valid) | 1 | 0.0 | 0.0 |
-| hulmux | run/cells/encoder/extract (fault isolation_hold) | 1 | 0.0 | 0.0 |
-| hulmux | run/cells/encoder/extract (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
 | hulmux | cells/encoder/extract | 1 | 0.0 | 0.0 |
+| hulmux | run (fault early_valid) | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/extract (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
+| hulmux | cells/encoder/netgen | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/extract (fault isolation_hold) | 1 | 0.0 | 0.0 |
+| hulmux | cells/encoder/given/netgen | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/given/netgen (fault isolation_hold) | 1 | 0.0 | 0.0 |
 | hulmux | run/cells/encoder/given/netgen (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
 | hulmux | run/cells/encoder/netgen (fault isolation_hold) | 1 | 0.0 | 0.0 |
 | hulmux | run/cells/encoder/netgen (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
-| hulmux | cells/encoder/netgen | 1 | 0.0 | 0.0 |
-| hulmux | run/cells/encoder/given/netgen (fault isolation_hold) | 1 | 0.0 | 0.0 |
-| hulmux | cells/encoder/given/netgen | 1 | 0.0 | 0.0 |
 | hulmux | sequencer_bench | 1 | 0.0 | 0.0 |
 | hulmux | sequencer_bench (fault early_valid) | 1 | 0.0 | 0.0 |
-| hulmux | patch (fault early_valid) | 1 | 0.0 | 0.0 |
 | hulmux | patch (fault isolation_hold) | 1 | 0.0 | 0.0 |
+| hulmux | patch (fault early_valid) | 1 | 0.0 | 0.0 |
 | hulmux | patch (fault long_segment) | 1 | 0.0 | 0.0 |
 | hulmux | patch (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
-| all | every run | 246 | | 195.8 |
+| all | every run | 246 | | 484.0 |
