@@ -117,7 +117,7 @@ The table below lists every row of the specification and of the design's own blo
 its figure at tt, its worst figure and the corner where that occurs. Each row's words say whether it comes from
 the model, the schematic or the extracted encoder, and the status is the one that ``signoff`` gave. A row
 with mismatch gives the sigma of its samples. The table is written by ``make datasheet`` from the output
-folders of the clean-clone sign-off run of commit ee22930 (``.ci/run``, which runs ``signoff run`` on
+folders of the clean-clone sign-off run of commit 722412c (``.ci/run``, which runs ``signoff run`` on
 ``signoff/hulmux.toml`` and ``signoff/encoder.toml``).
 
 .. include:: datasheet_rows.rst
@@ -128,13 +128,17 @@ design that serves the offset, is 3.63 at ff_hot against 6, and three recorded a
 pair cannot reach it within the offset, bandwidth, drain margin and power rows, while the offset rows it serves
 are met. The encoder skew, a stretch row, is 219 ps at ss_cold against 100 ps, because the paths through the
 control inputs of the TCMUX gates settle last. The row's steps (0000 to 1111 and back) take at most 471 ps, but
-the slowest control steps take up to 689 ps in the converter's bench and 664 ps in the encoder alone at ss_cold,
-beyond the specification's 600 ps. The register takes the code a full period after the decision, so these
+the slowest control steps take up to 689 ps in the converter's bench and 664 ps in the encoder alone at ss_cold
+(the encoder-alone figure from this run, the converter bench's from ``signoff sim`` on commit 721a385), beyond the
+specification's 600 ps. The register takes the code a full period after the decision, so these
 steps do not reach the outputs, and the encoder's redraw is to bring them within 600 ps.
 
-The model and the transistors at 1.08 V with a 90.625 MHz full-scale sine give these ENOB figures. The
-transistor figures are from ``make enob``, outside CI, with the extracted encoder. An ideal 4-bit quantiser
-reads 3.905 bits on the same 64-sample record.
+The model and the transistors at 1.08 V with a full-scale sine near 90 MHz give these ENOB figures. The model
+takes a coherent record of 4096 samples (1855 cycles, 90.58 MHz), on which an ideal 4-bit quantiser reads
+3.958 bits, and on 64 samples its nominal figure moves from 3.773 to 3.901 bits with the sampling instant alone.
+The transistor figures are from ``make enob``, outside CI, with the extracted encoder, on a 64-sample record of
+90.625 MHz (29 cycles), on which an ideal 4-bit quantiser reads 3.905 bits, so the two rows are not on one
+record.
 
 .. list-table::
    :header-rows: 1
@@ -142,9 +146,9 @@ reads 3.905 bits on the same 64-sample record.
    * - ENOB at 1.08 V (bits)
      - ss_cold
      - ss_hot
-   * - Model, median of 2000 draws (sign-off run of ee22930)
-     - 3.808
-     - 3.786
+   * - Model, median of 2000 draws on 4096 samples
+     - 3.803
+     - 3.779
    * - Transistors, whole converter (``make enob`` on commit a638aa3)
      - 3.699
      - 3.775
@@ -158,9 +162,9 @@ reads 3.905 bits on the same 64-sample record.
 Power
 -----
 
-Active power at tt (1.2 V, 200 MS/s, full-scale 90.625 MHz sine) is 1.62 mW against the 2.6 mW row. The
-``power`` bench splits the ``vdd`` pin by the currents of the header, the 15 preamp tails and the bias loop's
-branches, and the rest of ``vdd`` is the clock gate, sequencer, isolation gates and enable inverters.
+Active power at tt (1.2 V, 200 MS/s, full-scale 90.625 MHz sine) is 1.61 mW against the 2.6 mW row. The
+``power`` bench reads each block's current at its own supply feed, a zero-volt source at the top level, so the
+split holds once the blocks are drawn. What is left of ``vdd`` is the isolation gates and the decoupling.
 
 .. list-table::
    :header-rows: 1
@@ -170,15 +174,19 @@ branches, and the rest of ``vdd`` is the clock gate, sequencer, isolation gates 
    * - Preamplifiers, 15
      - 0.953
    * - Latches, encoder and register (switched rail)
-     - 0.393
-   * - Clock gate, sequencer and isolation
-     - 0.119
-   * - Bias loop
+     - 0.391
+   * - Clock gate
+     - 0.055
+   * - Sequencer
+     - 0.050
+   * - Isolation gates
+     - 0.013
+   * - Bias loop and replica
      - 0.101
    * - Ladder (``vrefp`` less what returns into ``vrefn``)
      - 0.052
    * - Total
-     - 1.617
+     - 1.615
 
 In power-down only leakage flows. The supply and reference current is 0.86 uA at ff_hot (1.32 V, 85 C), the
 routed sequencer's cells included, and below 0.04 uA at the other corners.
@@ -188,7 +196,7 @@ Timing
 
 A conversion starts on the rising edge of ``clk``, when all 15 latches decide. The register takes the code on
 the next rising edge. ``d3`` ... ``d0`` first change 0.40 ns after that register edge at the fastest crossing
-(ff, -40 C, 1.32 V, ``make crossings``) and settle 1.03 ns after it at ss_cold, so your receiver's hold check
+(ff, -40 C, 1.32 V, ``make crossings`` on an earlier commit) and settle 1.01 ns after it at ss_cold, so your receiver's hold check
 has 0.40 ns and its setup check the rest of the period. You take the code on the rising edge after it, so the
 latency is two periods, 10 ns at 200 MHz, from the sampling edge to the edge that reads the code.
 
@@ -201,15 +209,15 @@ latency is two periods, 10 ns at 200 MHz, from the sampling edge to the edge tha
      - ss_hot
      - ff_hot
    * - First change
-     - 0.60
-     - 0.97
-     - 0.97
-     - 0.43
+     - 0.59
+     - 0.95
+     - 0.94
+     - 0.42
    * - Settled
-     - 0.64
-     - 1.03
-     - 1.02
-     - 0.45
+     - 0.63
+     - 1.01
+     - 1.00
+     - 0.44
 
 The sequencer raises ``valid`` on the 14th rising edge of the register clock after ``en``, 62.5 to 72.5 ns after
 enable depending on the phase of ``en`` against ``clk``. The count is at least 1.25 times the slowest first wake
@@ -226,20 +234,20 @@ middle of code 10, it wakes again late in the clock-high phase.
      - Enable to ``valid``, two wakes (ns)
      - ``valid`` after the first correct code, smaller wake (ns)
    * - tt
-     - 20.6
-     - 65.7, 63.5
+     - 20.5
+     - 70.7, 63.5
      - 45.1
    * - ss_cold
-     - 36.0
-     - 66.2, 69.0
-     - 30.2
-   * - ss_hot
-     - 28.8
-     - 66.1, 64.0
+     - 30.9
+     - 71.1, 63.9
      - 35.2
+   * - ss_hot
+     - 25.9
+     - 71.1, 63.9
+     - 40.2
    * - ff_hot
      - 15.4
-     - 65.5, 63.3
+     - 70.4, 63.3
      - 50.1
 
 Each wake asks the references and the supply for a burst of current while the ladder, the bias loop and the
@@ -255,25 +263,25 @@ reference, 0.5 ohm on ``vdd``), so size your drivers for these figures:
      - Current from ``vrefp`` (mA)
      - Supply peak (mA)
    * - tt
-     - 42.3
-     - 2.11
+     - 40.8
+     - 2.04
      - 0.197
-     - 8.07
+     - 8.00
    * - ss_cold
-     - 36.3
-     - 1.82
-     - 0.175
-     - 5.62
+     - 37.0
+     - 1.85
+     - 0.176
+     - 5.34
    * - ss_hot
      - 36.4
      - 1.82
      - 0.174
-     - 5.10
+     - 5.05
    * - ff_hot
-     - 43.6
-     - 2.18
-     - 0.224
-     - 10.6
+     - 42.5
+     - 2.13
+     - 0.225
+     - 10.7
 
 .. image:: wakeup_ss_cold.png
 
@@ -291,8 +299,9 @@ Power-down and wake-up
   bias loop and the switched rail settle. A glitch of ``en`` low clears the sequencer, and ``valid`` then comes
   again a whole wake later.
 
-  ``en`` presents 0.13 pF in power-down and 0.20 pF when enabled (``en_capacitance``, small-signal at 10 MHz,
-  schematic, tt and ff_hot of the sign-off run). The count behind ``valid`` holds for ``en`` edges of up to
+  ``en`` presents 0.13 to 0.14 pF in power-down and 0.19 to 0.21 pF when enabled over the four corners
+  (``en_capacitance``, small-signal at 10 MHz, schematic, ``signoff sim`` on commit 722412c, which no sign-off
+  row runs). The count behind ``valid`` holds for ``en`` edges of up to
   10 ns from 10 to 90 %, the slowest that the wake-up study ran. The bias loop's start-up kick is driven from a
   buffered copy of ``en`` inside the macro, so a slower edge delays the wake only by the time ``en`` takes to
   reach the threshold of the enable inverters.
