@@ -534,6 +534,76 @@ and gear at ``1e-4`` 2.4 times, and both ran the stopped decks that were tried (
 and gear's failing window. The whole ``wakeup_mc`` study at ``1e-4`` is the test of the choice, and its table
 is below.
 
+The converter benches' figures at trapezoidal reltol 1e-3 (``make tolerance``'s first pass on commit 68477c1,
+``build/tolerance_undamped``) and at 1e-4 (the clean-clone sign-off run of commit 722412c) are below. The two
+netlists differ only by the zero-volt supply feeds of the power bench. The pass at 1e-5, ten times tighter than
+the chosen tolerance, was not run, and it is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - reltol 1e-3
+     - reltol 1e-4
+   * - ramp, tt
+     - Largest DNL magnitude (LSB)
+     - 0.0498
+     - 0.0541
+   * - ramp, tt
+     - Transitions 1, 8 and 15 (mV)
+     - 74.57, 201.43, 327.14
+     - 73.43, 200.29, 327.14
+   * - ramp, ss_cold
+     - Largest DNL magnitude (LSB)
+     - 0.0498
+     - 0.0498
+   * - ramp, ss_cold
+     - Transitions 1, 8 and 15 (mV)
+     - 74.57, 201.43, 327.14
+     - 74.57, 201.43, 327.14
+   * - wakeup, tt
+     - First correct code, wakes 1 and 2 (ns)
+     - 20.56, 18.35
+     - 20.54, 18.37
+   * - wakeup, tt
+     - valid, wakes 1 and 2 (ns)
+     - 70.71, 63.54
+     - 70.65, 63.48
+   * - wakeup, ss_cold
+     - First correct code, wakes 1 and 2 (ns)
+     - 30.92, 28.72
+     - 30.89, 28.70
+   * - wakeup, ss_cold
+     - valid, wakes 1 and 2 (ns)
+     - 66.20, 64.02
+     - 71.12, 63.93
+   * - power, tt
+     - Active power (mW)
+     - 1.617
+     - 1.615
+   * - powerdown, tt and ss_cold
+     - Current (uA)
+     - 0.0202, 0.0061
+     - 0.0166, 0.0007
+   * - powerdown_start, tt and ss_cold
+     - Bias mirror from its rail (mV)
+     - 0.106, 5.45
+     - 0.106, 5.45
+   * - register_timing, tt
+     - Hold margin (ps), clock to output (ns)
+     - 872.8, 0.605 to 0.641
+     - 882.5, 0.586 to 0.627
+   * - register_timing, ss_cold
+     - Hold margin (ps), clock to output (ns)
+     - 1431, 0.951 to 1.014
+     - 1435, 0.948 to 1.013
+
+At tt two ramp levels moved by one ramp sample (1.14 mV) from 1e-3 to 1e-4, so the ramp's levels at 1e-3 had
+not converged to a sample there, and at ss_cold ``valid`` of the first wake came one period later, where the
+synchroniser's first stage catches or misses the short first ``clkr`` pulse. Every other figure agrees within
+its resolution.
+
 - ``vdd`` carries 9.6 pF of cmim in the ``decap`` cell for its own reason, the charge that the macro draws at
   the clock edges and the wake, and it did not cure the stop (the review's whole ramp with it and gear at
   ``1e-3`` stopped at 619.9 ns). With the bench's 0.5 ohm and no inductance, the supply droop at the clock
