@@ -946,3 +946,9 @@ same bench before the change.
 - The clean-clone sign-off run of ee22930 took 186.5 processor minutes and 29.2 minutes of wall time. Its
   ramps took 63.1 CPU-minutes over four corners with the 0.5 ns cap, the clocked agreement bench 9.5, and the
   ``isolation_hold`` fault 12 short runs.
+- The clean-clone sign-off run of 722412c took 294.7 processor minutes and 69 minutes of wall time, for its
+  first 50 minutes beside the wake-up study at the same priority, so its wall time is not that of an idle
+  machine. The rise is the converter benches' tolerance, reltol 1e-4 where it was 1e-3 (about 1.7 times the
+  cost of the ramps and wakes), and the agreement's twelve levels a window at 1e-4 (22 processor minutes). It is
+  above the 250 processor minutes that the project allows itself, and nothing that buys nothing was found to
+  spend less on: every bench is a row's, and the ramp is the critical path.
