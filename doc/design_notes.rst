@@ -604,6 +604,17 @@ not converged to a sample there, and at ss_cold ``valid`` of the first wake came
 synchroniser's first stage catches or misses the short first ``clkr`` pulse. Every other figure agrees within
 its resolution.
 
+The margin runs at reltol 1e-4 (``signoff sim`` on commit 722412c, ``build/margin_ramp`` and
+``build/margin_window_*``) did not all run through. The first 30 ns of the ramp ran at every corner's supply and
+1 mV either side (tt at 1.199, 1.2 and 1.201 V, ss_cold and ss_hot at 1.079, 1.08 and 1.081 V, ff_hot at 1.319,
+1.32 and 1.321 V), and the whole ramp with its 1 ns cap ran at ff_hot at 1.320 V (the sign-off run) and
+1.321 V. At 1.319 V it stopped at 190.72 ns, 0.78 ns after a rising clock edge, in the latches' decision, with
+the same "timestep too small ... vdd" as the stops at 1e-3. The tighter tolerance makes the stop rarer, but it
+does not remove it, so the converter benches still stand on the simulator's knife-edge. The cause is the one
+above, a single non-converged step that ngspice cannot retry from the accepted solution with the kit's OSDI
+devices, and what makes the first step fail in the decision was not found. It stays on the pending list
+(``converter_tolerance``).
+
 - ``vdd`` carries 9.6 pF of cmim in the ``decap`` cell for its own reason, the charge that the macro draws at
   the clock edges and the wake, and it did not cure the stop (the review's whole ramp with it and gear at
   ``1e-3`` stopped at 619.9 ns). With the bench's 0.5 ohm and no inductance, the supply droop at the clock
