@@ -823,69 +823,145 @@ Wake-up over mismatch
 ---------------------
 
 ``make wakeup-mc`` runs the first wake of ``wakeup`` at ss_cold from the power-down operating point, over 20
-mismatch samples with signoff's fixed seeds, at the centres of codes 1, 8 and 14, with ``en`` rising 0.0625 ns
-after a rising ``clk`` edge and 2.25 ns after it, late in the clock-high phase. The figures below are from
-``signoff sim scripts/wakeup_mc.toml wakeup_mc --corner ss_cold -j 7`` on the netlist of commit 4020a50 with the
-14-edge sequencer (``build/wakeup_mc``, 120 runs of 82 ns, 25 minutes of wall time on 7 cores).
+mismatch samples with signoff's fixed seeds, at the centres of codes 1, 8 and 14, with ``en`` crossing half
+``vdd`` 0.0625 ns after a rising ``clk`` edge and 2.25 ns after it, late in the clock-high phase, on a 100 ps and
+a 10 ns edge (10 to 90 %). Each run goes on to at least three reads of the code after ``valid``, so that a latch
+that reads right by chance before it has woken cannot set the figure. The table is from ``signoff sim
+scripts/wakeup_mc.toml wakeup_mc --corner ss_cold -j 7`` on commit 5d2e99f (``build/wakeup_mc``, 240 runs of
+112 ns at the converter benches' reltol 1e-4, about 140 minutes of wall time, part of it beside a sign-off run at lower
+priority).
 
 .. list-table::
    :header-rows: 1
 
    * - Code
-     - ``en`` after the edge (ns)
+     - ``en`` edge, 10 to 90 % (ns)
+     - ``en`` after the ``clk`` edge (ns)
+     - Runs
      - Worst enable to first correct code (ns)
      - Worst sample
      - Least ``valid`` margin (ns)
+     - Least reads after ``valid``
    * - 1
+     - 0.1
      - 0.0625
-     - 45.94
-     - 3
-     - 20.27
-   * - 1
-     - 2.25
-     - 43.76
-     - 3
-     - 25.27
-   * - 8
-     - 0.0625
-     - 40.98
-     - 2
-     - 25.24
-   * - 8
-     - 2.25
-     - 38.82
      - 20
-     - 25.16
-   * - 14
-     - 0.0625
-     - 36.00
-     - 7
-     - 30.19
-   * - 14
+     - 31.00
+     - 17
+     - 35.11
+     - 5
+   * - 1
+     - 0.1
      - 2.25
-     - 33.81
+     - 20
+     - 38.72
+     - 15
+     - 25.20
+     - 4
+   * - 1
+     - 10
+     - 0.0625
+     - 20
+     - 40.90
+     - 15
+     - 25.20
+     - 4
+   * - 1
+     - 10
+     - 2.25
+     - 20
+     - 33.79
+     - 17
+     - 35.13
+     - 4
+   * - 8
+     - 0.1
+     - 0.0625
+     - 20
+     - 35.97
+     - 19
+     - 30.13
+     - 5
+   * - 8
+     - 0.1
+     - 2.25
+     - 20
+     - 33.78
+     - 19
+     - 30.13
+     - 4
+   * - 8
+     - 10
+     - 0.0625
+     - 20
+     - 35.97
+     - 19
+     - 30.13
+     - 4
+   * - 8
+     - 10
+     - 2.25
+     - 20
+     - 38.78
+     - 2
+     - 30.13
+     - 4
+   * - 14
+     - 0.1
+     - 0.0625
+     - 20
+     - 30.97
+     - 6
+     - 35.15
+     - 5
+   * - 14
+     - 0.1
+     - 2.25
+     - 20
+     - 33.77
+     - 1
+     - 30.16
+     - 4
+   * - 14
+     - 10
+     - 0.0625
+     - 20
+     - 35.96
      - 7
-     - 30.19
+     - 35.15
+     - 4
+   * - 14
+     - 10
+     - 2.25
+     - 20
+     - 33.79
+     - 17
+     - 35.13
+     - 4
 
-The worst is 45.94 ns, so ``valid`` must not come before 57.43 ns. The 13th edge gives 57.5 ns at the earliest,
-0.07 ns over that on a 20-sample study, so the count is 14, whose earliest ``valid`` is 62.5 ns (1.36 times the
-worst). ``valid`` came 63.96 to 69.03 ns after ``en``, at least 20.27 ns after the first correct code. A first run with the
-preamp load switch still in place, and the 11-edge sequencer, gave 45.90 ns at the same case. The switch was
-then removed for this run and put back afterwards (see the preamplifier notes), so the design as it stands has
-the first run's preamp, and both runs give the same worst within 0.04 ns.
 
-- Sample 20 at code 1 with the early enable stopped with "timestep too small" on ``vdd`` 3.4 ns after ``en`` at
-  the bench's ``reltol=1e-3``, in both runs. Its deck rerun by hand at ``reltol=1e-4`` gave 30.95 ns and a
-  ``valid`` margin of 35.17 ns, so the table's code-1 row holds 19 samples from signoff and that one from the
-  rerun, which is not the worst.
-- The first deck stopped at 67 ns, made for the 11-edge count, so with 14 edges ``valid`` had not risen and the
-  post refused every run. The deck now runs to 82 ns, past the latest ``valid`` at 79.75 ns.
-- A ``make layout`` in another make rewrote ``build/pex/encoder.spice`` while the study ran, and one run read it
-  half written. ``layout/pex.py`` now writes the netlist under another name and renames it.
-- A step cap of 250 or 500 ps stopped at ss_cold with "timestep too small" on ``vdd``, so the deck keeps 100 ps.
+The worst is 40.90 ns, so ``valid`` must not come before 51.13 ns. The 14th edge gives 62.5 ns at the
+earliest (1.53 times the worst), so the count stays at 14, and ``valid`` comes 62.5 to 72.5 ns
+after ``en``, well within 200 ns. Twelve edges (52.5 ns, 1.28 times) would also hold the 25 % rule on
+this study. The count is not lowered now, because the study is run again on the extracted comparators next,
+where the wake can only grow with the drawn wiring, and a lower count would change the routed sequencer twice.
+``valid`` came at least 25.20 ns after the first correct code, and every run read the code four times or more
+after ``valid``. No run stopped.
+
+- On a 10 ns edge the wake and ``valid`` move by one or two clock periods against the 100 ps edge at the same
+  phase, either way (40.90 against 31.00 ns at code 1 just after the clock edge, 33.79 against 38.72 ns late in
+  the clock-high phase), because the macro's enable inverters switch away from half ``vdd``, where the figures
+  are timed, and so meet another clock edge. ``valid`` comes up to 71.1 ns after ``en``. The count is taken from
+  the earliest ``valid``.
+- The earlier study of the third review's repairs, on 100 ps edges alone with gear at reltol 1e-3 (commit
+  4020a50, 120 runs of 82 ns), gave a worst of 45.94 ns at code 1, sample 3, and one run stopped with "timestep
+  too small". On the repaired schematics the same sample reads 30.92 ns. The figures of the two studies differ
+  by whole clock periods, because a wake counts from the first sample after which every code stays correct.
+- The first two attempts at this study, at reltol 1e-3, stopped runs (see Stops at clock edges) and were
+  abandoned. Their completed runs gave a worst of 40.93 ns (117 runs, undamped) and 40.91 ns (26 runs, damped),
+  in line with the table.
 - Whether the synchroniser's first stage catches the short first ``clkr`` pulse when ``en`` rises late in the
-  clock-high phase depends on the sample: ``valid`` came one period apart (63.96 or 69.03 ns) across the
-  samples at that phase. The count is taken from the earliest.
+  clock-high phase depends on the sample, so ``valid`` comes one period apart across the samples at that phase.
 
 Transistor ENOB
 ---------------
