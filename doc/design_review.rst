@@ -226,6 +226,14 @@ single corners. No binding row failed. The rows below are what such a review doe
        step cap went to 0.5 ns. The cause was not found. The switch stays as it was signed off before, and no run
        has shown that the converter needs it.
      - The note on the load switch in the design notes, and ``ramp`` and ``wakeup`` at every corner.
+   * - The encoder's slowest steps pass 600 ps once extracted (664 ps alone at ss_cold for 0001 to 0010, 689 ps
+       in the converter's bench for 1100 to 1011), while the locked row reads only 0000 to 1111 and back, and a
+       synthesised encoder of the same function was faster on the same bench.
+     - Moderate
+     - Open. The encoder is redrawn at the slice pitch with its inputs at its edge and its gates resized on the
+       extracted loads, with a row on every step of ``encoder_alone`` and a synthesised peer on the same bench.
+     - ``encoder_worst_step`` on the pending list, with the figures of ``encoder_alone`` and ``encoder_delay``
+       at both slow corners. Not built yet.
    * - The bias cell instantiated the preamp as its replica, so a listed parent would hide a drawn preamp.
      - Serious once the preamp is drawn
      - The replica is an instance of ``preamp`` at the top level and in each block deck, and ``bias`` holds no
@@ -236,3 +244,84 @@ single corners. No binding row failed. The rows below are what such a review doe
 The plan for the drawn core was read once more before that work. One of its points is built already: the
 replica moved out of ``bias`` with every instance in one commit, because an instance left in the old form would
 still parse, put ``tap8`` on the loop's reference and leave every preamp tail off without an error.
+
+Fourth review
+-------------
+
+The fourth review read the repaired converter's netlists, benches, model, tests, layout scripts and CI with short
+probes at single corners. Its rows, and those of the second reading of the plan for the drawn core that apply
+before the comparator is drawn, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A slow ``en`` edge stretched the wake: the bias loop's kick capacitor returned to the ``en`` pin while
+       ``gate`` was still held low, so half the kick was lost (50.9 ns on a 10 ns edge at ss_cold, code 1,
+       against 30.9 ns on a 100 ps edge).
+     - Serious
+     - The kick plate is driven from ``enb`` through three inverters inside ``bias``, so it moves only after the
+       hold lets go, with a sharp edge whatever the edge on ``en``. The same case now wakes in 30.9 ns on both
+       edges. The datasheet gives ``en``'s input capacitance and 10 ns as the slowest edge for which the count
+       holds.
+     - ``wakeup_mc`` on a 100 ps and a 10 ns edge, 240 runs, worst 40.90 ns (table in the design
+       notes), ``wakeup``'s first wake on a 10 ns edge in CI, and ``en_capacitance``.
+   * - The converter benches stood on a simulator knife-edge at the clock edges: gear at ``reltol=1e-3`` stopped
+       on about one edge in a hundred at ff_hot, each stop cured for its own bench.
+     - Serious
+     - Partly fixed. Cause recorded in the design notes: one non-converged step is fatal, because ngspice
+       restarts the kit's OSDI devices from the failed iterate, and at reltol 1e-3 the first failure came at the
+       first-order restart after a clock breakpoint (gear) or in the latches' decision (trapezoidal, 4 of 117
+       wake-up runs, damped 9 of 35). Every converter bench now runs trapezoidal integration at reltol 1e-4,
+       stated once in ``benches/tolerance.sp``, with no per-bench cap against a stop, and ``vdd`` carries 9.6 pF
+       of cmim in the ``decap`` cell. The whole ramp at ff_hot still stopped at 1.319 V, so the stop is rarer,
+       not gone.
+     - The 240-run ``wakeup_mc`` study with no stop, the sign-off run, 12 ramp windows at every corner's supply
+       and 1 mV either side, and the whole ff_hot ramp at 1.320 and 1.321 V ran through, and the ramp at 1.319 V
+       stopped. The figures at 1e-3 and 1e-4 are compared in the design notes, and the pass at 1e-5 was not run.
+       ``converter_tolerance`` and ``tolerance_study`` on the pending list.
+   * - The agreement figure depended on the tolerance and read the middle of its bracket, so true errors up to
+       0.174 LSB printed 0.15 and passed.
+     - Serious
+     - Each level is read at the far edge of its bracket, in windows reaching two steps past the 0.15 LSB limit,
+       at reltol 1e-4, where windows 1, 8 and 15 read the same levels as at 1e-5.
+     - Known-answer tests of the reading (0.16 and 0.174 LSB fail, a clock 100 ps late and an input 1 mV off
+       fail), and ``agreement`` at tt.
+   * - The model's ENOB was set by where 64 samples fall (3.633 to 3.809 bits over the sampling instant).
+     - Moderate
+     - The model's ENOB is taken on a coherent record of 4096 samples, and the bench prints the 64-sample
+       record's spread over one clock period. ``enob_at`` compares with a transistor run at its own instants.
+     - ``model`` (``enob_bits``, ``enob64_min_bits``, ``enob64_max_bits``) and a known-answer test on an ideal
+       quantiser's record.
+   * - Mutations that no test caught: the segment sigma times 10, the length sigma times 2, the yield's DNL limit
+       at 0.6 LSB, the edge or level check of the agreement's samples removed, and ``encoder_delay`` taking the
+       least step.
+     - Moderate
+     - Known-answer tests with unequal values in both orders for each.
+     - ``tests/test_model.py``, ``tests/test_blocks.py`` and ``tests/test_post.py``.
+   * - The encoder's slowest steps were printed, not held, and the datasheet said the codes were within 600 ps.
+     - Moderate
+     - The datasheet and notes give the slow steps from a run, and the choice of ``pre_layout=1`` for extracted
+       netlists is recorded with its reason. The row on every step comes with the encoder's redraw.
+     - ``encoder_worst_step`` on the pending list, and the row above on the slow steps.
+   * - The model's nominal comparator offset came from a crowded deck (2.18 mV at ss_hot against 0.02 mV alone).
+     - Minor
+     - The nominal offset comes from a search on a lone comparator, and the shifts from the shared deck.
+     - ``model`` (``nominal_offset_mv`` and ``shared_deck_offset_mv``).
+   * - Drawing a leaf would stop every figure read from its devices or inner nets.
+     - Serious once a leaf is drawn
+     - Block currents come from zero-volt feeds at the top, the preamp's drain margin from a schematic copy
+       that its bench writes, the model's sensitivities from the schematic cells, and every inner net that a
+       bench reads is listed in the design notes for labels on metal. Every figure at tt was the same before and
+       after, except the switched rail's power, which moved by 0.23 % (the header's terminal charge current).
+     - ``power``, ``preamp_ac``, ``model`` and ``register_timing`` at tt before and after, and the list of
+       inner nets in the design notes.
+   * - The README's main job stopped on a fresh clone, because only ``.ci/run`` installed KLayout-PEX.
+     - Moderate
+     - ``make kpex`` installs it, ``make pex`` depends on it, and ``.ci/run`` calls it.
+     - ``make converter`` on a fresh clone of commit 722412c with an empty HOME installed KLayout-PEX, drew
+       and extracted the encoder, routed the sequencer and ran the tt ramp (30 minutes of wall time).
