@@ -35,7 +35,7 @@ xmkp1 kick1 enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmkn1 kick1 enb vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmkp2 kick2 kick1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xmkn2 kick2 kick1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-* last stage drives the 135 fF plate in about 150 ps at ss_cold
+* last stage sized for the 135 fF plate
 xmkp3 kick kick2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmkn3 kick kick2 vss vss sg13_lv_nmos w=1u l=0.13u
 

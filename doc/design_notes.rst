@@ -61,8 +61,8 @@ Preamplifier and bias loop
   ``enb`` flipped, so a slow ``en`` edge spent half the kick on a held node and the amplifier slewed the rest.
   At ss_cold, code 1, ``en`` just after a rising clock edge, a 10 ns edge (10 to 90 %) took the first correct
   code from 30.9 to 50.9 ns. The plate is now driven from ``enb`` through three inverters, whose first stage has
-  a strong NMOS, so it switches only once ``enb`` has fallen below the threshold of ``xmgateoff``, and whose last
-  stage drives the 135 fF plate in about 150 ps. The same case gives 30.9 ns on both edges (``signoff sim`` of
+  a strong NMOS, so it switches only once ``enb`` has fallen well below half ``vdd``, and whose last stage is
+  sized for the 135 fF plate. The same case gives 30.9 ns on both edges (``signoff sim`` of
   ``wakeup_mc`` without mismatch, the bias cell of commits 6be6459 and 91efeb9 in the same benches). The 135 fF also left the
   ``en`` pin, which now presents 0.13 to 0.21 pF.
 - The pull-up on the reference gate leaked 8 uA at ff_hot through the shared ground return, backwards through
