@@ -510,8 +510,9 @@ at ``1e-4``). The figures below are from scratch copies of the ``ramp`` run fold
   ``method=trap``, ``trtol=1``, ``vntol=1e-4`` and 9.6 pF of cmim on ``vdd`` each ran, while
   ``chgtol=1e-12`` moved the stop to 5.21 ns. What makes the first restart step fail was not isolated further.
 
-The fix is in the bench, stated once for every converter bench in ``benches/tolerance.sp``: trapezoidal
-integration at ``reltol=1e-4`` with KLU. Three settings at ``1e-3`` were tried first on the whole slow-edge
+The repair is in the bench, stated once for every converter bench in ``benches/tolerance.sp``: trapezoidal
+integration at ``reltol=1e-4`` with KLU. It makes the stops rarer but does not remove them (see the margin runs
+below). Three settings at ``1e-3`` were tried first on the whole slow-edge
 ``wakeup_mc`` study, which wakes the converter 240 times at ss_cold, each run through about 18 clock decisions.
 
 - Gear at ``1e-3`` stopped at the clock breakpoints, as above.
@@ -531,8 +532,8 @@ At ``1e-4`` the step follows the latches' regeneration closely, and the block be
 thousands of latch decisions a sign-off run, ``latch_hold``, ``encoder_delay``) have run there, under gear,
 without a stop. On a wake-up deck trapezoidal integration at ``1e-4`` took 1.7 times as long as at ``1e-3``,
 and gear at ``1e-4`` 2.4 times, and both ran the stopped decks that were tried (samples 15 and 16 of code 8)
-and gear's failing window. The whole ``wakeup_mc`` study at ``1e-4`` is the test of the choice, and its table
-is below.
+and gear's failing window. The whole ``wakeup_mc`` study at ``1e-4`` ran its 240 runs without a stop (Wake-up
+over mismatch).
 
 The converter benches' figures at trapezoidal reltol 1e-3 (``make tolerance``'s first pass on commit 68477c1,
 ``build/tolerance_undamped``) and at 1e-4 (the clean-clone sign-off run of commit 722412c) are below. The two
