@@ -11,9 +11,6 @@ rinput input_source vin 50
 .tran 100p {agreement_stop} 0 1n
 
 .control
-* tighten the converter benches' tolerance
-* Levels read to 0.05 LSB still move a step between reltol 1e-3 and 1e-4, and not between 1e-4 and 1e-5.
-option reltol=1e-4 klu
 run
 wrdata agreement.dat v(clk) v(input_source) v(d3) v(d2) v(d1) v(d0)
 .endc

@@ -772,7 +772,15 @@ terms identical, commits 68477c1 and 369561b).
   the same one, and both are read into levels by one function, which fails a level more than 0.175 LSB from
   the model's. At tt the transistor levels sat 0.94 mV below the model's at transitions 1 and 8 to 15, 0.05 LSB
   (``signoff sim``, ``build/model/agreement``, 10.6 CPU-minutes). At ``reltol=1e-4`` the first version read
-  0.10 LSB, every level one step lower, so read the figure as good to about 0.05 LSB.
+  0.10 LSB, every level one step lower, and it read the middle of each bracket, so true errors of 0.126 to
+  0.174 LSB all printed 0.15 and passed.
+- Each transistor level is now read at the edge of its bracket farther from the model's level, and each window
+  holds twelve levels, reaching 0.275 LSB either side, so a level past the limit prints above it. A scratch
+  study of windows 1, 8 and 15 alone at tt (now ``scripts/agreement_tolerance.py`` in ``make tolerance``) read
+  the same brackets at reltol 1e-4 and 1e-5 (-0.075 to -0.025 LSB at windows 1 and 8, -0.125 to -0.075 LSB at
+  window 15), while at 1e-3 window 15 sat one step higher. The bench runs at the converter benches' reltol
+  1e-4 and reads 0.125 LSB at tt, transition 15, in about 22 CPU-minutes (the clean-clone sign-off run of
+  722412c).
 - ngspice finds a relative ``.include`` from the folder of the file that holds it, so the
   ``build/sequencer/sequencer.sp`` that ``cells/hulmux.sp`` includes was not found from a run folder. The
   agreement bench writes the top into its own deck with each include made absolute, and includes the kit's

@@ -12,15 +12,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hulmux import blocks, model, post  # noqa: E402
 
 WINDOWS = (1, 8, 15)
+TOLERANCE_DECK = Path(__file__).resolve().parent.parent / "benches" / "tolerance.sp"
 TIGHTER = 10
 
 
 def main():
     folder, header, netlist_file = blocks.environment()
+    # take the converter benches' tolerance, which the agreement deck gets through benches/converter.sp
     deck_text = blocks.AGREEMENT_DECK.read_text()
-    found = re.search(r"option reltol=([0-9.eE+-]+) klu", deck_text)
+    if "\nrun\n" not in deck_text:
+        raise blocks.BlockError("the agreement deck has no run line before which this study can set its tolerance")
+    found = re.search(r"reltol=([0-9.eE+-]+)", TOLERANCE_DECK.read_text())
     if not found:
-        raise blocks.BlockError("the agreement deck sets no reltol that this study can tighten")
+        raise blocks.BlockError(f"{TOLERANCE_DECK} sets no reltol")
     chosen = float(found.group(1))
 
     # take the model's parameters and levels as the bench does
@@ -41,7 +45,7 @@ def main():
 
     # run the converter at each tolerance and read each window's bracket
     for tolerance in (chosen, chosen / TIGHTER):
-        text = deck_text.replace(found.group(0), f"option reltol={tolerance:g} klu")
+        text = deck_text.replace("\nrun\n", f"\noption reltol={tolerance:g}\nrun\n", 1)
         deck = folder / f"agreement_deck_{tolerance:g}.sp"
         deck.write_text(text)
         extra = "\n".join([f".include {blocks.kit_cells()}", blocks.resolved(blocks.TOP),
