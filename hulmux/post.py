@@ -277,7 +277,6 @@ def power(folder, vdd):
     if rest < -0.01 * supply_mw:
         raise measure.MeasureError(f"the block feeds carry {-rest:.3g} mW more than the vdd pin")
     show("isolation_mw", rest)
-    show("clocks_and_logic_mw", rest + blocks["clock_gate"] + blocks["sequencer"])
 
 
 def latch_hold(folder, vdd):

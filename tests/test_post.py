@@ -464,7 +464,6 @@ def test_power_is_split_by_block_feed(tmp_path, capsys):
     assert found["clock_gate_mw"] == pytest.approx(1.19 * 0.06, rel=1e-3)
     assert found["sequencer_mw"] == pytest.approx(1.19 * 0.02, rel=1e-3)
     assert found["isolation_mw"] == pytest.approx(1.19 * 0.005, rel=1e-2)
-    assert found["clocks_and_logic_mw"] == pytest.approx(1.19 * 0.085, rel=1e-3)
 
 
 @pytest.mark.parametrize("feed", ["i_rail", "i_sequencer"])
