@@ -71,7 +71,7 @@ wakeup-mc: $(VIEWS)
 
 # converter benches at their tolerance and ten times tighter at tt and ss_cold, and the margin runs, outside CI
 tolerance: $(VIEWS)
-	python3 scripts/tolerance.py --out build/tolerance -j 3
+	python3 scripts/tolerance.py --out build/tolerance -j 7
 	signoff sim scripts/agreement_tolerance.toml agreement_tolerance --corner tt --out build/tolerance/agreement
 
 # offset of taps 1 and 15 over 300 mismatch samples at ss_hot, the worst offset corner, outside CI

@@ -8,7 +8,7 @@ ren enable_source en 100
 rinput input_source vin 50
 
 .save v(clk) v(input_source) v(d3) v(d2) v(d1) v(d0)
-.tran 100p {agreement_stop} 0 1n
+.tran 100p {agreement_stop} 0 {step_cap}
 
 .control
 run

@@ -15,9 +15,9 @@ rinput input_source vin 50
 * supply currents by block, from the feeds at the top
 .save i(v.xdut.vfeed_rail) i(v.xdut.vfeed_preamps) i(v.xdut.vfeed_bias) i(v.xdut.vfeed_replica)
 .save i(v.xdut.vfeed_clkgen) i(v.xdut.vfeed_sequencer)
+.tran 100p 345n 0 {step_cap}
 .control
-* a 100 ps step cap, because a 1 ns cap between clock edges moved the power by 0.5 %
-tran 100p 345n
+run
 let i_rail = i(v.xdut.vfeed_rail)
 let i_preamps = i(v.xdut.vfeed_preamps)
 let i_bias = i(v.xdut.vfeed_bias) + i(v.xdut.vfeed_replica)

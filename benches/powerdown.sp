@@ -12,8 +12,9 @@ vinput input_source 0 {0.5*(vrefp + vrefn)}
 rinput input_source vin 50
 
 .save v(clk) i(vsupply) i(vrefp_source) i(vrefn_source)
+.tran 100p 100n 0 {step_cap}
 .control
-tran 100p 100n
+run
 wrdata powerdown.dat v(clk) i(vsupply) i(vrefp_source) i(vrefn_source)
 .endc
 .end

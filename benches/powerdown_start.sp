@@ -17,8 +17,9 @@ rinput input_source vin 50
 .save v(vdd) v(xdut.vddsw) v(xdut.outp1) v(xdut.outn1) v(xdut.xpre1.tail) v(xdut.outp15) v(xdut.outn15) v(xdut.xpre15.tail)
 .save v(xdut.sense) v(xdut.xbias.switched) v(xdut.xbias.source1) v(xdut.xbias.mirror)
 .save v(xdut.xclkgen.stack) v(xdut.xlat8.tail) v(xdut.t8) v(xdut.q0) v(xdut.xiso0.mid)
+.tran 100p 28n 0 {step_cap}
 .control
-tran 100p 28n
+run
 
 * levels at the end, in the low phase of the fifth clock period in power-down
 let last = length(time) - 1

@@ -14,9 +14,9 @@ vinput input_source 0 pwl(0 {vrefn} 1312.5n {vrefp})
 rinput input_source vin 50
 
 .save v(clk) v(input_source) v(d3) v(d2) v(d1) v(d0)
+.tran 100p 1316n 0 {step_cap}
 .control
-* a 1 ns step cap between clock edges
-tran 100p 1316n 0 1n
+run
 wrdata ramp.dat v(clk) v(input_source) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

@@ -223,7 +223,7 @@ cpin3 d3 0 20f
 .save v(clk) v(clkl) v(clkr) v(xreg.cp) v(xreg.cn) v(b3) v(b2) v(b1) v(b0) v(d3) v(d2) v(d1) v(d0)
 .save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 
-.tran 10p {2.8n + 33.2/fclk} 0 50p
+.tran 10p {2.8n + 33.2/fclk} 0 {step_cap}
 .control
 run
 wrdata register_timing.dat v(clk) v(clkl) v(clkr) v(xreg.cp) v(xreg.cn) v(b3) v(b2) v(b1) v(b0) v(d3) v(d2) v(d1) v(d0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)

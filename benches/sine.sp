@@ -14,9 +14,9 @@ vinput input_source 0 sin({0.5*(vrefp + vrefn)} {0.5*(vrefp - vrefn)} {29*fclk/6
 rinput input_source vin 50
 
 .save v(clk) v(input_source) v(d3) v(d2) v(d1) v(d0)
+.tran 100p 347n 0 {step_cap}
 .control
-* a 100 ps step cap, as in the power bench
-tran 100p 347n
+run
 wrdata sine.dat v(clk) v(input_source) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

@@ -17,9 +17,9 @@ rinput input_source vin 50
 
 .save v(clk) v(en) v(input_source) v(d3) v(d2) v(d1) v(d0) v(valid)
 .save v(vrefn) i(vsupply) i(vrefp_source) i(vrefn_source) v(xdut.vddsw) v(xdut.t8)
+.tran 100p 532.25n 0 {step_cap}
 .control
-* a 100 ps step cap, which resolves the output edges that time the wakes
-tran 100p 532.25n
+run
 wrdata wakeup.dat v(clk) v(en) v(input_source) v(d3) v(d2) v(d1) v(d0) v(valid)
 wrdata wakeup_loads.dat v(vrefn) i(vsupply) i(vrefp_source) i(vrefn_source)
 wrdata wakeup_state.dat v(xdut.vddsw) v(xdut.t8)

@@ -17,9 +17,10 @@ vinput input_source 0 {vrefn + (code + 0.5)*(vrefp - vrefn)/16}
 rinput input_source vin 50
 
 .save v(clk) v(en) v(input_source) v(d3) v(d2) v(d1) v(d0) v(valid)
+.tran 100p 112n 0 {step_cap}
 .control
 * run to three reads past the latest valid, so that a latch that reads right by chance is not taken as woken
-tran 100p 112n
+run
 wrdata wakeup.dat v(clk) v(en) v(input_source) v(d3) v(d2) v(d1) v(d0) v(valid)
 .endc
 .end

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,7 +17,8 @@ STUDY_CORNERS = "tt,ss_cold"
 TIGHTER = 10
 BUILT = ["build/gds", "build/pex", "build/sequencer"]
 
-# margin runs: the whole ramp about ff_hot's supply, and the first 30 ns about every other corner's
+# margin runs: the whole ramp about ff_hot's supply, and the first 30 ns about every other corner's, each with the
+# converter benches' own step cap
 MARGIN_RAMP = ("ff_hot", [1.319, 1.320, 1.321])
 WINDOW_NS = 30
 WINDOW_SUPPLIES = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_hot": 1.32}
@@ -78,21 +80,17 @@ def simulate(folder, benches, corners, out, cores, at=()):
     return results
 
 
-def study(out, cores):
-    """Every figure of the converter benches at the chosen tolerance and ten times tighter."""
+def study_pass(out, tolerance, cores):
+    """Every figure of the converter benches at one tolerance."""
     text = (ROOT / TOLERANCE_DECK).read_text()
-    chosen = reltol(text)
-    tables = {}
-    for tolerance in (chosen, chosen / TIGHTER):
-        deck = re.sub(r"reltol=[0-9.eE+-]+", f"reltol={tolerance:g}", text)
-        folder = tree(out / f"reltol_{tolerance:g}", deck)
-        tables[tolerance] = simulate(folder, BENCHES, STUDY_CORNERS, folder / "runs", cores)
-    return chosen, tables
+    deck = re.sub(r"reltol=[0-9.eE+-]+", f"reltol={tolerance:g}", text)
+    folder = tree(out / f"reltol_{tolerance:g}", deck)
+    return simulate(folder, BENCHES, STUDY_CORNERS, folder / "runs", cores)
 
 
 def window_deck():
     ramp = (ROOT / "benches/ramp.sp").read_text()
-    deck, count = re.subn(r"tran 100p 1316n 0 1n", f"tran 100p {WINDOW_NS}n 0 1n", ramp)
+    deck, count = re.subn(r"\.tran 100p 1316n 0 \{step_cap\}", f".tran 100p {WINDOW_NS}n 0 {{step_cap}}", ramp)
     if count != 1:
         raise StudyError("the ramp deck's tran line is not the one this study shortens")
     return deck
@@ -152,11 +150,17 @@ def main(argv):
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     chosen, tables = reltol((ROOT / TOLERANCE_DECK).read_text()), {}
-    margins = []
-    if args.only != "margin":
-        chosen, tables = study(out, args.j)
-    if args.only != "study":
-        margins = margin(out, args.j)
+    # the tighter pass takes half the cores, as its ramps are the longest runs, and the other two a quarter each
+    tight_cores = max(1, args.j // 2)
+    other_cores = max(1, (args.j - tight_cores) // 2)
+    with ThreadPoolExecutor(3) as pool:
+        jobs = {}
+        if args.only != "margin":
+            jobs[chosen] = pool.submit(study_pass, out, chosen, other_cores)
+            jobs[chosen / TIGHTER] = pool.submit(study_pass, out, chosen / TIGHTER, tight_cores)
+        margin_job = pool.submit(margin, out, other_cores) if args.only != "study" else None
+        tables = {tolerance: job.result() for tolerance, job in jobs.items()}
+        margins = margin_job.result() if margin_job else []
     if tables:
         stops = write_table(out, chosen, tables, margins)
     else:
