@@ -510,9 +510,10 @@ at ``1e-4``). The figures below are from scratch copies of the ``ramp`` run fold
   ``method=trap``, ``trtol=1``, ``vntol=1e-4`` and 9.6 pF of cmim on ``vdd`` each ran, while
   ``chgtol=1e-12`` moved the stop to 5.21 ns. What makes the first restart step fail was not isolated further.
 
-The repair is in the bench, stated once for every converter bench in ``benches/tolerance.sp``: trapezoidal
-integration at ``reltol=1e-4`` with KLU. It makes the stops rarer but does not remove them (see the margin runs
-below). Three settings at ``1e-3`` were tried first on the whole slow-edge
+The repair is in the bench, stated once for every converter bench in ``benches/tolerance.sp``, and has two
+parts: trapezoidal integration at ``reltol=1e-4`` with KLU, which made the stops rarer but did not remove them,
+and a 40 ps step cap, which removes the mechanism that the one remaining stop showed (below). Three settings at
+``1e-3`` were tried first on the whole slow-edge
 ``wakeup_mc`` study, which wakes the converter 240 times at ss_cold, each run through about 18 clock decisions.
 
 - Gear at ``1e-3`` stopped at the clock breakpoints, as above.
@@ -532,89 +533,169 @@ At ``1e-4`` the step follows the latches' regeneration closely, and the block be
 thousands of latch decisions a sign-off run, ``latch_hold``, ``encoder_delay``) have run there, under gear,
 without a stop. On a wake-up deck trapezoidal integration at ``1e-4`` took 1.7 times as long as at ``1e-3``,
 and gear at ``1e-4`` 2.4 times, and both ran the stopped decks that were tried (samples 15 and 16 of code 8)
-and gear's failing window. The whole ``wakeup_mc`` study at ``1e-4`` ran its 240 runs without a stop (Wake-up
-over mismatch).
+and gear's failing window. The whole ``wakeup_mc`` study at ``1e-4``, with the 100 ps that ngspice then took
+as its cap, ran its 240 runs without a stop (Wake-up over mismatch, commit 5d2e99f).
 
-The converter benches' figures at trapezoidal reltol 1e-3 (``make tolerance``'s first pass on commit 68477c1,
-``build/tolerance_undamped``) and at 1e-4 (the clean-clone sign-off run of commit 722412c) are below. The two
-netlists differ only by the zero-volt supply feeds of the power bench. The pass at 1e-5, ten times tighter than
-the chosen tolerance, was not run, and it is on the pending list.
+The converter benches' figures are below: at trapezoidal reltol 1e-3 with the earlier caps (``make
+tolerance``'s first pass on commit 68477c1, ``build/tolerance_undamped``), at 1e-4 with the earlier caps (the
+clean-clone sign-off run of commit 722412c), and at 1e-4 and 1e-5 with the 40 ps cap below (``make tolerance``
+on commit 2e2a2e3, ``build/tolerance``, both passes from the same netlist). The netlists of 68477c1 and 722412c
+differ only by the zero-volt supply feeds of the power bench.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench and corner
      - Figure
-     - reltol 1e-3
-     - reltol 1e-4
+     - 1e-3, earlier caps
+     - 1e-4, earlier caps
+     - 1e-4, 40 ps cap
+     - 1e-5, 40 ps cap
    * - ramp, tt
      - Largest DNL magnitude (LSB)
      - 0.0498
+     - 0.0541
+     - 0.0541
      - 0.0541
    * - ramp, tt
      - Transitions 1, 8 and 15 (mV)
      - 74.57, 201.43, 327.14
      - 73.43, 200.29, 327.14
+     - 73.43, 200.29, 327.14
+     - 73.43, 200.29, 327.14
    * - ramp, ss_cold
      - Largest DNL magnitude (LSB)
      - 0.0498
      - 0.0498
+     - 0.0498
+     - 0.0498
    * - ramp, ss_cold
      - Transitions 1, 8 and 15 (mV)
+     - 74.57, 201.43, 327.14
+     - 74.57, 201.43, 327.14
      - 74.57, 201.43, 327.14
      - 74.57, 201.43, 327.14
    * - wakeup, tt
      - First correct code, wakes 1 and 2 (ns)
      - 20.56, 18.35
      - 20.54, 18.37
+     - 20.54, 18.37
+     - 20.54, 18.37
    * - wakeup, tt
      - valid, wakes 1 and 2 (ns)
      - 70.71, 63.54
+     - 70.65, 63.48
+     - 70.65, 63.48
      - 70.65, 63.48
    * - wakeup, ss_cold
      - First correct code, wakes 1 and 2 (ns)
      - 30.92, 28.72
      - 30.89, 28.70
+     - 30.89, 28.71
+     - 30.89, 28.71
    * - wakeup, ss_cold
      - valid, wakes 1 and 2 (ns)
      - 66.20, 64.02
      - 71.12, 63.93
+     - 71.12, 63.93
+     - 71.11, 63.93
+   * - wakeup, ss_cold
+     - vrefn lift (mV), supply peak (mA)
+     - not tabulated
+     - not tabulated
+     - 37.07, 5.339
+     - 37.14, 5.339
    * - power, tt
      - Active power (mW)
      - 1.617
      - 1.615
+     - 1.615
+     - 1.614
+   * - power, ss_cold
+     - Active power (mW)
+     - not tabulated
+     - not tabulated
+     - 1.298
+     - 1.299
    * - powerdown, tt and ss_cold
      - Current (uA)
      - 0.0202, 0.0061
      - 0.0166, 0.0007
+     - 0.0155, 0.0016
+     - 0.0140, 0.0005
    * - powerdown_start, tt and ss_cold
      - Bias mirror from its rail (mV)
+     - 0.106, 5.45
+     - 0.106, 5.45
      - 0.106, 5.45
      - 0.106, 5.45
    * - register_timing, tt
      - Hold margin (ps), clock to output (ns)
      - 872.8, 0.605 to 0.641
      - 882.5, 0.586 to 0.627
+     - 881.6, 0.587 to 0.623
+     - 880.0, 0.586 to 0.624
    * - register_timing, ss_cold
      - Hold margin (ps), clock to output (ns)
      - 1431, 0.951 to 1.014
      - 1435, 0.948 to 1.013
+     - 1434, 0.948 to 1.015
+     - 1431, 0.950 to 1.016
 
-At tt two ramp levels moved by one ramp sample (1.14 mV) from 1e-3 to 1e-4, so the ramp's levels at 1e-3 had
-not converged to a sample there, and at ss_cold ``valid`` of the first wake came one period later, where the
-synchroniser's first stage catches or misses the short first ``clkr`` pulse. Every other figure agrees within
-its resolution.
+At the chosen tolerance and cap every transition level of both ramps equals the level at 1e-5, both wakes'
+first correct codes and ``valid`` agree within 10 ps, and power within 0.03 %. The hold margins move by up to
+2 ps, and the power-down currents, tens of femtoamps, by the solver's own resolution. From 1e-3 to 1e-4, two
+ramp levels at tt moved by one ramp sample (1.14 mV), so the levels at 1e-3 had not converged to a sample
+there, and at ss_cold ``valid`` of the first wake came one period later, where the synchroniser's first stage
+catches or misses the short first ``clkr`` pulse. The 40 ps cap moved no figure at the resolution of the table.
+The agreement's windows 1, 8 and 15 read the same brackets at 1e-4 and 1e-5 with the cap (73.20 to 74.14,
+200.02 to 200.96 and 325.91 to 326.85 mV; ``build/tolerance/agreement`` on the same commit), in 5.2 and
+11.4 CPU-minutes.
 
-The margin runs at reltol 1e-4 (``signoff sim`` on commit 722412c, ``build/margin_ramp`` and
-``build/margin_window_*``) did not all run through. The first 30 ns of the ramp ran at every corner's supply and
-1 mV either side (tt at 1.199, 1.2 and 1.201 V, ss_cold and ss_hot at 1.079, 1.08 and 1.081 V, ff_hot at 1.319,
-1.32 and 1.321 V), and the whole ramp with its 1 ns cap ran at ff_hot at 1.320 V (the sign-off run) and
-1.321 V. At 1.319 V it stopped at 190.72 ns, 0.78 ns after a rising clock edge, in the latches' decision, with
-the same "timestep too small ... vdd" as the stops at 1e-3. The tighter tolerance makes the stop rarer, but it
-does not remove it, so the converter benches still stand on the simulator's knife-edge. The cause is the one
-above, a single non-converged step that ngspice cannot retry from the accepted solution with the kit's OSDI
-devices, and what makes the first step fail in the decision was not found. It stays on the pending list
-(``converter_tolerance``).
+The margin runs at reltol 1e-4 with the ramp's 1 ns cap (``signoff sim`` on commit 722412c) did not all run
+through. The first 30 ns of the ramp ran at every corner's supply and 1 mV either side, and the whole ramp ran at
+ff_hot at 1.320 V (the sign-off run) and 1.321 V, but at 1.319 V it stopped at 190.72 ns, 0.78 ns after a rising
+clock edge, with the same "timestep too small ... vdd" as the stops at 1e-3. What makes that step fail was found
+on a copy of the stopped run folder cut to 192 ns, which stopped at the same instant in 4 CPU-minutes (``/tmp``
+scratch copies, ngspice directly). Paused after its 4080th accepted point and resumed, which sets no breakpoint,
+it stopped there again, and a copy that saved every node from 189 ns showed the step that fails.
+
+- It is a latch deciding from balance. The ramp had reached tap 2 (0.0934 V at the input against 0.0935 V at
+  the tap at that edge), and latch 2's ``pos`` and ``neg`` rose together to 0.52 V and sat there within a
+  millivolt for 0.3 ns before they parted. Over the last accepted steps their difference grew with a time
+  constant of 36 to 43 ps, while the step doubled from 34 to 68 ps. ngspice weighs the truncation error of each
+  node against that node's own level, so a difference of a few millivolts on two nodes at 0.5 V hardly counts,
+  and the step keeps growing through the exit.
+- The next step is the one that failed, and the solver reported a singular matrix four times on it. Under the
+  trapezoidal rule a mode that grows as exp(t/tau) enters the Jacobian as 2C/h - C/tau, which is singular at a
+  step of twice the time constant (about 80 ps here) and ill-conditioned near it. Newton fails there, and with
+  the kit's OSDI models the failed step cannot be retried from the last accepted point (above), so the run stops.
+- The lone latch at ff_hot on ideal inputs at its balance point (a bisection of the input to 1e-15 V) leaves
+  balance with a time constant of 36 to 50 ps, and the decision then saturates at about 0.65 ns after the edge
+  whatever the input, as the simulator's own error decides it. Its steps grew to 108 ps through the exit. Sets
+  of 400 decisions, with the input difference within 0.4 uV of the balance found at 0.33 V and common modes
+  from 0.28 to 0.36 V, all ran under trapezoidal integration at reltol 1e-4 and 1e-3 and under gear at 1e-3
+  with a 1 ns cap, so a failure needs a step to land near the singular point, which is why the stops were rare
+  and moved with any change of the circuit.
+- The trapezoidal stops at 1e-3 in the wake-up study fit the same picture: most fell 0.4 to 0.5 ns after a
+  rising clock edge, in the latches' decision, and a wake passes every latch's input through balance while the
+  preamps and bias settle, as the ramp's input crosses every tap. Gear's stops on the first step after a clock
+  breakpoint are not explained by it; gear is no longer used.
+
+The repair is a 40 ps step cap, the latch's regeneration time constant at ff_hot, the converter benches' fastest
+corner, stated once beside the tolerance (``step_cap`` in ``benches/tolerance.sp``) and taken by every converter
+deck's ``.tran``. A step is then at most half the step at which the Jacobian of a regenerating latch turns
+singular. It replaces the ramp's 1 ns cap and the 100 ps that the other converter benches took from ngspice's
+default, and it is not a cap that gets one run past a stop: it follows from the latch's time constant and holds
+on every bench. On the stopped deck a 50 ps cap ran through the failing instant to 200 ns at 1.22 times the
+processor time (300 against about 246 s), as the added steps fall where little moves.
+
+The margin runs with the cap, at reltol 1e-4 (``make tolerance`` on commit 2e2a2e3, ``build/tolerance``), all
+ran through: the whole ramp at ff_hot at 1.319, 1.320 and 1.321 V, with no missing code and 0.045 LSB of DNL at
+each, and its first 30 ns at every corner's supply and 1 mV either side (tt at 1.199, 1.2 and 1.201 V, ss_cold
+and ss_hot at 1.079, 1.08 and 1.081 V, ff_hot at 1.319, 1.32 and 1.321 V). A rare stop cannot be ruled out by a
+set of runs. The cap removes the mechanism that was found, and the next issue's ``wakeup_mc`` study on the
+extracted comparators is the next large sample of latch decisions from balance.
 
 - ``vdd`` carries 9.6 pF of cmim in the ``decap`` cell for its own reason, the charge that the macro draws at
   the clock edges and the wake, and it did not cure the stop (the review's whole ramp with it and gear at
@@ -624,9 +705,9 @@ devices, and what makes the first step fail in the decision was not found. It st
   67.0 mV at the three 1.32 V crossings with the plates, and 64.3 and 66.9 mV at two of them without, so the
   rail-droop target stays missed there (``signoff sim scripts/crossings.toml encoder_delay``,
   ``build/lead_crossing_droop`` and a copy without the plates).
-- The step caps are chosen for what each bench resolves: 1 ns between the ramp's clock edges (it was 0.5 ns
-  to get the ramp past a stop), 100 ps in the wake-up, power and power-down benches, whose output edges and
-  supply currents they time. None is set to get past a stop.
+- Every converter bench takes the 40 ps cap above. Before it the ramp took 1 ns between its clock edges, and
+  the wake-up, power and power-down benches 100 ps, chosen for the output edges and supply currents that they
+  time.
 
 Benches for drawn cells
 -----------------------

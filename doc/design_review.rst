@@ -273,17 +273,16 @@ before the comparator is drawn, are below.
    * - The converter benches stood on a simulator knife-edge at the clock edges: gear at ``reltol=1e-3`` stopped
        on about one edge in a hundred at ff_hot, each stop cured for its own bench.
      - Serious
-     - Partly fixed. Cause recorded in the design notes: one non-converged step is fatal, because ngspice
-       restarts the kit's OSDI devices from the failed iterate, and at reltol 1e-3 the first failure came at the
-       first-order restart after a clock breakpoint (gear) or in the latches' decision (trapezoidal, 4 of 117
-       wake-up runs, damped 9 of 35). Every converter bench now runs trapezoidal integration at reltol 1e-4,
-       stated once in ``benches/tolerance.sp``, with no per-bench cap against a stop, and ``vdd`` carries 9.6 pF
-       of cmim in the ``decap`` cell. The whole ramp at ff_hot still stopped at 1.319 V, so the stop is rarer,
-       not gone.
-     - The 240-run ``wakeup_mc`` study with no stop, the sign-off run, 12 ramp windows at every corner's supply
-       and 1 mV either side, and the whole ff_hot ramp at 1.320 and 1.321 V ran through, and the ramp at 1.319 V
-       stopped. The figures at 1e-3 and 1e-4 are compared in the design notes, and the pass at 1e-5 was not run.
-       ``converter_tolerance`` and ``tolerance_study`` on the pending list.
+     - Fixed. Cause recorded in the design notes: one non-converged step is fatal, because ngspice restarts
+       the kit's OSDI devices from the failed iterate. The last stop, at reltol 1e-4, came on a latch's exit
+       from balance, where the step had grown past twice its regeneration time constant and the trapezoidal
+       Jacobian turns singular. Every converter bench now runs trapezoidal integration at reltol 1e-4 with a
+       40 ps step cap (the latch's time constant at ff_hot), both stated once in ``benches/tolerance.sp``, with
+       no per-bench cap against a stop, and ``vdd`` carries 9.6 pF of cmim in the ``decap`` cell.
+     - ``make tolerance`` on commit 2e2a2e3: every converter bench at tt and ss_cold at 1e-4 and 1e-5 (table
+       in the design notes), and the whole ff_hot ramp at 1.319, 1.320 and 1.321 V and the 12 ramp windows at
+       every corner's supply and 1 mV either side, all run through. The 240-run ``wakeup_mc`` study, the
+       sign-off run.
    * - The agreement figure depended on the tolerance and read the middle of its bracket, so true errors up to
        0.174 LSB printed 0.15 and passed.
      - Serious

@@ -70,7 +70,7 @@ every bench simulates its KLayout-PEX extraction. The routed sequencer is simula
 netlists of its standard cells, and every other block from its schematic with estimated wire loads. Corners are
 tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast
 passives). The offset rows are taken at 1.08 V at each of their corners. The converter benches run trapezoidal
-integration at reltol 1e-4 (`benches/tolerance.sp`), the block benches gear at 1e-4. `signoff run
+integration at reltol 1e-4 with a 40 ps step cap (`benches/tolerance.sp`), the block benches gear at 1e-4. `signoff run
 signoff/encoder.toml` ends SIGNOFF PASS, and `signoff run signoff/hulmux.toml` ends SIGNOFF OPEN, with the preamp
 gain target recorded as out of reach.
 
@@ -123,8 +123,8 @@ deck). `make offset300` on the earlier bias cell gave 1.71 mV on tap 1 and 1.79 
 ss_hot. The preamp gain misses its block target at every corner, and three recorded attempts showed it out of
 reach within the offset, bandwidth and power rows, while the offset rows it serves are met. The encoder skew
 misses its stretch target at both slow corners, and the encoder's slowest steps pass 600 ps on steps that the row
-does not read. These, the crossing of the ranges where the rail droop target is missed, and the parts of the
-tolerance study that were not run are on the pending list with their causes. `make enob` on commit a638aa3 gives
+does not read. These, and the crossing of the ranges where the rail droop target is missed, are on the pending list with
+their causes. `make enob` on commit a638aa3 gives
 a transistor-level ENOB of 3.70 bits at ss_cold (0.001 bit under the stretch target, listed as pending) and 3.78
 at ss_hot on a 64-sample record, on which an ideal 4-bit quantiser reads 3.90. The crossings, the 300-sample run,
 the ENOB runs, the tolerance runs and the wake-up study are tabulated in `doc/design_notes.rst`.
@@ -193,8 +193,9 @@ the shortest bench of each block at the corners of the ranges that the sign-off 
 hour of one core). `make wakeup-mc` runs the first wake at ss_cold over 20 mismatch samples, three codes, two
 phases of `en` and a 100 ps and a 10 ns `en` edge, 240 runs that set the count behind `valid` (about 9 hours of
 one core). `make tolerance` runs every converter bench at tt and ss_cold at its tolerance and ten times tighter,
-the whole ramp about ff_hot's supply and the first 30 ns of the ramp about every corner's supply (about
-8 hours of one core). `make offset300` runs the offset bench over 300 mismatch samples at ss_hot (about an hour
+the whole ramp about ff_hot's supply, the first 30 ns of the ramp about every corner's supply, and the
+agreement's windows 1, 8 and 15 at both tolerances (about 7 hours of one core, 1 hour 46 minutes at `-j 7` on
+commit 2e2a2e3). `make offset300` runs the offset bench over 300 mismatch samples at ss_hot (about an hour
 of one core), and `make enob` runs the whole converter on a coherent 90.625 MHz sine at 1.08 V at three corners
 (about 10 minutes of one core).
 
@@ -209,7 +210,7 @@ clocked at 200 MS/s at tt, on a staircase that steps 0.05 LSB at a time through 
 15 transition levels that the model predicts, reaching 0.275 LSB either side. The model's own taps, offset,
 preamp pole and encoding run on the same staircase. Each transistor level is read at the edge of its bracket
 farther from the model's level, so the figure is never below the true difference and can be up to 0.05 LSB
-above it, and a level outside its window fails the bench. Like every converter bench it runs at reltol 1e-4,
+above it, and a level outside its window fails the bench. Like every converter bench it runs at reltol 1e-4 with a 40 ps step cap,
 where its levels read the same as at 1e-5, and it costs about 23 minutes of one core. Each planted fault under `tests/faults/` is applied to a
 copy and must fail its row. `signoff run signoff/encoder.toml` checks the drawn encoder alone: DRC in the kit's
 KLayout deck, LVS by Magic's extraction and Netgen, and its delay on a short encoder-alone bench simulated from
