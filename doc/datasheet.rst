@@ -117,7 +117,7 @@ The table below lists every row of the specification and of the design's own blo
 its figure at tt, its worst figure and the corner where that occurs. Each row's words say whether it comes from
 the model, the schematic or the extracted encoder, and the status is the one that ``signoff`` gave. A row
 with mismatch gives the sigma of its samples. The table is written by ``make datasheet`` from the output
-folders of the clean-clone sign-off run of commit 722412c (``.ci/run``, which runs ``signoff run`` on
+folders of the clean-clone sign-off run of commit 35e52db (``.ci/run``, which runs ``signoff run`` on
 ``signoff/hulmux.toml`` and ``signoff/encoder.toml``).
 
 .. include:: datasheet_rows.rst

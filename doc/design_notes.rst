@@ -1127,5 +1127,9 @@ same bench before the change.
   first 50 minutes beside the wake-up study at the same priority, so its wall time is not that of an idle
   machine. The rise is the converter benches' tolerance, reltol 1e-4 where it was 1e-3 (about 1.7 times the
   cost of the ramps and wakes), and the agreement's twelve levels a window at 1e-4 (22 processor minutes). It is
-  above the 250 processor minutes that the project allows itself, and nothing that buys nothing was found to
-  spend less on: every bench is a row's, and the ramp is the critical path.
+  above the 250 processor minutes that the project allows itself.
+- The clean-clone sign-off run of 35e52db, with the 40 ps step cap, took 192.9 processor minutes and 31 minutes
+  of wall time, with the wake-up study beside it at the lowest priority (nice 19) and two layout jobs of a few
+  processor minutes. Each ramp took at most 23.4 minutes of wall time and the agreement 18.2. The same benches
+  on 722412c had each process's own time stretched by the study at equal priority, so most of the difference
+  between the two runs is the load on the machine, not the cap.

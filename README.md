@@ -64,7 +64,7 @@ and integration notes.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 722412c with an empty
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 35e52db with an empty
 HOME (`make check`: `signoff run` on `signoff/hulmux.toml` and `signoff/encoder.toml`). The encoder is drawn, and
 every bench simulates its KLayout-PEX extraction. The routed sequencer is simulated from the kit's transistor
 netlists of its standard cells, and every other block from its schematic with estimated wire loads. Corners are
@@ -91,7 +91,7 @@ gain target recorded as out of reach.
 | Model yield, 2000 draws at 1.08 V (%) | 99 min | | 100 | 100 | |
 | Model ENOB, 90.6 MHz at 1.08 V, median of the draws on 4096 samples (bits), stretch | 3.7 min | | 3.80 | 3.78 | |
 | Model against the clocked converter's transition levels, far edge of each bracket (LSB) | 0.15 | 0.125 | | | |
-| Power-down current (uA) | 2 | 0.017 | 0.0007 | 0.044 | 0.86 |
+| Power-down current (uA) | 2 | 0.016 | 0.0016 | 0.040 | 0.86 |
 | `vddsw` asleep, inputs at 0, 0.05 and 0.35 V (mV), block target | 5 | 0.0004 | 0.00001 | 0.0017 | 0.024 |
 | Bias mirror node asleep, the farthest of 15 nodes from its rail (mV), block target | 10 | 0.11 | 5.45 | 0.021 | 0.082 |
 | Operating points found only by the transient fallback, `powerdown_start` and `wakeup` | 0 | 0 | 0 | 0 | 0 |
@@ -104,9 +104,9 @@ gain target recorded as out of reach.
 | Input-pair drain margin (mV), block target | 50 min | 169 | 239 | 148 | 93 |
 | Latch output changes while `clk` is low | 0 | 0 | 0 | 0 | 0 |
 | Far-wrong codes with a control tap's latch at 1 and 20 uV, block target | 0 | 0 | 0 | 0 | 0 |
-| Register hold margin of the next decision (ps) | | 883 | 1435 | 1403 | 630 |
+| Register hold margin of the next decision (ps) | | 882 | 1434 | 1403 | 630 |
 | Register edge to the first change of `d3 ... d0` (ns) | | 0.59 | 0.95 | 0.94 | 0.42 |
-| Register edge to `d3 ... d0` settled (ns) | | 0.63 | 1.01 | 1.00 | 0.44 |
+| Register edge to `d3 ... d0` settled (ns) | | 0.62 | 1.02 | 1.00 | 0.44 |
 
 The sequencer rows are one run each: its Icarus bench gives no failure, and its routed block has 2.271 ns of
 setup slack at the slow corner, 0.129 ns of hold slack at the fast corner (5 % derate each) and no routing or DRC
@@ -223,62 +223,61 @@ that three recorded attempts showed out of reach keeps its records under `doc/at
 
 Each ngspice run uses one core. CI prints the table below after every run (`scripts/bench_times.py`), and the
 whole run's processor time as the shell measures it for `make check`. On the sign-off run above that was
-294.7 processor minutes and 69 minutes of wall time, with both configurations side by side, against about 250 and
-45 that the project allows itself. The wall time is not that of an idle machine: for its first 50 minutes the
-run shared the 8 cores with the wake-up study at the same priority. The rise from 186.5 processor minutes on
-commit ee22930 is the converter benches' tolerance, reltol 1e-4 where it was 1e-3, which costs about 1.7 times as
-much in the ramps and wakes (each ramp about 32 processor minutes, extrapolated from the processes' own times read 47 minutes into the run) and which the stops at 1e-3 made
-necessary (see the design notes). The table takes each tool's wall time, which on that shared machine is up to
-1.7 times its processor time, so its total of 484 minutes overstates the processor time and its ramp rows show
-the 54 minutes of wall time that the critical path took there.
+192.9 processor minutes and 31 minutes of wall time, with both configurations side by side, against about 250 and
+45 that the project allows itself. The run had the 8 cores to itself but for the wake-up study at the lowest
+priority (nice 19), which took only the cycles that the run left over, and two layout jobs of a few processor
+minutes. The table takes each tool's wall time. The earlier figure of 294.7 processor minutes, on commit
+722412c, was taken beside the wake-up study at the same priority, which stretched every process's own time on
+this machine: a ramp took about 32 processor minutes there and at most 23.4 minutes of wall time here, with the
+40 ps step cap, whose added steps fall where little moves. The ramp is the critical path.
 
 | Configuration | Bench | Runs | Longest run (min) | All runs (min, one core each) |
 | --- | --- | --- | --- | --- |
-| encoder | encoder_alone | 2 | 1.8 | 3.7 |
-| encoder | drc/back | 1 | 0.4 | 0.4 |
-| encoder | drc/extra | 1 | 0.3 | 0.3 |
-| encoder | drc/front | 1 | 0.2 | 0.2 |
-| encoder | build (fault encoder_wiring) | 1 | 0.1 | 0.1 |
-| encoder | run (fault encoder_wiring) | 1 | 0.1 | 0.1 |
-| encoder | cells/encoder/extract | 1 | 0.0 | 0.0 |
+| encoder | encoder_alone | 2 | 0.4 | 0.9 |
+| encoder | drc/back | 1 | 0.1 | 0.1 |
+| encoder | drc/extra | 1 | 0.1 | 0.1 |
+| encoder | drc/front | 1 | 0.1 | 0.1 |
+| encoder | build (fault encoder_wiring) | 1 | 0.0 | 0.0 |
+| encoder | run (fault encoder_wiring) | 1 | 0.0 | 0.0 |
 | encoder | run/cells/encoder/extract (fault encoder_wiring) | 1 | 0.0 | 0.0 |
-| encoder | cells/encoder/netgen | 1 | 0.0 | 0.0 |
+| encoder | cells/encoder/extract | 1 | 0.0 | 0.0 |
 | encoder | cells/encoder/given/netgen | 1 | 0.0 | 0.0 |
+| encoder | cells/encoder/netgen | 1 | 0.0 | 0.0 |
 | encoder | patch (fault encoder_wiring) | 1 | 0.0 | 0.0 |
-| hulmux | ramp | 4 | 54.0 | 210.6 |
-| hulmux | wakeup | 4 | 23.5 | 81.4 |
-| hulmux | offset | 150 | 0.7 | 75.1 |
-| hulmux | agreement | 1 | 34.8 | 34.8 |
-| hulmux | model | 2 | 6.8 | 13.0 |
-| hulmux | register_timing | 4 | 3.1 | 11.2 |
-| hulmux | encoder_delay | 2 | 5.3 | 10.4 |
-| hulmux | power | 1 | 9.5 | 9.5 |
-| hulmux | model (fault long_segment) | 2 | 4.0 | 7.2 |
-| hulmux | powerdown | 4 | 1.5 | 5.3 |
-| hulmux | run (fault long_segment) | 1 | 4.1 | 4.1 |
-| hulmux | powerdown_start | 12 | 0.4 | 3.9 |
-| hulmux | powerdown_start (fault isolation_hold) | 12 | 0.3 | 3.2 |
-| hulmux | powerdown (fault ladder_switch_polarity) | 4 | 0.8 | 2.9 |
-| hulmux | latch_hold | 4 | 0.7 | 2.7 |
-| hulmux | run (fault isolation_hold) | 1 | 1.7 | 1.7 |
-| hulmux | run (fault ladder_switch_polarity) | 1 | 1.5 | 1.5 |
+| hulmux | ramp | 4 | 23.4 | 88.5 |
+| hulmux | wakeup | 4 | 9.5 | 35.9 |
+| hulmux | offset | 150 | 0.2 | 21.8 |
+| hulmux | agreement | 1 | 18.2 | 18.2 |
+| hulmux | power | 1 | 7.4 | 7.4 |
+| hulmux | register_timing | 4 | 2.0 | 6.9 |
+| hulmux | model | 2 | 2.6 | 4.8 |
+| hulmux | model (fault long_segment) | 2 | 2.7 | 4.8 |
+| hulmux | powerdown_start | 12 | 0.4 | 3.7 |
+| hulmux | powerdown_start (fault isolation_hold) | 12 | 0.3 | 3.0 |
+| hulmux | powerdown | 4 | 0.8 | 2.9 |
+| hulmux | powerdown (fault ladder_switch_polarity) | 4 | 0.7 | 2.8 |
+| hulmux | run (fault long_segment) | 1 | 2.7 | 2.7 |
+| hulmux | encoder_delay | 2 | 1.1 | 2.2 |
+| hulmux | latch_hold | 4 | 0.5 | 1.9 |
+| hulmux | run (fault isolation_hold) | 1 | 1.5 | 1.5 |
+| hulmux | run (fault ladder_switch_polarity) | 1 | 1.4 | 1.4 |
 | hulmux | preamp_ac | 4 | 0.1 | 0.3 |
 | hulmux | bias_loop | 4 | 0.0 | 0.1 |
 | hulmux | sequencer_flow | 1 | 0.1 | 0.1 |
-| hulmux | cells/encoder/extract | 1 | 0.0 | 0.0 |
 | hulmux | run (fault early_valid) | 1 | 0.0 | 0.0 |
-| hulmux | run/cells/encoder/extract (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
-| hulmux | cells/encoder/netgen | 1 | 0.0 | 0.0 |
 | hulmux | run/cells/encoder/extract (fault isolation_hold) | 1 | 0.0 | 0.0 |
+| hulmux | cells/encoder/extract | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/extract (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
 | hulmux | cells/encoder/given/netgen | 1 | 0.0 | 0.0 |
+| hulmux | cells/encoder/netgen | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/netgen (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
 | hulmux | run/cells/encoder/given/netgen (fault isolation_hold) | 1 | 0.0 | 0.0 |
 | hulmux | run/cells/encoder/given/netgen (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
 | hulmux | run/cells/encoder/netgen (fault isolation_hold) | 1 | 0.0 | 0.0 |
-| hulmux | run/cells/encoder/netgen (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
 | hulmux | sequencer_bench | 1 | 0.0 | 0.0 |
 | hulmux | sequencer_bench (fault early_valid) | 1 | 0.0 | 0.0 |
-| hulmux | patch (fault isolation_hold) | 1 | 0.0 | 0.0 |
 | hulmux | patch (fault early_valid) | 1 | 0.0 | 0.0 |
 | hulmux | patch (fault long_segment) | 1 | 0.0 | 0.0 |
+| hulmux | patch (fault isolation_hold) | 1 | 0.0 | 0.0 |
 | hulmux | patch (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
-| all | every run | 246 | | 484.0 |
+| all | every run | 246 | | 212.1 |
