@@ -222,7 +222,7 @@ latency is two periods, 10 ns at 200 MHz, from the sampling edge to the edge tha
 The sequencer raises ``valid`` on the 14th rising edge of the register clock after ``en``, 62.5 to 72.5 ns after
 enable depending on the phase and edge of ``en`` against ``clk``. The earliest ``valid`` is 1.53 times the slowest
 first wake measured over 20 mismatch samples at ss_cold, at codes 1, 8 and 14, both phases of ``en`` and
-``en`` edges of 100 ps and 10 ns (40.90 ns at code 1 on the 10 ns edge, ``make wakeup-mc`` on commit 5d2e99f,
+``en`` edges of 100 ps and 10 ns (40.91 ns at code 1 on the 10 ns edge, ``make wakeup-mc`` on commit 2e2a2e3,
 240 runs), so ``valid`` never rises before the codes are correct. The ``wakeup`` bench wakes first on a 10 ns
 edge that crosses half ``vdd`` just after a rising ``clk`` edge, at the middle of code 8. After 20 ns of
 power-down, during which the input moves to the middle of code 10, it wakes again on a 100 ps edge late in the

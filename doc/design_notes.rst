@@ -694,8 +694,8 @@ The margin runs with the cap, at reltol 1e-4 (``make tolerance`` on commit 2e2a2
 ran through: the whole ramp at ff_hot at 1.319, 1.320 and 1.321 V, with no missing code and 0.045 LSB of DNL at
 each, and its first 30 ns at every corner's supply and 1 mV either side (tt at 1.199, 1.2 and 1.201 V, ss_cold
 and ss_hot at 1.079, 1.08 and 1.081 V, ff_hot at 1.319, 1.32 and 1.321 V). A rare stop cannot be ruled out by a
-set of runs. The cap removes the mechanism that was found, and the next issue's ``wakeup_mc`` study on the
-extracted comparators is the next large sample of latch decisions from balance.
+set of runs. The cap removes the mechanism that was found, and the ``wakeup_mc`` study with it, about 4300
+decisions of the 15 latches through the wakes, ran its 240 runs without a stop (Wake-up over mismatch).
 
 - ``vdd`` carries 9.6 pF of cmim in the ``decap`` cell for its own reason, the charge that the macro draws at
   the clock edges and the wake, and it did not cure the stop (the review's whole ramp with it and gear at
@@ -917,9 +917,9 @@ mismatch samples with signoff's fixed seeds, at the centres of codes 1, 8 and 14
 ``vdd`` 0.0625 ns after a rising ``clk`` edge and 2.25 ns after it, late in the clock-high phase, on a 100 ps and
 a 10 ns edge (10 to 90 %). Each run goes on to at least three reads of the code after ``valid``, so that a latch
 that reads right by chance before it has woken cannot set the figure. The table is from ``signoff sim
-scripts/wakeup_mc.toml wakeup_mc --corner ss_cold -j 7`` on commit 5d2e99f (``build/wakeup_mc``, 240 runs of
-112 ns at the converter benches' reltol 1e-4, about 140 minutes of wall time, part of it beside a sign-off run at lower
-priority).
+scripts/wakeup_mc.toml wakeup_mc --corner ss_cold -j 8`` on commit 2e2a2e3 (``build/wakeup_mc``, 240 runs of
+112 ns at the converter benches' reltol 1e-4 and 40 ps step cap, at the lowest priority beside the tolerance
+study and a sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -952,7 +952,7 @@ priority).
      - 10
      - 0.0625
      - 20
-     - 40.90
+     - 40.91
      - 15
      - 25.20
      - 4
@@ -1016,7 +1016,7 @@ priority).
      - 10
      - 0.0625
      - 20
-     - 35.96
+     - 35.95
      - 7
      - 35.15
      - 4
@@ -1030,16 +1030,18 @@ priority).
      - 4
 
 
-The worst is 40.90 ns, so ``valid`` must not come before 51.13 ns. The 14th edge gives 62.5 ns at the
+The worst is 40.91 ns, so ``valid`` must not come before 51.14 ns. The 14th edge gives 62.5 ns at the
 earliest (1.53 times the worst), so the count stays at 14, and ``valid`` comes 62.5 to 72.5 ns
 after ``en``, well within 200 ns. Twelve edges (52.5 ns, 1.28 times) would also hold the 25 % rule on
 this study. The count is not lowered now, because the study is run again on the extracted comparators next,
 where the wake can only grow with the drawn wiring, and a lower count would change the routed sequencer twice.
 ``valid`` came at least 25.20 ns after the first correct code, and every run read the code four times or more
-after ``valid``. No run stopped.
+after ``valid``. No run stopped. The same study on commit 5d2e99f, before the step cap, when the converter
+benches took ngspice's 100 ps, gave the same worst within 0.01 ns and every other figure of the table within
+0.01 ns, also with no stop.
 
 - On a 10 ns edge the wake and ``valid`` move by one or two clock periods against the 100 ps edge at the same
-  phase, either way (40.90 against 31.00 ns at code 1 just after the clock edge, 33.79 against 38.72 ns late in
+  phase, either way (40.91 against 31.00 ns at code 1 just after the clock edge, 33.79 against 38.72 ns late in
   the clock-high phase), because the macro's enable inverters switch away from half ``vdd``, where the figures
   are timed, and so meet another clock edge. ``valid`` comes up to 71.1 ns after ``en``. The count is taken from
   the earliest ``valid``.

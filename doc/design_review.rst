@@ -268,7 +268,7 @@ before the comparator is drawn, are below.
        hold lets go, with a sharp edge whatever the edge on ``en``. The same case now wakes in 30.9 ns on both
        edges. The datasheet gives ``en``'s input capacitance and 10 ns as the slowest edge for which the count
        holds.
-     - ``wakeup_mc`` on a 100 ps and a 10 ns edge, 240 runs, worst 40.90 ns (table in the design
+     - ``wakeup_mc`` on a 100 ps and a 10 ns edge, 240 runs, worst 40.91 ns (commit 2e2a2e3, table in the design
        notes), ``wakeup``'s first wake on a 10 ns edge in CI, and ``en_capacitance``.
    * - The converter benches stood on a simulator knife-edge at the clock edges: gear at ``reltol=1e-3`` stopped
        on about one edge in a hundred at ff_hot, each stop cured for its own bench.
@@ -281,8 +281,8 @@ before the comparator is drawn, are below.
        no per-bench cap against a stop, and ``vdd`` carries 9.6 pF of cmim in the ``decap`` cell.
      - ``make tolerance`` on commit 2e2a2e3: every converter bench at tt and ss_cold at 1e-4 and 1e-5 (table
        in the design notes), and the whole ff_hot ramp at 1.319, 1.320 and 1.321 V and the 12 ramp windows at
-       every corner's supply and 1 mV either side, all run through. The 240-run ``wakeup_mc`` study, the
-       sign-off run.
+       every corner's supply and 1 mV either side, all run through. The 240-run ``wakeup_mc`` study with the
+       cap on the same commit, with no stop, and the sign-off run.
    * - The agreement figure depended on the tolerance and read the middle of its bracket, so true errors up to
        0.174 LSB printed 0.15 and passed.
      - Serious

@@ -54,7 +54,7 @@ clock gate then rests at a rail. The latches' SR stages and the register are not
 code stays on their nodes for microseconds to milliseconds after `en` falls, so after a short power-down the
 first one or two reads can repeat the last frame's code. After `en` rises, the sequencer (`rtl/sequencer.sv`,
 routed in the kit's standard cells) synchronises it and raises `valid` on the 14th rising edge of the register
-clock, 62.5 to 72.5 ns after enable, which is 1.53 times the slowest wake-up measured over mismatch, 40.90 ns at
+clock, 62.5 to 72.5 ns after enable, which is 1.53 times the slowest wake-up measured over mismatch, 40.91 ns at
 ss_cold on enable edges of 100 ps and 10 ns (`make wakeup-mc`, 240 runs).
 Take codes only while `valid` is high. Hold `en` low while `vdd` ramps, because it is the sequencer's only
 reset.
