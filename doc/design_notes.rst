@@ -644,7 +644,7 @@ differ only by the zero-volt supply feeds of the power bench.
 
 At the chosen tolerance and cap every transition level of both ramps equals the level at 1e-5, both wakes'
 first correct codes and ``valid`` agree within 10 ps, and power within 0.03 %. The hold margins move by up to
-2 ps, and the power-down currents, tens of femtoamps, by the solver's own resolution. From 1e-3 to 1e-4, two
+2.2 ps, and the power-down currents, 0.5 to 16 nA against the 2 uA limit, by up to 1.5 nA. From 1e-3 to 1e-4, two
 ramp levels at tt moved by one ramp sample (1.14 mV), so the levels at 1e-3 had not converged to a sample
 there, and at ss_cold ``valid`` of the first wake came one period later, where the synchroniser's first stage
 catches or misses the short first ``clkr`` pulse. The 40 ps cap moved no figure at the resolution of the table.
