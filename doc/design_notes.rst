@@ -684,8 +684,8 @@ it stopped there again, and a copy that saved every node from 189 ns showed the 
 
 The repair is a 40 ps step cap, the latch's regeneration time constant at ff_hot, the converter benches' fastest
 corner, stated once beside the tolerance (``step_cap`` in ``benches/tolerance.sp``) and taken by every converter
-deck's ``.tran``. A step is then at most half the step at which the Jacobian of a regenerating latch turns
-singular. It replaces the ramp's 1 ns cap and the 100 ps that the other converter benches took from ngspice's
+deck's ``.tran``. A step is then 0.4 to 0.56 times the step at which the Jacobian of a regenerating latch
+turns singular, over the time constants measured (36 to 50 ps). It replaces the ramp's 1 ns cap and the 100 ps that the other converter benches took from ngspice's
 default, and it is not a cap that gets one run past a stop: it follows from the latch's time constant and holds
 on every bench. On the stopped deck a 50 ps cap ran through the failing instant to 200 ns at 1.22 times the
 processor time (300 against about 246 s), as the added steps fall where little moves.
