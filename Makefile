@@ -62,7 +62,7 @@ $(SEQUENCER)/sequencer.sp: rtl/sequencer.sv $(wildcard flow/sequencer/*) scripts
 # shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := ff_cold_1v32,ff_hot_1v08,ss_cold_1v32,ss_hot_1v32,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
 crossings: $(VIEWS)
-	signoff sim scripts/crossings.toml preamp_ac bias_loop latch_hold powerdown_start encoder_delay register_timing \
+	signoff sim scripts/crossings.toml preamp_ac bias_loop latch_hold powerdown_start encoder_delay register_timing offset \
 	  --corner $(CROSSINGS) -j 3 --out build/crossings
 
 # first wake over 20 mismatch samples at ss_cold, three codes, two enable phases and two enable edges, outside CI
