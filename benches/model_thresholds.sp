@@ -10,7 +10,7 @@ rrefn refn_source vrefn 20
 ven enable_source 0 {vdd}
 ren enable_source en 100
 
-* clock: one decision at 0.3 ns, read 2.3 ns later, as in the offset bench
+* clock: one decision at 0.3 ns, read at 3.3 ns, as in the offset bench
 vclock clock_source 0 pulse(0 {vdd} 0.2375n 125p 125p {0.5/fclk-125p} {1/fclk})
 rclock clock_source clk 50
 

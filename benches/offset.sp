@@ -10,9 +10,11 @@ rrefn refn_source vrefn 20
 ven enable_source 0 {vdd}
 ren enable_source en 100
 
-* clock: one decision at 0.3 ns, read 2.3 ns later
+* clock: one decision at 0.3 ns, read at 3.3 ns once clkl has fallen
 * Each transient starts from its own operating point with the new inputs, so nothing needs time to settle
-* before the edge. The read waits 2.3 ns because a latch with 1 uV at its input takes 2.26 ns at ss_cold.
+* before the edge. The read comes after the evaluation phase, when the SR stage holds what the latch decided
+* in the whole phase, as the register sees it. At ss_cold 100 uV takes 1.8 ns from clkl, and each tenfold
+* smaller input about 0.27 ns more.
 vclock clock_source 0 pulse(0 {vdd} 0.2375n 125p 125p {0.5/fclk-125p} {1/fclk})
 rclock clock_source clk 50
 
@@ -91,7 +93,7 @@ foreach search $searches
     set middle15 = "$&middle"
     alter vinput1 dc = $middle1
     alter vinput15 dc = $middle15
-    tran 20p 2.6n
+    tran 20p 3.3n
     let decision = v(q1)[length(v(q1)) - 1]
     if decision > $half
       set high1 = "$middle1"

@@ -276,7 +276,7 @@ def threshold_search(comparators):
     for label, *_ in comparators:
         control += [f"  let middle = ($low_{label} + $high_{label}) / 2", f'  set middle_{label} = "$&middle"',
                     f"  alter vinput_{label} dc = $middle_{label}"]
-    control.append("  tran 20p 2.6n")
+    control.append("  tran 20p 3.3n")
     for label, *_ in comparators:
         control += [f"  let decision = v(q_{label})[length(v(q_{label})) - 1]",
                     "  if decision > $half", f'    set high_{label} = "$middle_{label}"',
