@@ -40,9 +40,9 @@ xmkp3 kick kick2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmkn3 kick kick2 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * vbp driver and diode, a third of one preamp tail
-* The driver's size puts the amplifier output between 0.36 and 0.51 V over the corners.
-xmdrive vbp gate switched vss sg13_lv_nmos w=3u l=0.5u
-xmdiode vbp vbp vdd vdd sg13_lv_pmos w=15u l=0.2u ng=3
+* The driver's size puts the amplifier output between 0.37 and 0.52 V over the corners.
+xmdrive vbp gate switched vss sg13_lv_nmos w=2u l=0.5u
+xmdiode vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.2u ng=2
 
 * power-down: gates up, ground return open
 xmrefoff pref en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -60,7 +60,7 @@ xmgateoff gate enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * power-down: amplifier sources and ground return held at vss
 * With the sources low the input pair is off whatever its gates, so the tails leak into the source pull-down
 * and no longer through the pair into the held-low output.
-* The return pull-down leaves the 3 um by 0.5 um driver as the one device off.
+* The return pull-down leaves the 2 um by 0.5 um driver as the one device off (about 26 nA at ff_hot).
 xmsourceoff source1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmreturnoff switched enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 

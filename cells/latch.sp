@@ -11,19 +11,17 @@ xmckn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 xmtail tail clkb vdd vdd sg13_lv_pmos w=3u l=0.13u
 
 * compare the inputs
-* W*L of 1.25 um2 each gives 2.8 mV of threshold sigma across the pair. The width loads the preamp, so it
-* stops where the preamp bandwidth keeps 10 % of margin at ss_hot.
-xmin1 sneg inp tail vdd sg13_lv_pmos w=5u l=0.25u
-xmin2 spos inn tail vdd sg13_lv_pmos w=5u l=0.25u
+* W*L of 1 um2 each gives 3.1 mV of threshold sigma across the pair
+xmin1 sneg inp tail vdd sg13_lv_pmos w=4u l=0.25u
+xmin2 spos inn tail vdd sg13_lv_pmos w=4u l=0.25u
 
 * regenerate, pos rises when inp is above inn
-* At ff, 85 C and 1.08 V the input pair runs at its largest overdrive and low thresholds end its integration
-* early, so the cross pairs' mismatch reaches the input least divided. Both pairs are sized for area, and the
-* long NMOS takes over later. This costs about a fifth of the decision time at ss_cold.
-xmcp1 neg pos sneg vdd sg13_lv_pmos w=4.5u l=0.18u
-xmcp2 pos neg spos vdd sg13_lv_pmos w=4.5u l=0.18u
-xmcn1 neg pos vss vss sg13_lv_nmos w=3u l=0.5u
-xmcn2 pos neg vss vss sg13_lv_nmos w=3u l=0.5u
+* Channels are longer than minimum for matching. The PMOS to NMOS ratio was set for the
+* fastest 1 mV decision at ss_cold, where both pairs regenerate near threshold.
+xmcp1 neg pos sneg vdd sg13_lv_pmos w=3u l=0.18u
+xmcp2 pos neg spos vdd sg13_lv_pmos w=3u l=0.18u
+xmcn1 neg pos vss vss sg13_lv_nmos w=1.5u l=0.3u
+xmcn2 pos neg vss vss sg13_lv_nmos w=1.5u l=0.3u
 
 * reset all four nodes low while clk is low, minimum width as the phase lasts 2.5 ns
 xmrs1 sneg clkb vss vss sg13_lv_nmos w=0.3u l=0.13u

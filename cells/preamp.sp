@@ -2,32 +2,30 @@
 
 .subckt preamp inp inn vbp en outp outn vdd vss
 
-* tail, a 3:1 copy of the bias diode, 5 um fingers as in the diode
+* tail, a 3:1 copy of the bias diode
 * L = 0.2 um keeps the gate load on vbp small, at some loss of current at tap 15.
-xmtail tail vbp vdd vdd sg13_lv_pmos w=45u l=0.2u ng=9
+xmtail tail vbp vdd vdd sg13_lv_pmos w=30u l=0.2u ng=6
 
-* input pair: W*L = 13.65 um2 each for 0.60 mV of threshold sigma a device
-* The area is sized for the offset at ff, 85 C, 1.08 V, where the latch refers the most mismatch to the input.
-* The current rose with the width to hold the current density, so the gain stays and the bandwidth rises.
+* input pair: W*L = 7.8 um2 each for 0.79 mV of threshold sigma a device
 * The wells sit at vdd, so body effect lifts the tail node and keeps tap 1 in saturation at ff_hot.
-* Fingers of 3.25 um, the width that gave the most bandwidth in a sweep of 1 to 8 fingers at 26 um.
+* Eight fingers gave more bandwidth than 1, 2 or 4 in a sweep at every corner.
 * outp is the drain on the inn side, so it rises when inp is above inn.
-xmin1 outn inp tail vdd sg13_lv_pmos w=45.5u l=0.3u ng=14
-xmin2 outp inn tail vdd sg13_lv_pmos w=45.5u l=0.3u ng=14
+xmin1 outn inp tail vdd sg13_lv_pmos w=26u l=0.3u ng=8
+xmin2 outp inn tail vdd sg13_lv_pmos w=26u l=0.3u ng=8
 
-* loads: about 7.1 kOhm, so 41 uA a side makes 0.29 V
-xrl1 outn bottom vss rppd w=1u l=27.33u
-xrl2 outp bottom vss rppd w=1u l=27.33u
+* loads: about 10.6 kOhm, so 28 uA a side makes 0.29 V
+xrl1 outn bottom vss rppd w=1u l=41u
+xrl2 outp bottom vss rppd w=1u l=41u
 
 * load switch, shared so that its drop is common mode
-* 3 um costs about 15 mV of drop. In power-down both of its ends rest at vss, so it carries no current there.
+* 3 um costs about 10 mV of drop. In power-down both of its ends rest at vss, so it carries no current there.
 * It stays from the run that stopped wakeup at tt without it. Those stops came from the simulator's tolerance,
 * not from the circuit, so no run has shown that the converter needs it.
 xmsw bottom en vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * power-down: outputs, loads and tail held at vss
 * The latch inputs then rest at the level of their discharged rail, so no gate current lifts the latch nodes.
-* The tail pull-down takes the tail PMOS off-current, about 45 nA at ff_hot, the one path with one device off.
+* The tail pull-down takes the tail PMOS off-current, about 30 nA at ff_hot, the one path with one device off.
 * 0.15 um devices cost under 1 % of bandwidth.
 xmenp enb en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xmenn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u

@@ -240,6 +240,36 @@ an independent 50-sample set of the first cut's tap-15 comparator gave 1.69 mV. 
 added since then change the order of the mismatch draws, so these 300 samples are not the same draws as that
 run.
 
+Offset at ff, 85 C, 1.08 V
+-------------------------
+
+The offset rows ran at tt, ss_cold and ss_hot only, and ``make crossings`` did not run ``offset``. At fast
+transistors, 85 C and 1.08 V the tap-1 sigma was 2.89 mV over the rows' 50 samples, against 2.5 mV, and tap 15
+gave 2.30 mV (``signoff sim signoff/hulmux.toml offset --corner ff_hot``, the rows setting the supply). The
+offset rows at that corner and ``offset`` in ``make crossings`` came first, and failed.
+
+Cause: the model's sensitivity deck gives 2.29 mV there (``signoff sim scripts/crossings.toml model --corner
+ff_hot_1v08``) against 1.68 mV at ss_hot. The preamp pair's threshold term is 1.11 mV in both, while the latch's
+terms together, referred to the input, rise from 1.17 to 1.92 mV. The latch's PMOS input pair has the supply
+less the 0.29 V preamp load as gate drive, and at fast transistors and 85 C it runs at its largest current
+density. The common-mode charge of its drains then reaches the cross pairs' thresholds with the least
+differential, and their mismatch and the pair's own length term reach the input least divided. At ff_hot the
+shares were: preamp pair threshold 24 %, latch NMOS cross pair threshold 23 %, latch input pair threshold 19 %
+and length 14 %, latch PMOS cross pair 14 %.
+
+Attempt 1 (commit 0c0aa2b, taken out) sized the latch for area, with cross pairs of 4.5/0.18 um (PMOS) and
+3/0.5 um (NMOS) and a 5/0.25 um input pair. A 45.5 um preamp pair on 1.5 times the tail current, with the bias
+diode and driver scaled alike, held the preamp bandwidth. It gave 2.31 mV on tap 1 and 1.78 mV on tap 15 over
+the same 50 samples. But every ``clkl`` edge drew more charge from ``vddsw``: the rail droop of
+``encoder_delay`` at the three 1.32 V crossings rose from 64.3, 54.9 and 67.0 mV to 74.0, 63.5 and 78.7 mV
+(ff -40 C, ss 85 C, ff 85 C with ``wcs`` passives; 15 to 18 % more, ``signoff sim scripts/crossings.toml
+encoder_delay`` on both circuits, extracted encoder). That droop is a listed miss, and a change that worsens a
+listed miss by over a tenth is left out, so the latch, preamp and bias went back to their earlier sizes. The
+offset bench's later read (3.3 ns, after ``clkl`` falls, where 2.6 ns stopped short of the smallest inputs of
+the slower latch) stays: on the restored circuit it gave the same threshold to the microvolt on each of the 50
+samples at ff_hot, and at ss_hot the sigmas of the README's last sign-off run at 2.6 ns (2.15 and 1.85 mV). It
+was not compared sample by sample at tt or ss_cold.
+
 Latch, clock gate and register
 ------------------------------
 
