@@ -74,9 +74,10 @@ tolerance: $(VIEWS)
 	python3 scripts/tolerance.py --out build/tolerance -j 7
 	signoff sim scripts/agreement_tolerance.toml agreement_tolerance --corner tt --out build/tolerance/agreement
 
-# offset of taps 1 and 15 over 300 mismatch samples at ss_hot, the worst offset corner, outside CI
+# offset of taps 1 and 15 over 300 mismatch samples at ff, 85 C, 1.08 V, the worst offset corner, outside CI
+# The offset rows set the supply, so ff_hot runs at 1.08 V here.
 offset300:
-	signoff sim $(CONFIG) offset --corner ss_hot --samples 300 -j 4 --out build/offset300
+	signoff sim $(CONFIG) offset --corner ff_hot --samples 300 -j 4 --out build/offset300
 
 # transistor ENOB of a coherent 90.625 MHz sine at 1.08 V, outside CI
 enob: $(VIEWS)

@@ -18,7 +18,7 @@ xclkgen clk en clkl clkr vdd 0 clkgen
 .subckt latch_clock_pin clk vdd vss
 xmckp clkb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xmckn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
-xmtail vdd clkb vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmtail vdd clkb vdd vdd sg13_lv_pmos w=0.9u l=0.13u
 xmrs1 vss clkb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmrs2 vss clkb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmro1 vss clkb vss vss sg13_lv_nmos w=0.3u l=0.13u

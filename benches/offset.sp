@@ -13,8 +13,8 @@ ren enable_source en 100
 * clock: one decision at 0.3 ns, read at 3.3 ns once clkl has fallen
 * Each transient starts from its own operating point with the new inputs, so nothing needs time to settle
 * before the edge. The read comes after the evaluation phase, when the SR stage holds what the latch decided
-* in the whole phase, as the register sees it. At ss_cold 100 uV takes 1.5 ns from clkl, and each tenfold
-* smaller input about 0.23 ns more.
+* in the whole phase, as the register sees it. At ss_cold 100 uV takes 2.0 ns from clkl, and each tenfold
+* smaller input about 0.3 ns more.
 vclock clock_source 0 pulse(0 {vdd} 0.2375n 125p 125p {0.5/fclk-125p} {1/fclk})
 rclock clock_source clk 50
 

@@ -7,21 +7,27 @@
 xmckp clkb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xmckn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 
-* switch the tail, wide enough to carry the pair current with little drop
-xmtail tail clkb vdd vdd sg13_lv_pmos w=3u l=0.13u
+* switch the tail and limit the pair current
+* The pair's gate drive is vdd less the 0.29 V preamp load, largest at ff, 85 C, 1.08 V. A 0.9 um switch holds
+* its current down, so the pair integrates longer before the cross pairs take over and refers less of their
+* mismatch to the input. It costs about 40 % of decision time: 1 mV takes 1.73 ns from clkl at ss_cold.
+xmtail tail clkb vdd vdd sg13_lv_pmos w=0.9u l=0.13u
 
 * compare the inputs
-* W*L of 1 um2 each gives 3.1 mV of threshold sigma across the pair
-xmin1 sneg inp tail vdd sg13_lv_pmos w=4u l=0.25u
-xmin2 spos inn tail vdd sg13_lv_pmos w=4u l=0.25u
+* W*L of 1.4 um2 each gives 2.6 mV of threshold sigma across the pair. 0.35 um also shrinks the length
+* term, and the gate, which loads the preamp, leaves it 3 % of bandwidth margin at ss_hot.
+xmin1 sneg inp tail vdd sg13_lv_pmos w=4u l=0.35u
+xmin2 spos inn tail vdd sg13_lv_pmos w=4u l=0.35u
 
 * regenerate, pos rises when inp is above inn
 * Channels are longer than minimum for matching. The PMOS to NMOS ratio was set for the
 * fastest 1 mV decision at ss_cold, where both pairs regenerate near threshold.
+* The NMOS pair is 0.5 um long so that it takes over later and matches better: its threshold was the largest
+* latch term at ff, 85 C, 1.08 V. A longer PMOS pair (0.25 um) was slower and raised the offset.
 xmcp1 neg pos sneg vdd sg13_lv_pmos w=3u l=0.18u
 xmcp2 pos neg spos vdd sg13_lv_pmos w=3u l=0.18u
-xmcn1 neg pos vss vss sg13_lv_nmos w=1.5u l=0.3u
-xmcn2 pos neg vss vss sg13_lv_nmos w=1.5u l=0.3u
+xmcn1 neg pos vss vss sg13_lv_nmos w=1.5u l=0.5u
+xmcn2 pos neg vss vss sg13_lv_nmos w=1.5u l=0.5u
 
 * reset all four nodes low while clk is low, minimum width as the phase lasts 2.5 ns
 xmrs1 sneg clkb vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -270,6 +270,24 @@ the slower latch) stays: on the restored circuit it gave the same threshold to t
 samples at ff_hot, and at ss_hot the sigmas of the README's last sign-off run at 2.6 ns (2.15 and 1.85 mV). It
 was not compared sample by sample at tt or ss_cold.
 
+Attempt 2 narrowed the latch's tail switch alone, so that it limits the pair's current and the pair integrates
+longer before the cross pairs take over. Over the same 50 samples at ff_hot and 1.08 V, tap 1 gave 2.68, 2.62 and
+2.53 mV with 1.5, 1.2 and 0.9 um against 3 um, and the droop at the three 1.32 V crossings fell to 61.7, 52.5
+and 63.1 mV at 0.9 um, because the narrower tail lowers the peak current. Not enough alone.
+
+Attempt 3, taken into the design, adds to the 0.9 um tail an NMOS cross pair of 1.5/0.5 um (was 0.3 um long),
+which takes over later and matches better, and a 4/0.35 um latch input pair (was 0.25 um), whose length term
+shrinks. It gave 2.34 mV on tap 1 and 1.88 mV on tap 15 over the same samples, with a droop of 63.1, 53.7 and
+64.7 mV at the three 1.32 V crossings, under the listed figures. The model's NMOS cross-pair term halved (1.11
+to 0.55 mV with the 1.2 um tail). Scratch copies on the way, tap 1 over the same samples: 1.2 um tail with the
+0.5 um NMOS 2.49 mV, with the 0.35 um input pair 2.57 mV; 0.9 um tail with the 0.5 um NMOS 2.41 mV; the same
+with the input pair and a 0.25 um PMOS cross pair 2.39 mV and slower; a 1.2 um tail with attempt 1's preamp
+and bias 2.33 mV, on 1.5 times the preamp current. The cost is speed. A scratch deck of one latch on the
+clock gate and 11 loading latches, at ss_cold, takes 1 mV from ``clkl`` to a decision in 1.73 ns (was 1.25),
+100 uV in 2.04 ns and 10 uV in 2.34 ns (were 1.48 and 1.71), so the regeneration time constant grew from about
+100 to 130 ps. The longer input gate took the preamp bandwidth at ss_hot from 642 to 620 MHz, the thinnest
+margin of that row (``preamp_ac``).
+
 Latch, clock gate and register
 ------------------------------
 
