@@ -278,8 +278,9 @@ and 63.1 mV at 0.9 um, because the narrower tail lowers the peak current. Not en
 Attempt 3, taken into the design, adds to the 0.9 um tail an NMOS cross pair of 1.5/0.5 um (was 0.3 um long),
 which takes over later and matches better, and a 4/0.35 um latch input pair (was 0.25 um), whose length term
 shrinks. It gave 2.34 mV on tap 1 and 1.88 mV on tap 15 over the same samples, with a droop of 63.1, 53.7 and
-64.7 mV at the three 1.32 V crossings, under the listed figures. The model's NMOS cross-pair term halved (1.11
-to 0.55 mV with the 1.2 um tail). Scratch copies on the way, tap 1 over the same samples: 1.2 um tail with the
+64.7 mV at the three 1.32 V crossings, under the listed figures. In the model's deck at that corner the offset
+falls from 2.29 to 1.83 mV: the latch's terms together from 1.92 to 1.33 mV, the NMOS cross pair's from 1.11 to
+0.58 mV, while the preamp pair's stays at 1.11 mV. Scratch copies on the way, tap 1 over the same samples: 1.2 um tail with the
 0.5 um NMOS 2.49 mV, with the 0.35 um input pair 2.57 mV; 0.9 um tail with the 0.5 um NMOS 2.41 mV; the same
 with the input pair and a 0.25 um PMOS cross pair 2.39 mV and slower; a 1.2 um tail with attempt 1's preamp
 and bias 2.33 mV, on 1.5 times the preamp current. The cost is speed. A scratch deck of one latch on the
