@@ -20,10 +20,10 @@ xmin1 sneg inp tail vdd sg13_lv_pmos w=4u l=0.35u
 xmin2 spos inn tail vdd sg13_lv_pmos w=4u l=0.35u
 
 * regenerate, pos rises when inp is above inn
-* Channels are longer than minimum for matching. The PMOS to NMOS ratio was set for the
-* fastest 1 mV decision at ss_cold, where both pairs regenerate near threshold.
+* Channels are longer than minimum for matching. The PMOS pair was sized for the fastest 1 mV decision at
+* ss_cold, where both pairs regenerate near threshold; a 0.25 um PMOS pair was slower and raised the offset.
 * The NMOS pair is 0.5 um long so that it takes over later and matches better: its threshold was the largest
-* latch term at ff, 85 C, 1.08 V. A longer PMOS pair (0.25 um) was slower and raised the offset.
+* latch term at ff, 85 C, 1.08 V.
 xmcp1 neg pos sneg vdd sg13_lv_pmos w=3u l=0.18u
 xmcp2 pos neg spos vdd sg13_lv_pmos w=3u l=0.18u
 xmcn1 neg pos vss vss sg13_lv_nmos w=1.5u l=0.5u

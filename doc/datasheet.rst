@@ -108,7 +108,9 @@ Operating conditions
      -
 
 The sign-off corners are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow passives) and
-ff_hot (1.32 V, 85 C, fast passives). The offset rows are taken at 1.08 V at each of their corners.
+ff_hot (1.32 V, 85 C, fast passives). The offset rows are taken at 1.08 V at tt, ss_cold, ss_hot and ff_hot,
+so their ff_hot figure is fast transistors at 85 C and 1.08 V: 2.34 mV on tap 1 and 1.88 mV on tap 15 over the
+rows' 50 samples, met, and 2.04 and 1.75 mV over 300 samples (``make offset300`` on commit 4ad614e).
 
 Performance
 -----------
@@ -117,7 +119,7 @@ The table below lists every row of the specification and of the design's own blo
 its figure at tt, its worst figure and the corner where that occurs. Each row's words say whether it comes from
 the model, the schematic or the extracted encoder, and the status is the one that ``signoff`` gave. A row
 with mismatch gives the sigma of its samples. The table is written by ``make datasheet`` from the output
-folders of the clean-clone sign-off run of commit 35e52db (``.ci/run``, which runs ``signoff run`` on
+folders of the clean-clone sign-off run of commit cf4c586 (``.ci/run``, which runs ``signoff run`` on
 ``signoff/hulmux.toml`` and ``signoff/encoder.toml``).
 
 .. include:: datasheet_rows.rst
@@ -126,10 +128,10 @@ folders of the clean-clone sign-off run of commit 35e52db (``.ci/run``, which ru
 although the encoder is extracted in every bench. Two rows are missed. The preamp gain, a block target of the
 design that serves the offset, is 3.63 at ff_hot against 6, and three recorded attempts showed that the input
 pair cannot reach it within the offset, bandwidth, drain margin and power rows, while the offset rows it serves
-are met. The encoder skew, a stretch row, is 219 ps at ss_cold against 100 ps, because the paths through the
+are met. The encoder skew, a stretch row, is 221 ps at ss_cold against 100 ps, because the paths through the
 control inputs of the TCMUX gates settle last. The row's steps (0000 to 1111 and back) take at most 471 ps, but
-the slowest control steps take up to 689 ps in the converter's bench and 664 ps in the encoder alone at ss_cold
-(the encoder-alone figure from this run, the converter bench's from ``signoff sim`` on commit 721a385), beyond the
+the slowest control steps take up to 691 ps in the converter's bench and 664 ps in the encoder alone at ss_cold
+(both from this run), beyond the
 specification's 600 ps. The register takes the code a full period after the decision, so these
 steps do not reach the outputs, and the encoder's redraw is to bring them within 600 ps.
 
@@ -147,11 +149,11 @@ record.
      - ss_cold
      - ss_hot
    * - Model, median of 2000 draws on 4096 samples
-     - 3.803
-     - 3.779
-   * - Transistors, whole converter (``make enob`` on commit a638aa3)
-     - 3.699
-     - 3.775
+     - 3.808
+     - 3.789
+   * - Transistors, whole converter (``make enob`` on commit 4ad614e)
+     - 3.697
+     - 3.854
 
 .. image:: transfer_tt.png
 
@@ -162,7 +164,7 @@ record.
 Power
 -----
 
-Active power at tt (1.2 V, 200 MS/s, full-scale 90.625 MHz sine) is 1.61 mW against the 2.6 mW row. The
+Active power at tt (1.2 V, 200 MS/s, full-scale 90.625 MHz sine) is 1.63 mW against the 2.6 mW row. The
 ``power`` bench reads each block's current at its own supply feed, a zero-volt source at the top level, so the
 split holds once the blocks are drawn. What is left of ``vdd`` is the isolation gates and the decoupling.
 
@@ -174,7 +176,7 @@ split holds once the blocks are drawn. What is left of ``vdd`` is the isolation 
    * - Preamplifiers, 15
      - 0.953
    * - Latches, encoder and register (switched rail)
-     - 0.391
+     - 0.402
    * - Clock gate
      - 0.055
    * - Sequencer
@@ -186,7 +188,7 @@ split holds once the blocks are drawn. What is left of ``vdd`` is the isolation 
    * - Ladder (``vrefp`` less what returns into ``vrefn``)
      - 0.052
    * - Total
-     - 1.615
+     - 1.626
 
 In power-down only leakage flows. The supply and reference current is 0.86 uA at ff_hot (1.32 V, 85 C), the
 routed sequencer's cells included, and below 0.04 uA at the other corners.
@@ -195,9 +197,9 @@ Timing
 ------
 
 A conversion starts on the rising edge of ``clk``, when all 15 latches decide. The register takes the code on
-the next rising edge. ``d3`` ... ``d0`` first change 0.40 ns after that register edge at the fastest crossing
-(ff, -40 C, 1.32 V, ``make crossings`` on an earlier commit) and settle 1.01 ns after it at ss_cold, so your receiver's hold check
-has 0.40 ns and its setup check the rest of the period. You take the code on the rising edge after it, so the
+the next rising edge. ``d3`` ... ``d0`` first change 0.39 ns after that register edge at the fastest crossing
+(ff, -40 C, 1.32 V, ``make crossings`` on commit 4ad614e) and settle 1.01 ns after it at ss_cold, so
+your receiver's hold check has 0.39 ns and its setup check the rest of the period. You take the code on the rising edge after it, so the
 latency is two periods, 10 ns at 200 MHz, from the sampling edge to the edge that reads the code.
 
 .. list-table::
@@ -209,12 +211,12 @@ latency is two periods, 10 ns at 200 MHz, from the sampling edge to the edge tha
      - ss_hot
      - ff_hot
    * - First change
-     - 0.59
-     - 0.95
+     - 0.58
      - 0.94
+     - 0.93
      - 0.42
    * - Settled
-     - 0.63
+     - 0.62
      - 1.01
      - 1.00
      - 0.44

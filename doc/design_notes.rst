@@ -198,24 +198,24 @@ previous code cleanly, and the bench runs each control tap at both levels.
 The register now takes the code on the rising edge of ``clkr``, a full period after the decision, because the
 NOR SR stage holds ``t`` and ``tb`` until the next decision. ``register_timing`` gives no far-wrong code at
 any corner. The next decision must not reach the master before it closes. The hold margin on that bench is
-600 ps at ff_hot, 851 ps at tt, 1371 ps at ss_hot and 1399 ps at ss_cold, with ``clkr`` 22 to 35 ps ahead of
-``clkl`` (the clean-clone sign-off run of the README, on the resized extracted encoder), so the clock path needed
-no change. These margins are from +-20 mV latch inputs, and a full-scale
+853 ps at ff_hot, 1160 ps at tt, 1835 ps at ss_hot and 1824 ps at ss_cold, with ``clkr`` 20 to 31 ps ahead of
+``clkl`` (the clean-clone sign-off run of the README, commit cf4c586), so the clock path needed no change. These margins are from +-20 mV latch inputs, and a full-scale
 input would shorten the latch decision. A sample taken on rising edge k now stands at ``d3 ... d0`` on edge k+1, and the
 receiver reads it on edge k+2. ``register_timing`` measures the outputs from the register's own edge: they first
-change 0.40 ns after it at the fastest crossing (ff, -40 C, 1.32 V) and settle 1.03 ns after it at ss_cold
-(``signoff sim`` of ``scripts/crossings.toml``, ``build/lead_reg``), which gives the receiver's hold and setup. The ramp at
+change 0.39 ns after it at the fastest crossing (ff, -40 C, 1.32 V) and settle 1.01 ns after it at ss_cold
+(``make crossings`` on commit 4ad614e), which gives the receiver's hold and setup. The ramp at
 tt with the new latency gave all 16 codes, no falling step and 0.054 LSB of DNL, with its first transition at
 73.7 mV as before.
 
 Offset over 300 samples
 -----------------------
 
-``make offset300`` runs the ``offset`` bench over 300 mismatch samples at ss_hot and 1.08 V, the corner with the
-largest sigma in the first cut's sign-off run. Both comparators of each sample are searched together on the real
-ladder and bias. The run took 60 CPU-minutes.
+``make offset300`` runs the ``offset`` bench over 300 mismatch samples at ff_hot with the rows' 1.08 V, that is
+fast transistors and 85 C, the corner with the largest sigma. Both comparators of each sample are searched
+together on the real ladder and bias. On commit 4ad614e the run took 49 CPU-minutes (``build/offset300``); the
+bootstrap and the disjoint sets were computed from its logs by a scratch script.
 
-.. list-table:: Offset sigma at ss_hot, 1.08 V, ``make offset300``
+.. list-table:: Offset sigma at ff, 85 C, 1.08 V, ``make offset300`` on commit 4ad614e
    :header-rows: 1
 
    * - Comparator
@@ -224,24 +224,23 @@ ladder and bias. The run took 60 CPU-minutes.
      - Sigma of six disjoint 50-sample sets (mV)
      - Largest offset (mV)
    * - Tap 1
-     - 1.71
-     - 1.57 to 1.83
-     - 1.44 to 1.98
-     - 5.23
+     - 2.04
+     - 1.89 to 2.18
+     - 1.44 to 2.34
+     - -6.30
    * - Tap 15
-     - 1.79
-     - 1.67 to 1.91
-     - 1.62 to 2.02
-     - 5.64
+     - 1.75
+     - 1.63 to 1.86
+     - 1.55 to 1.88
+     - -5.05
 
-Both stay within the specification's 2.5 mV, with about 30 % margin. The repeat searches agreed within 16 uV on
-every sample. The first cut's 50 samples gave 2.13 mV on tap 1, at the top of the spread of 50-sample sets, and
-an independent 50-sample set of the first cut's tap-15 comparator gave 1.69 mV. The preamp's power-down devices
-added since then change the order of the mismatch draws, so these 300 samples are not the same draws as that
-run.
+Both stay within the specification's 2.5 mV, tap 1 with about 18 % margin over the 300 samples. The rows' own 50
+samples (seeds 1 to 50) are the first set, and at 2.34 mV they are the highest of the six. The repeat searches
+agreed within 16 uV on every sample. The earlier runs of ``make offset300`` were at ss_hot, before the latch
+change and on an earlier bias cell, and gave 1.71 and 1.79 mV.
 
 Offset at ff, 85 C, 1.08 V
--------------------------
+--------------------------
 
 The offset rows ran at tt, ss_cold and ss_hot only, and ``make crossings`` did not run ``offset``. At fast
 transistors, 85 C and 1.08 V the tap-1 sigma was 2.89 mV over the rows' 50 samples, against 2.5 mV, and tap 15
@@ -287,7 +286,11 @@ and bias 2.33 mV, on 1.5 times the preamp current. The cost is speed. A scratch 
 clock gate and 11 loading latches, at ss_cold, takes 1 mV from ``clkl`` to a decision in 1.73 ns (was 1.25),
 100 uV in 2.04 ns and 10 uV in 2.34 ns (were 1.48 and 1.71), so the regeneration time constant grew from about
 100 to 130 ps. The longer input gate took the preamp bandwidth at ss_hot from 642 to 620 MHz, the thinnest
-margin of that row (``preamp_ac``).
+margin of that row (``preamp_ac``). In ``register_timing`` the slowest control-tap decision, at 1 uV, now ends
+2.77 ns after ``clkl`` at ss_cold and 3.19 ns at ss_cold with ``bcs`` passives (2.45 ns there on the earlier
+latch, a scratch run), after ``clkl`` has fallen, so the SR stage settles from a cut-off decision. The register
+takes the code a full period after the decision, and no far-wrong code appears at any sign-off corner or
+crossing.
 
 Latch, clock gate and register
 ------------------------------
@@ -302,8 +305,8 @@ Latch, clock gate and register
   change while ``clk`` is low at any corner.
 - An operating point could leave the SR stage unsettled and count a change in the first low phase of
   ``latch_hold``. The bench starts with ``.ic v(q)=0``.
-- The latch draws 101 to 140 fJ a decision at tt, 0.30 to 0.42 mW for 15 latches against a 0.2 mW budget. Most
-  of it is the StrongARM core (about 70 fJ).
+- Before the tail was narrowed for the offset at ff, 85 C, 1.08 V, the latch drew 101 to 140 fJ a decision at
+  tt, 0.30 to 0.42 mW for 15 latches against a 0.2 mW budget. Most of it is the StrongARM core (about 70 fJ).
 
 Encoder
 -------
@@ -403,11 +406,12 @@ Crossings of the ranges
 
 ``make crossings`` runs the shortest bench of each block at the corners of the specification's ranges that the
 sign-off set does not hold, with every row of ``signoff/hulmux.toml`` judged there (``signoff sim
-scripts/crossings.toml``, on the extracted encoder). The table is from that run, made before the offset and
-step-size changes of the CPU work, which touch none of these benches' circuits. Passives are ``bcs`` on the fast
-corners and ``wcs`` on the slow ones, except in the last three rows.
+scripts/crossings.toml``, on the extracted encoder). The table is from that run on commit 4ad614e
+(``build/crossings``, 90 CPU-minutes at ``-j 5``). Passives are ``bcs`` on the fast corners and ``wcs`` on the
+slow ones, except in the last three rows. The offset rows set the supply to 1.08 V, so the offset columns are
+at each crossing's process, temperature and passives, at 1.08 V, over the rows' 50 samples.
 
-.. list-table:: Crossings, ``make crossings``
+.. list-table:: Crossings, ``make crossings`` on commit 4ad614e
    :header-rows: 1
 
    * - Crossing
@@ -420,88 +424,105 @@ corners and ``wcs`` on the slow ones, except in the last three rows.
      - Drain margin (mV)
      - Latch changes
      - ``vddsw`` asleep (mV)
+     - Offset tap 1 (mV)
+     - Offset tap 15 (mV)
    * - ff, 1.32 V, -40 C
-     - 163
-     - 82
-     - 63.6
-     - 67.0
+     - 175
+     - 93
+     - 63.1
+     - 67.4
      - 4.63
-     - 809
+     - 783
      - 188
      - 0
      - 0.0001
+     - 1.81
+     - 1.53
    * - ff, 1.08 V, 85 C
-     - 253
-     - 125
-     - 50.3
-     - 71.4
+     - 273
+     - 145
+     - 49.9
+     - 71.7
      - 3.51
-     - 792
+     - 764
      - 67
      - 0
      - 0.028
+     - 2.34
+     - 1.88
    * - ss, 1.32 V, -40 C
-     - 257
-     - 128
+     - 273
+     - 131
      - 48.7
-     - 75.9
+     - 76.4
      - 5.18
-     - 662
+     - 642
      - 268
      - 0
      - 0.00001
+     - 1.65
+     - 1.38
    * - ss, 1.32 V, 85 C
-     - 275
-     - 134
-     - 54.4
-     - 77.7
+     - 293
+     - 145
+     - 53.7
+     - 78.1
      - 4.00
-     - 652
+     - 630
      - 176
      - 0
      - 0.0014
+     - 1.94
+     - 1.64
    * - ss, 1.08 V, -40 C, ``bcs`` passives
-     - 453
-     - 223
-     - 33.9
-     - 72.7
+     - 473
+     - 219
+     - 34.6
+     - 73.2
      - 4.67
-     - 802
+     - 775
      - 244
      - 0
      - 0.000006
+     - 1.70
+     - 1.42
    * - ss, 1.08 V, 85 C, ``bcs`` passives
-     - 441
-     - 199
-     - 39.8
-     - 74.5
+     - 467
+     - 214
+     - 40.2
+     - 74.9
      - 3.65
-     - 792
+     - 764
      - 155
      - 0
      - 0.0017
+     - 2.00
+     - 1.69
    * - ff, 1.32 V, 85 C, ``wcs`` passives
-     - 171
-     - 87
-     - 66.3
-     - 75.2
+     - 185
+     - 101
+     - 64.7
+     - 75.5
      - 3.86
-     - 650
+     - 628
      - 85
      - 0
      - 0.024
+     - 2.28
+     - 1.82
 
 Every block works at every crossing, and every row that is met at the sign-off corners is met here, with two
 exceptions:
 
-- The rail droop row, a fixed 54 mV that is 5 % of 1.08 V, is missed at 1.32 V (63.6 mV at ff and -40 C,
-  54.4 mV at ss and 85 C, 66.3 mV at ff with ``wcs`` passives). At 1.32 V the same droop is 4.1 to 5.0 % of
-  the supply, and the encoder it slows is at 171 to 275 ps there, against 600 ps. It binds nowhere in use, so
-  the header and decoupling are not changed, and the case is listed in ``signoff/pending``.
+- The rail droop row, a fixed 54 mV that is 5 % of 1.08 V, is missed at two 1.32 V crossings (63.1 mV at ff and
+  -40 C, 64.7 mV at ff with ``wcs`` passives) and met at ss and 85 C (53.7 mV). At 1.32 V the same droop is 4.8
+  and 4.9 % of the supply, and the encoder it slows is at 175 to 185 ps there, against 600 ps. It binds nowhere
+  in use, so the header and decoupling are not changed, and the case is listed in ``signoff/pending``.
 - The preamp gain misses its block target of 6 here as at every corner.
 
-The thinnest margins are the input-pair drain margin of tap 1 at ff, 1.08 V, 85 C (67 mV against 50) and the
-preamp bandwidth at ff with ``wcs`` passives (650 MHz against 600).
+The thinnest margins are the input-pair drain margin of tap 1 at ff, 1.08 V, 85 C (67 mV against 50), the
+tap-1 offset there (2.34 mV against 2.5) and the preamp bandwidth at ff with ``wcs`` passives (628 MHz against
+600).
 
 Converter benches
 -----------------
@@ -968,7 +989,9 @@ a 10 ns edge (10 to 90 %). Each run goes on to at least three reads of the code 
 that reads right by chance before it has woken cannot set the figure. The table is from ``signoff sim
 scripts/wakeup_mc.toml wakeup_mc --corner ss_cold -j 8`` on commit 2e2a2e3 (``build/wakeup_mc``, 240 runs of
 112 ns at the converter benches' reltol 1e-4 and 40 ps step cap, at the lowest priority beside the tolerance
-study and a sign-off run).
+study and a sign-off run). That was the earlier latch. The latch of commit 4ad614e decides 0.4 to 0.6 ns later
+at ss_cold (a scratch deck of one latch, 20 mV to 10 uV), and this study, about 9 CPU-hours, was not rerun on
+it; the ``wakeup`` rows of the sign-off run cover the new latch at the four corners without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -1108,10 +1131,12 @@ Transistor ENOB
 ---------------
 
 ``make enob`` runs the whole converter on a coherent full-scale sine of 90.625 MHz (29 cycles in 64 samples at
-200 MS/s) at 1.08 V, outside CI, with the extracted encoder. On commit a638aa3, with the sequencer in the
-converter, it gave 3.699 bits at ss_cold, 3.775 at ss_hot and 3.788 at tt (``build/enob``), in about 4 CPU-minutes
-a corner, against the 3.7-bit stretch target, which ss_cold misses by 0.001 bit. The first runs, before the
-sequencer was added, gave 3.711, 3.735 and 3.788. One or two codes of the 64 moving by 1 LSB make that much
+200 MS/s) at 1.08 V, outside CI, with the extracted encoder. On commit 4ad614e, with the latch narrowed for the
+offset at ff, 85 C, 1.08 V and the converter benches' trapezoidal reltol 1e-4, it gave 3.697 bits at ss_cold,
+3.854 at ss_hot and 3.736 at tt (``build/enob``, 18 CPU-minutes for the three), against the 3.7-bit stretch
+target, which ss_cold misses by 0.003 bit. On commit a638aa3, at the converter tolerance of then and with the
+earlier latch, it gave 3.699, 3.775 and 3.788, and the first runs, before the sequencer was added, 3.711, 3.735
+and 3.788. One or two codes of the 64 moving by 1 LSB make that much
 difference on so short a record. An ideal 4-bit quantiser reads only 3.905 bits on the same 64 input levels, because so short a record
 does not spread the quantisation error evenly. A scratch run at ss_cold with 128 samples (57 cycles, 89.06 MHz)
 gave 3.785 bits against 3.948 ideal, so the 64-sample figure reads about 0.07 bits low there.

@@ -324,3 +324,7 @@ before the comparator is drawn, are below.
      - ``make kpex`` installs it, ``make pex`` depends on it, and ``.ci/run`` calls it.
      - ``make converter`` on a fresh clone of commit 722412c with an empty HOME installed KLayout-PEX, drew
        and extracted the encoder, routed the sequencer and ran the tt ramp (30 minutes of wall time).
+   * - Offset ran only at tt and slow corners; ff, 85 C, 1.08 V gave 2.89 mV.
+     - Minor
+     - Current-limiting 0.9 um latch tail, longer NMOS cross and input pairs: 2.34 mV.
+     - Offset rows at ff_hot, 1.08 V; ``offset`` in ``make crossings``.

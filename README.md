@@ -64,12 +64,13 @@ and integration notes.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 35e52db with an empty
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit cf4c586 with an empty
 HOME (`make check`: `signoff run` on `signoff/hulmux.toml` and `signoff/encoder.toml`). The encoder is drawn, and
 every bench simulates its KLayout-PEX extraction. The routed sequencer is simulated from the kit's transistor
 netlists of its standard cells, and every other block from its schematic with estimated wire loads. Corners are
 tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow passives) and ff_hot (1.32 V, 85 C, fast
-passives). The offset rows are taken at 1.08 V at each of their corners. The converter benches run trapezoidal
+passives). The offset rows are taken at 1.08 V at tt, ss_cold, ss_hot and ff_hot, so their ff_hot column is fast
+transistors at 85 C and 1.08 V, where tap 1 gives 2.34 mV, met. The converter benches run trapezoidal
 integration at reltol 1e-4 with a 40 ps step cap (`benches/tolerance.sp`), the block benches gear at 1e-4. `signoff run
 signoff/encoder.toml` ends SIGNOFF PASS, and `signoff run signoff/hulmux.toml` ends SIGNOFF OPEN, with the preamp
 gain target recorded as out of reach.
@@ -78,56 +79,57 @@ gain target recorded as out of reach.
 | --- | --- | --- | --- | --- | --- |
 | Missing codes, slow ramp | 0 | 0 | 0 | 0 | 0 |
 | Falling steps on a rising ramp | 0 | 0 | 0 | 0 | 0 |
-| Largest \|DNL\| (LSB) | 0.5 | 0.054 | 0.050 | 0.050 | 0.045 |
-| Encoder delay, 0000 to 1111 and back, in the converter bench (ps) | 600 | | 471 | 466 | |
+| Largest \|DNL\| (LSB) | 0.5 | 0.045 | 0.050 | 0.050 | 0.045 |
+| Encoder delay, 0000 to 1111 and back, in the converter bench (ps) | 600 | | 471 | 464 | |
 | Encoder delay, encoder alone (ps) | 600 | | 431 | 426 | |
 | Encoder, slowest step alone, 0001 to 0010 (ps), not held by a row | | | 664 | 652 | |
-| Encoder skew, every step, in the converter bench (ps), stretch | 100 | | 219 | 214 | |
-| Switched-rail droop in the encoder bench (mV), block target | 54 | | 32.5 | 38.0 | |
-| `vdd` droop in the encoder bench (mV) | | | 0.54 | 0.53 | |
-| Offset sigma, tap 1, 50 samples at 1.08 V (mV) | 2.5 | 2.10 | 1.75 | 2.15 | |
-| Offset sigma, tap 15, 50 samples at 1.08 V (mV), block target | 2.5 | 1.82 | 1.49 | 1.85 | |
+| Encoder skew, every step, in the converter bench (ps), stretch | 100 | | 221 | 213 | |
+| Switched-rail droop in the encoder bench (mV), block target | 54 | | 31.9 | 37.6 | |
+| `vdd` droop in the encoder bench (mV) | | | 0.50 | 0.48 | |
+| Offset sigma, tap 1, 50 samples at 1.08 V (mV) | 2.5 | 1.88 | 1.65 | 1.93 | 2.34 |
+| Offset sigma, tap 15, 50 samples at 1.08 V (mV), block target | 2.5 | 1.59 | 1.38 | 1.64 | 1.88 |
 | Repeat of the offset search on one sample (uV), block target | 50 | 16 | 16 | 16 | |
 | Model yield, 2000 draws at 1.08 V (%) | 99 min | | 100 | 100 | |
-| Model ENOB, 90.6 MHz at 1.08 V, median of the draws on 4096 samples (bits), stretch | 3.7 min | | 3.80 | 3.78 | |
+| Model ENOB, 90.6 MHz at 1.08 V, median of the draws on 4096 samples (bits), stretch | 3.7 min | | 3.81 | 3.79 | |
 | Model against the clocked converter's transition levels, far edge of each bracket (LSB) | 0.15 | 0.125 | | | |
 | Power-down current (uA) | 2 | 0.016 | 0.0016 | 0.040 | 0.86 |
-| `vddsw` asleep, inputs at 0, 0.05 and 0.35 V (mV), block target | 5 | 0.0004 | 0.00001 | 0.0017 | 0.024 |
+| `vddsw` asleep, inputs at 0, 0.05 and 0.35 V (mV), block target | 5 | 0.0004 | 0.000006 | 0.0017 | 0.024 |
 | Bias mirror node asleep, the farthest of 15 nodes from its rail (mV), block target | 10 | 0.11 | 5.45 | 0.021 | 0.082 |
 | Operating points found only by the transient fallback, `powerdown_start` and `wakeup` | 0 | 0 | 0 | 0 | 0 |
-| Enable to first correct code, worse of two wakes, the first on a 10 ns edge (ns) | 200 | 20.5 | 30.9 | 25.9 | 15.4 |
+| Enable to first correct code, worse of two wakes, the first on a 10 ns edge (ns) | 200 | 18.4 | 30.9 | 25.9 | 15.4 |
 | `valid` after the first correct code, smaller of two wakes (ns) | 0 min | 45.1 | 35.2 | 40.2 | 50.1 |
 | Bias loop phase margin (deg) | 60 min | 74.0 | 78.5 | 79.3 | 70.6 |
-| Active power, 200 MS/s, full-scale 90.6 MHz sine (mW) | 2.6 | 1.61 | | | |
+| Active power, 200 MS/s, full-scale 90.6 MHz sine (mW) | 2.6 | 1.63 | | | |
 | Preamp gain, worse of taps 1 and 15, block target, out of reach | 6 min | 4.23 | 5.05 | 3.91 | 3.63 |
-| Preamp bandwidth into its latch (MHz), block target | 600 min | 719 | 653 | 642 | 802 |
+| Preamp bandwidth into its latch (MHz), block target | 600 min | 695 | 632 | 620 | 775 |
 | Input-pair drain margin (mV), block target | 50 min | 169 | 239 | 148 | 93 |
 | Latch output changes while `clk` is low | 0 | 0 | 0 | 0 | 0 |
 | Far-wrong codes with a control tap's latch at 1 and 20 uV, block target | 0 | 0 | 0 | 0 | 0 |
-| Register hold margin of the next decision (ps) | | 882 | 1434 | 1403 | 630 |
-| Register edge to the first change of `d3 ... d0` (ns) | | 0.59 | 0.95 | 0.94 | 0.42 |
-| Register edge to `d3 ... d0` settled (ns) | | 0.62 | 1.02 | 1.00 | 0.44 |
+| Register hold margin of the next decision (ps) | | 1160 | 1824 | 1835 | 853 |
+| Register edge to the first change of `d3 ... d0` (ns) | | 0.58 | 0.94 | 0.93 | 0.42 |
+| Register edge to `d3 ... d0` settled (ns) | | 0.62 | 1.01 | 1.00 | 0.44 |
 
 The sequencer rows are one run each: its Icarus bench gives no failure, and its routed block has 2.271 ns of
 setup slack at the slow corner, 0.129 ns of hold slack at the fast corner (5 % derate each) and no routing or DRC
 violation. The five planted faults are caught: the ladder switch on the inverted enable draws 194.7 uA in
-power-down at ff_hot, the long ladder segment takes the model yield to 58.1 % at ss_cold and 51.6 % at ss_hot,
+power-down at ff_hot, the long ladder segment takes the model yield to 58.4 % at ss_cold and 51.8 % at ss_hot,
 the isolation gate without its input hold device leaves `q0` at 135 mV at ss_cold, the early `valid` gives 54
 failures in the sequencer bench, and the miswired encoder fails LVS.
 
-The DNL figures are at the resolution of the ramp, 16.4 samples a code. The tap-1 offset sigma rose from 1.44 to
-2.15 mV at ss_hot against the previous sign-off run, while tap 15 stayed at 1.85 mV. The six devices added to the
-bias cell moved every later device's mismatch draw, and sample 47's tap-1 comparator now sits at -5.95 mV at tt,
-3.3 times the model's sigma there, where the same sample with the earlier bias cell gives -0.61 mV (a scratch rerun of its
-deck). `make offset300` on the earlier bias cell gave 1.71 mV on tap 1 and 1.79 mV on tap 15 over 300 samples at
-ss_hot. The preamp gain misses its block target at every corner, and three recorded attempts showed it out of
-reach within the offset, bandwidth and power rows, while the offset rows it serves are met. The encoder skew
+The DNL figures are at the resolution of the ramp, 16.4 samples a code. The offset columns are all at 1.08 V. At
+ff, 85 C, 1.08 V, a corner that the earlier runs of the offset rows left out, tap 1 read 2.89 mV on the earlier
+latch. The latch's tail now limits its input pair's current there, and its NMOS cross pair and input pair are
+longer (design notes, Offset at ff, 85 C, 1.08 V). `make offset300` at that corner on commit 4ad614e gives 2.04 mV
+on tap 1 and 1.75 mV on tap 15 over 300 samples. The latch now decides later: 1 mV at ss_cold takes about 1.7 ns
+from its clock edge, where it took 1.25 ns (a scratch deck of one latch), and the register's hold margins grew by
+0.2 to 0.4 ns. The preamp gain misses its block target at every corner, and three recorded attempts showed it out
+of reach within the offset, bandwidth and power rows, while the offset rows it serves are met. The encoder skew
 misses its stretch target at both slow corners, and the encoder's slowest steps pass 600 ps on steps that the row
-does not read. These, and the crossing of the ranges where the rail droop target is missed, are on the pending list with
-their causes. `make enob` on commit a638aa3 gives
-a transistor-level ENOB of 3.70 bits at ss_cold (0.001 bit under the stretch target, listed as pending) and 3.78
-at ss_hot on a 64-sample record, on which an ideal 4-bit quantiser reads 3.90. The crossings, the 300-sample run,
-the ENOB runs, the tolerance runs and the wake-up study are tabulated in `doc/design_notes.rst`.
+does not read. These, and the crossing of the ranges where the rail droop target is missed, are on the pending
+list with their causes. `make enob` on commit 4ad614e gives a transistor-level ENOB of 3.697 bits at ss_cold
+(0.003 bit under the stretch target, listed as pending) and 3.85 at ss_hot on a 64-sample record, on which an
+ideal 4-bit quantiser reads 3.90. The crossings, the 300-sample run, the ENOB runs, the tolerance runs and the
+wake-up study are tabulated in `doc/design_notes.rst`.
 
 ![Transfer curve](doc/transfer_tt.png)
 
@@ -188,16 +190,16 @@ plot titles:
 
     make datasheet RUN_NAME="sign-off run of commit 1234abc"
 
-Five longer runs stay outside CI, and their results are kept in `doc/design_notes.rst`. `make crossings` runs
-the shortest bench of each block at the corners of the ranges that the sign-off corners do not hold (about an
-hour of one core). `make wakeup-mc` runs the first wake at ss_cold over 20 mismatch samples, three codes, two
-phases of `en` and a 100 ps and a 10 ns `en` edge, 240 runs that set the count behind `valid` (about 9 hours of
-one core). `make tolerance` runs every converter bench at tt and ss_cold at its tolerance and ten times tighter,
-the whole ramp about ff_hot's supply, the first 30 ns of the ramp about every corner's supply, and the
-agreement's windows 1, 8 and 15 at both tolerances (about 7 hours of one core, 1 hour 46 minutes at `-j 7` on
-commit 2e2a2e3). `make offset300` runs the offset bench over 300 mismatch samples at ss_hot (about an hour
-of one core), and `make enob` runs the whole converter on a coherent 90.625 MHz sine at 1.08 V at three corners
-(about 10 minutes of one core).
+Five longer runs stay outside CI, and their results are kept in `doc/design_notes.rst`. `make crossings` runs the
+shortest bench of each block at the corners of the ranges that the sign-off corners do not hold (about an hour and
+a half of one core, 350 of its runs the offset bench's). `make wakeup-mc` runs the first wake at ss_cold over 20
+mismatch samples, three codes, two phases of `en` and a 100 ps and a 10 ns `en` edge, 240 runs that set the count
+behind `valid` (about 9 hours of one core). `make tolerance` runs every converter bench at tt and ss_cold at its
+tolerance and ten times tighter, the whole ramp about ff_hot's supply, the first 30 ns of the ramp about every
+corner's supply, and the agreement's windows 1, 8 and 15 at both tolerances (about 7 hours of one core, 1 hour 46
+minutes at `-j 7` on commit 2e2a2e3). `make offset300` runs the offset bench over 300 mismatch samples at ff, 85
+C, 1.08 V (about 50 minutes of one core), and `make enob` runs the whole converter on a coherent 90.625 MHz sine
+at 1.08 V at three corners (about 18 minutes of one core).
 
 ## Sign-off
 
@@ -223,19 +225,16 @@ that three recorded attempts showed out of reach keeps its records under `doc/at
 
 Each ngspice run uses one core. CI prints the table below after every run (`scripts/bench_times.py`), and the
 whole run's processor time as the shell measures it for `make check`. On the sign-off run above that was
-192.9 processor minutes and 31 minutes of wall time, with both configurations side by side, against about 250 and
-45 that the project allows itself. The run had the 8 cores to itself but for the wake-up study at the lowest
-priority (nice 19), which took only the cycles that the run left over, and two layout jobs of a few processor
-minutes. The table takes each tool's wall time. The earlier figure of 294.7 processor minutes, on commit
-722412c, was taken beside the wake-up study at the same priority, which stretched every process's own time on
-this machine: a ramp took about 32 processor minutes there and at most 23.4 minutes of wall time here, with the
-40 ps step cap, whose added steps fall where little moves. The ramp is the critical path.
+202.9 processor minutes and 30 minutes of wall time (1795 s), with both configurations side by side, against
+about 250 and 45 that the project allows itself. The run had the 8 cores to itself. The table takes each tool's
+wall time. The offset bench's four corners, ff_hot at 1.08 V among them, take 34.4 of those minutes. The ramp is
+the critical path.
 
 | Configuration | Bench | Runs | Longest run (min) | All runs (min, one core each) |
 | --- | --- | --- | --- | --- |
-| encoder | encoder_alone | 2 | 0.4 | 0.9 |
-| encoder | drc/back | 1 | 0.1 | 0.1 |
-| encoder | drc/extra | 1 | 0.1 | 0.1 |
+| encoder | encoder_alone | 2 | 0.6 | 1.2 |
+| encoder | drc/back | 1 | 0.2 | 0.2 |
+| encoder | drc/extra | 1 | 0.2 | 0.2 |
 | encoder | drc/front | 1 | 0.1 | 0.1 |
 | encoder | build (fault encoder_wiring) | 1 | 0.0 | 0.0 |
 | encoder | run (fault encoder_wiring) | 1 | 0.0 | 0.0 |
@@ -244,40 +243,40 @@ this machine: a ramp took about 32 processor minutes there and at most 23.4 minu
 | encoder | cells/encoder/given/netgen | 1 | 0.0 | 0.0 |
 | encoder | cells/encoder/netgen | 1 | 0.0 | 0.0 |
 | encoder | patch (fault encoder_wiring) | 1 | 0.0 | 0.0 |
-| hulmux | ramp | 4 | 23.4 | 88.5 |
-| hulmux | wakeup | 4 | 9.5 | 35.9 |
-| hulmux | offset | 150 | 0.2 | 21.8 |
-| hulmux | agreement | 1 | 18.2 | 18.2 |
-| hulmux | power | 1 | 7.4 | 7.4 |
-| hulmux | register_timing | 4 | 2.0 | 6.9 |
-| hulmux | model | 2 | 2.6 | 4.8 |
-| hulmux | model (fault long_segment) | 2 | 2.7 | 4.8 |
-| hulmux | powerdown_start | 12 | 0.4 | 3.7 |
-| hulmux | powerdown_start (fault isolation_hold) | 12 | 0.3 | 3.0 |
-| hulmux | powerdown | 4 | 0.8 | 2.9 |
-| hulmux | powerdown (fault ladder_switch_polarity) | 4 | 0.7 | 2.8 |
-| hulmux | run (fault long_segment) | 1 | 2.7 | 2.7 |
-| hulmux | encoder_delay | 2 | 1.1 | 2.2 |
-| hulmux | latch_hold | 4 | 0.5 | 1.9 |
+| hulmux | ramp | 4 | 21.5 | 81.0 |
+| hulmux | offset | 200 | 0.4 | 34.4 |
+| hulmux | wakeup | 4 | 8.2 | 31.0 |
+| hulmux | agreement | 1 | 16.0 | 16.0 |
+| hulmux | power | 1 | 6.4 | 6.4 |
+| hulmux | model | 2 | 3.0 | 5.5 |
+| hulmux | register_timing | 4 | 1.5 | 5.5 |
+| hulmux | model (fault long_segment) | 2 | 2.9 | 5.3 |
+| hulmux | run (fault long_segment) | 1 | 2.9 | 2.9 |
+| hulmux | powerdown_start (fault isolation_hold) | 12 | 0.3 | 2.9 |
+| hulmux | powerdown_start | 12 | 0.3 | 2.8 |
+| hulmux | powerdown | 4 | 0.7 | 2.8 |
+| hulmux | encoder_delay | 2 | 1.4 | 2.7 |
+| hulmux | powerdown (fault ladder_switch_polarity) | 4 | 0.7 | 2.7 |
+| hulmux | latch_hold | 4 | 0.5 | 2.0 |
 | hulmux | run (fault isolation_hold) | 1 | 1.5 | 1.5 |
 | hulmux | run (fault ladder_switch_polarity) | 1 | 1.4 | 1.4 |
-| hulmux | preamp_ac | 4 | 0.1 | 0.3 |
+| hulmux | preamp_ac | 4 | 0.1 | 0.2 |
 | hulmux | bias_loop | 4 | 0.0 | 0.1 |
 | hulmux | sequencer_flow | 1 | 0.1 | 0.1 |
 | hulmux | run (fault early_valid) | 1 | 0.0 | 0.0 |
-| hulmux | run/cells/encoder/extract (fault isolation_hold) | 1 | 0.0 | 0.0 |
 | hulmux | cells/encoder/extract | 1 | 0.0 | 0.0 |
 | hulmux | run/cells/encoder/extract (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
-| hulmux | cells/encoder/given/netgen | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/extract (fault isolation_hold) | 1 | 0.0 | 0.0 |
 | hulmux | cells/encoder/netgen | 1 | 0.0 | 0.0 |
-| hulmux | run/cells/encoder/netgen (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
-| hulmux | run/cells/encoder/given/netgen (fault isolation_hold) | 1 | 0.0 | 0.0 |
-| hulmux | run/cells/encoder/given/netgen (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
+| hulmux | cells/encoder/given/netgen | 1 | 0.0 | 0.0 |
 | hulmux | run/cells/encoder/netgen (fault isolation_hold) | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/given/netgen (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/given/netgen (fault isolation_hold) | 1 | 0.0 | 0.0 |
+| hulmux | run/cells/encoder/netgen (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
 | hulmux | sequencer_bench | 1 | 0.0 | 0.0 |
 | hulmux | sequencer_bench (fault early_valid) | 1 | 0.0 | 0.0 |
-| hulmux | patch (fault early_valid) | 1 | 0.0 | 0.0 |
+| hulmux | patch (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
 | hulmux | patch (fault long_segment) | 1 | 0.0 | 0.0 |
 | hulmux | patch (fault isolation_hold) | 1 | 0.0 | 0.0 |
-| hulmux | patch (fault ladder_switch_polarity) | 1 | 0.0 | 0.0 |
-| all | every run | 246 | | 212.1 |
+| hulmux | patch (fault early_valid) | 1 | 0.0 | 0.0 |
+| all | every run | 296 | | 209.0 |
