@@ -110,7 +110,7 @@ Operating conditions
 The sign-off corners are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow passives) and
 ff_hot (1.32 V, 85 C, fast passives). The offset rows are taken at 1.08 V at tt, ss_cold, ss_hot and ff_hot,
 so their ff_hot figure is fast transistors at 85 C and 1.08 V: 2.34 mV on tap 1 and 1.88 mV on tap 15 over the
-rows' 50 samples, met, and 2.04 and 1.75 mV over 300 samples (``make offset300`` on commit 4ad614e).
+rows' 50 samples, met, and 2.04 and 1.75 mV over 300 samples (``make offset300`` on commit 77eebec).
 
 Performance
 -----------
@@ -151,7 +151,7 @@ record.
    * - Model, median of 2000 draws on 4096 samples
      - 3.808
      - 3.789
-   * - Transistors, whole converter (``make enob`` on commit 4ad614e)
+   * - Transistors, whole converter (``make enob`` on commit 77eebec)
      - 3.697
      - 3.854
 
@@ -198,7 +198,7 @@ Timing
 
 A conversion starts on the rising edge of ``clk``, when all 15 latches decide. The register takes the code on
 the next rising edge. ``d3`` ... ``d0`` first change 0.39 ns after that register edge at the fastest crossing
-(ff, -40 C, 1.32 V, ``make crossings`` on commit 4ad614e) and settle 1.01 ns after it at ss_cold, so
+(ff, -40 C, 1.32 V, ``make crossings`` on commit 77eebec) and settle 1.01 ns after it at ss_cold, so
 your receiver's hold check has 0.39 ns and its setup check the rest of the period. You take the code on the rising edge after it, so the
 latency is two periods, 10 ns at 200 MHz, from the sampling edge to the edge that reads the code.
 

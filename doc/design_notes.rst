@@ -203,7 +203,7 @@ any corner. The next decision must not reach the master before it closes. The ho
 input would shorten the latch decision. A sample taken on rising edge k now stands at ``d3 ... d0`` on edge k+1, and the
 receiver reads it on edge k+2. ``register_timing`` measures the outputs from the register's own edge: they first
 change 0.39 ns after it at the fastest crossing (ff, -40 C, 1.32 V) and settle 1.01 ns after it at ss_cold
-(``make crossings`` on commit 4ad614e), which gives the receiver's hold and setup. The ramp at
+(``make crossings`` on commit 77eebec), which gives the receiver's hold and setup. The ramp at
 tt with the new latency gave all 16 codes, no falling step and 0.054 LSB of DNL, with its first transition at
 73.7 mV as before.
 
@@ -212,10 +212,10 @@ Offset over 300 samples
 
 ``make offset300`` runs the ``offset`` bench over 300 mismatch samples at ff_hot with the rows' 1.08 V, that is
 fast transistors and 85 C, the corner with the largest sigma. Both comparators of each sample are searched
-together on the real ladder and bias. On commit 4ad614e the run took 49 CPU-minutes (``build/offset300``); the
+together on the real ladder and bias. On commit 77eebec the run took 49 CPU-minutes (``build/offset300``); the
 bootstrap and the disjoint sets were computed from its logs by a scratch script.
 
-.. list-table:: Offset sigma at ff, 85 C, 1.08 V, ``make offset300`` on commit 4ad614e
+.. list-table:: Offset sigma at ff, 85 C, 1.08 V, ``make offset300`` on commit 77eebec
    :header-rows: 1
 
    * - Comparator
@@ -406,12 +406,12 @@ Crossings of the ranges
 
 ``make crossings`` runs the shortest bench of each block at the corners of the specification's ranges that the
 sign-off set does not hold, with every row of ``signoff/hulmux.toml`` judged there (``signoff sim
-scripts/crossings.toml``, on the extracted encoder). The table is from that run on commit 4ad614e
+scripts/crossings.toml``, on the extracted encoder). The table is from that run on commit 77eebec
 (``build/crossings``, 90 CPU-minutes at ``-j 5``). Passives are ``bcs`` on the fast corners and ``wcs`` on the
 slow ones, except in the last three rows. The offset rows set the supply to 1.08 V, so the offset columns are
 at each crossing's process, temperature and passives, at 1.08 V, over the rows' 50 samples.
 
-.. list-table:: Crossings, ``make crossings`` on commit 4ad614e
+.. list-table:: Crossings, ``make crossings`` on commit 77eebec
    :header-rows: 1
 
    * - Crossing
@@ -989,7 +989,7 @@ a 10 ns edge (10 to 90 %). Each run goes on to at least three reads of the code 
 that reads right by chance before it has woken cannot set the figure. The table is from ``signoff sim
 scripts/wakeup_mc.toml wakeup_mc --corner ss_cold -j 8`` on commit 2e2a2e3 (``build/wakeup_mc``, 240 runs of
 112 ns at the converter benches' reltol 1e-4 and 40 ps step cap, at the lowest priority beside the tolerance
-study and a sign-off run). That was the earlier latch. The latch of commit 4ad614e decides 0.4 to 0.6 ns later
+study and a sign-off run). That was the earlier latch. The latch of commit 77eebec decides 0.4 to 0.6 ns later
 at ss_cold (a scratch deck of one latch, 20 mV to 10 uV), and this study, about 9 CPU-hours, was not rerun on
 it; the ``wakeup`` rows of the sign-off run cover the new latch at the four corners without mismatch.
 
@@ -1131,7 +1131,7 @@ Transistor ENOB
 ---------------
 
 ``make enob`` runs the whole converter on a coherent full-scale sine of 90.625 MHz (29 cycles in 64 samples at
-200 MS/s) at 1.08 V, outside CI, with the extracted encoder. On commit 4ad614e, with the latch narrowed for the
+200 MS/s) at 1.08 V, outside CI, with the extracted encoder. On commit 77eebec, with the latch narrowed for the
 offset at ff, 85 C, 1.08 V and the converter benches' trapezoidal reltol 1e-4, it gave 3.697 bits at ss_cold,
 3.854 at ss_hot and 3.736 at tt (``build/enob``, 18 CPU-minutes for the three), against the 3.7-bit stretch
 target, which ss_cold misses by 0.003 bit. On commit a638aa3, at the converter tolerance of then and with the

@@ -119,14 +119,14 @@ failures in the sequencer bench, and the miswired encoder fails LVS.
 The DNL figures are at the resolution of the ramp, 16.4 samples a code. The offset columns are all at 1.08 V. At
 ff, 85 C, 1.08 V, a corner that the earlier runs of the offset rows left out, tap 1 read 2.89 mV on the earlier
 latch. The latch's tail now limits its input pair's current there, and its NMOS cross pair and input pair are
-longer (design notes, Offset at ff, 85 C, 1.08 V). `make offset300` at that corner on commit 4ad614e gives 2.04 mV
+longer (design notes, Offset at ff, 85 C, 1.08 V). `make offset300` at that corner on commit 77eebec gives 2.04 mV
 on tap 1 and 1.75 mV on tap 15 over 300 samples. The latch now decides later: 1 mV at ss_cold takes about 1.7 ns
 from its clock edge, where it took 1.25 ns (a scratch deck of one latch), and the register's hold margins grew by
 0.2 to 0.4 ns. The preamp gain misses its block target at every corner, and three recorded attempts showed it out
 of reach within the offset, bandwidth and power rows, while the offset rows it serves are met. The encoder skew
 misses its stretch target at both slow corners, and the encoder's slowest steps pass 600 ps on steps that the row
 does not read. These, and the crossing of the ranges where the rail droop target is missed, are on the pending
-list with their causes. `make enob` on commit 4ad614e gives a transistor-level ENOB of 3.697 bits at ss_cold
+list with their causes. `make enob` on commit 77eebec gives a transistor-level ENOB of 3.697 bits at ss_cold
 (0.003 bit under the stretch target, listed as pending) and 3.85 at ss_hot on a 64-sample record, on which an
 ideal 4-bit quantiser reads 3.90. The crossings, the 300-sample run, the ENOB runs, the tolerance runs and the
 wake-up study are tabulated in `doc/design_notes.rst`.
