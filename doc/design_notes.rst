@@ -245,10 +245,13 @@ Offset at ff, 85 C, 1.08 V
 The offset rows ran at tt, ss_cold and ss_hot only, and ``make crossings`` did not run ``offset``. At fast
 transistors, 85 C and 1.08 V the tap-1 sigma was 2.89 mV over the rows' 50 samples, against 2.5 mV, and tap 15
 gave 2.30 mV (``signoff sim signoff/hulmux.toml offset --corner ff_hot``, the rows setting the supply). The
-offset rows at that corner and ``offset`` in ``make crossings`` came first, and failed.
+offset rows at that corner and ``offset`` in ``make crossings`` came first, and failed. Every offset figure in
+this note is from the ``offset`` bench on the schematic over seeds 1 to 50 unless named otherwise, the model's
+from its sensitivity deck, and every droop figure from ``encoder_delay`` on the extracted encoder.
 
 Cause: the model's sensitivity deck gives 2.29 mV there (``signoff sim scripts/crossings.toml model --corner
-ff_hot_1v08``) against 1.68 mV at ss_hot. The preamp pair's threshold term is 1.11 mV in both, while the latch's
+ff_hot_1v08``) against 1.68 mV at ss_hot (``signoff sim signoff/hulmux.toml model --corner ss_hot``), both on
+the cells of ca3a152. The preamp pair's threshold term is 1.11 mV in both, while the latch's
 terms together, referred to the input, rise from 1.17 to 1.92 mV. The latch's PMOS input pair has the supply
 less the 0.29 V preamp load as gate drive, and at fast transistors and 85 C it runs at its largest current
 density. The common-mode charge of its drains then reaches the cross pairs' thresholds with the least
@@ -269,28 +272,31 @@ the slower latch) stays: on the restored circuit it gave the same threshold to t
 samples at ff_hot, and at ss_hot the sigmas of the README's last sign-off run at 2.6 ns (2.15 and 1.85 mV). It
 was not compared sample by sample at tt or ss_cold.
 
-Attempt 2 narrowed the latch's tail switch alone, so that it limits the pair's current and the pair integrates
+Attempt 2, on scratch copies, narrowed the latch's tail switch alone, so that it limits the pair's current and the pair integrates
 longer before the cross pairs take over. Over the same 50 samples at ff_hot and 1.08 V, tap 1 gave 2.68, 2.62 and
 2.53 mV with 1.5, 1.2 and 0.9 um against 3 um, and the droop at the three 1.32 V crossings fell to 61.7, 52.5
 and 63.1 mV at 0.9 um, because the narrower tail lowers the peak current. Not enough alone.
 
 Attempt 3, taken into the design, adds to the 0.9 um tail an NMOS cross pair of 1.5/0.5 um (was 0.3 um long),
 which takes over later and matches better, and a 4/0.35 um latch input pair (was 0.25 um), whose length term
-shrinks. It gave 2.34 mV on tap 1 and 1.88 mV on tap 15 over the same samples, with a droop of 63.1, 53.7 and
-64.7 mV at the three 1.32 V crossings, under the listed figures. In the model's deck at that corner the offset
-falls from 2.29 to 1.83 mV: the latch's terms together from 1.92 to 1.33 mV, the NMOS cross pair's from 1.11 to
-0.58 mV, while the preamp pair's stays at 1.11 mV. Scratch copies on the way, tap 1 over the same samples: 1.2 um tail with the
-0.5 um NMOS 2.49 mV, with the 0.35 um input pair 2.57 mV; 0.9 um tail with the 0.5 um NMOS 2.41 mV; the same
-with the input pair and a 0.25 um PMOS cross pair 2.39 mV and slower; a 1.2 um tail with attempt 1's preamp
-and bias 2.33 mV, on 1.5 times the preamp current. The cost is speed. A scratch deck of one latch on the
-clock gate and 11 loading latches, at ss_cold, takes 1 mV from ``clkl`` to a decision in 1.73 ns (was 1.25),
-100 uV in 2.04 ns and 10 uV in 2.34 ns (were 1.48 and 1.71), so the regeneration time constant grew from about
-100 to 130 ps. The longer input gate took the preamp bandwidth at ss_hot from 642 to 620 MHz, the thinnest
-margin of that row (``preamp_ac``). In ``register_timing`` the slowest control-tap decision, at 1 uV, now ends
-2.77 ns after ``clkl`` at ss_cold and 3.19 ns at ss_cold with ``bcs`` passives (2.45 ns there on the earlier
-latch, a scratch run), after ``clkl`` has fallen, so the SR stage settles from a cut-off decision. The register
-takes the code a full period after the decision, and no far-wrong code appears at any sign-off corner or
-crossing.
+shrinks. It gave 2.34 mV on tap 1 and 1.88 mV on tap 15, with a droop of 63.1, 53.7 and 64.7 mV at the three
+1.32 V crossings, under the listed figures (``make crossings`` on commit 77eebec). In the model's deck at that
+corner the offset falls from 2.29 to 1.83 mV: the latch's terms together from 1.92 to 1.33 mV, the NMOS cross
+pair's from 1.11 to 0.58 mV, while the preamp pair's stays at 1.11 mV. Scratch copies on the way, tap 1: 1.2 um
+tail with the 0.5 um NMOS 2.49 mV, with the 0.35 um input pair 2.57 mV; 0.9 um tail with the 0.5 um NMOS
+2.41 mV; the same with the input pair and a 0.25 um PMOS cross pair 2.39 mV and slower; a 1.2 um tail with
+attempt 1's preamp and bias 2.33 mV, on 1.5 times the preamp current. The cost is speed. A scratch deck of one
+latch on the clock gate and 11 loading latches, on the schematic at ss_cold, takes 1 mV from ``clkl`` to a
+decision in 1.73 ns (was 1.25), 100 uV in 2.04 ns and 10 uV in 2.34 ns (were 1.48 and 1.71), so the
+regeneration time constant grew from about 100 to 130 ps. The longer input gate took the preamp bandwidth at
+ss_hot from 642 to 620 MHz, the thinnest margin of that row (``preamp_ac`` on the schematic, the clean-clone
+sign-off runs of 35e52db and cf4c586). In ``register_timing`` the slowest control-tap decision, at 1 uV, now
+ends 2.77 ns after ``clkl`` at ss_cold (the clean-clone run of cf4c586) and 3.19 ns at ss_cold with ``bcs``
+passives (``make crossings``), against 2.45 ns there on the earlier latch (a scratch run), after ``clkl`` has
+fallen. In that ss_cold waveform ``t8`` stays low until ``clkl`` falls near 2.5 ns and then rises slowly
+through half the supply at 2.77 ns, taking about 0.5 ns from 5 % to 90 %, as the SR stage resolves from the
+cut-off decision; the bits settle about 3.5 ns after ``clkl``, 1.5 ns before the register's edge. No far-wrong code appears at any sign-off corner
+or crossing.
 
 Latch, clock gate and register
 ------------------------------
